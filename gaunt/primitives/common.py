@@ -1,0 +1,131 @@
+"""Parts shared by the primitives: resistor arrays, wires, vias and the substrate ring."""
+
+from dataclasses import dataclass
+
+import numpy as np
+from laygo2.object.physical import Pin, Rect
+
+from gaunt import devices, tech
+
+
+@dataclass(frozen=True)
+class ResistorArray:
+    """Series and parallel units of one resistor of one size. Width and length in um."""
+
+    w: float
+    l: float  # noqa: E741  the kit's name
+    series: int = 1
+    parallel: int = 1
+    kind: str = "rppd"
+
+    def __post_init__(self):
+        for name in ("w", "l"):
+            value = getattr(self, name)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+                raise ValueError(f"resistor {name} = {value!r} must be a positive length in um")
+        for name in ("series", "parallel"):
+            value = getattr(self, name)
+            if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+                raise ValueError(f"resistor {name} = {value!r} must be a whole number of units, at least 1")
+        devices.resistor_params(self.kind, self.w, self.l)
+
+    @property
+    def unit_ohm(self) -> float:
+        return devices.rppd_resistance(self.w, self.l) if self.kind == "rppd" else None
+
+    @property
+    def ohm(self) -> float:
+        return self.unit_ohm * self.series / self.parallel
+
+    def spice(self, name: str, plus: str, minus: str, bulk: str) -> list[str]:
+        """Netlist lines of the array, one kit resistor a unit, with inner nodes named after the array."""
+        lines = []
+        for group in range(self.series):
+            left = plus if group == 0 else f"{name}_{group}"
+            right = minus if group == self.series - 1 else f"{name}_{group + 1}"
+            for unit in range(self.parallel):
+                lines.append(f"X{name}_{group}_{unit} {left} {right} {bulk} {self.kind} "
+                             f"w={devices.microns(self.w)} l={devices.microns(self.l)}")
+        return lines
+
+
+def box(design, metal: str, x0: int, y0: int, x1: int, y1: int, purpose: str = "drawing") -> Rect:
+    x0, x1 = sorted((int(x0), int(x1)))
+    y0, y1 = sorted((int(y0), int(y1)))
+    rect = Rect(xy=np.array([[x0, y0], [x1, y1]]), layer=[metal, purpose])
+    design.append(rect)
+    return rect
+
+
+def via(design, name: str, x: int, y: int, columns: int = 1, rows: int = 1):
+    """A via array centred on (x, y), moved to the nearest 10 nm so that every cut edge is on grid."""
+    inst = tech.via_template(name, columns, rows).generate()
+    inst.xy = np.array([snap(x, 2 * tech.RESOLUTION), snap(y, 2 * tech.RESOLUTION)])
+    design.append(inst)
+    return inst
+
+
+def snap(value: int, pitch: int) -> int:
+    return int(round(int(value) / pitch)) * pitch
+
+
+def via_stack(design, bottom: str, top: str, x: int, y: int, columns: int = 1, rows: int = 1) -> None:
+    """Vias from one metal up to another, all centred on (x, y)."""
+    start, stop = tech.METALS.index(bottom), tech.METALS.index(top)
+    for level in range(start, stop):
+        via(design, f"Via{level + 1}", x, y, columns, rows)
+
+
+def via_count(span: int, via_name: str = "Via2") -> int:
+    """How many cuts fit across a wire of the given width, with the end enclosure on both sides."""
+    rules = tech.via_rules(via_name)
+    end = max(rules["below"][1], rules["above"][1])
+    room = span - 2 * end + rules["space"]
+    return max(1, room // (rules["size"] + rules["space"]))
+
+
+def pin(design, metal: str, net: str, x0: int, y0: int, x1: int, y1: int) -> Pin:
+    x0, x1 = sorted((int(x0), int(x1)))
+    y0, y1 = sorted((int(y0), int(y1)))
+    shape = Pin(xy=np.array([[x0, y0], [x1, y1]]), layer=[metal, "pin"], netname=net, name=net)
+    design.append(shape)
+    return shape
+
+
+# SUBSTRATE RING
+RING_WIDTH = 1000
+PSD_ENCLOSURE = 100  # pSD around the ring's Activ
+
+
+def substrate_ring(design, inner: tuple[int, int, int, int], net: str, width: int = RING_WIDTH) -> tuple:
+    """A closed ptap ring (Activ, pSD, contacts, Metal1) whose hole is the given box.
+
+    laygo2 has no ring, so each layer is four overlapping rectangles that merge into one closed
+    ring. The Metal1 ring carries the net's pin at its lower-left corner.
+    """
+    x0, y0, x1, y1 = inner
+    outer = (x0 - width, y0 - width, x1 + width, y1 + width)
+    for layer, grow in (("Activ", 0), ("pSD", PSD_ENCLOSURE), ("Metal1", 0)):
+        ox0, oy0, ox1, oy1 = (outer[0] - grow, outer[1] - grow, outer[2] + grow, outer[3] + grow)
+        ix0, iy0, ix1, iy1 = (x0 + grow, y0 + grow, x1 - grow, y1 - grow)
+        box(design, layer, ox0, oy0, ox1, iy0)
+        box(design, layer, ox0, iy1, ox1, oy1)
+        box(design, layer, ox0, oy0, ix0, oy1)
+        box(design, layer, ix1, oy0, ox1, oy1)
+    size, space = tech.rule("Cnt.a"), tech.rule("Cnt.b1")
+    pitch = size + space
+    middle = width // 2 - size // 2
+
+    def row(start: int, stop: int) -> list[int]:
+        count = (stop - start - size) // pitch + 1
+        first = start + (stop - start - (count - 1) * pitch - size) // 2
+        return [first + k * pitch for k in range(count)]
+
+    for x in row(outer[0] + middle, outer[2] - middle):
+        box(design, "Cont", x, outer[1] + middle, x + size, outer[1] + middle + size)
+        box(design, "Cont", x, y1 + middle, x + size, y1 + middle + size)
+    for y in row(y0 + space, y1 - space):
+        box(design, "Cont", outer[0] + middle, y, outer[0] + middle + size, y + size)
+        box(design, "Cont", x1 + middle, y, x1 + middle + size, y + size)
+    pin(design, "Metal1", net, outer[0], outer[1], outer[0] + width, outer[1] + width)
+    return outer
