@@ -1,0 +1,72 @@
+SHELL := bash
+.SHELLFLAGS := -eu -o pipefail -c
+.DELETE_ON_ERROR:
+
+export PDK := ihp-sg13g2
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set; it must name the folder that holds $(PDK))
+endif
+
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+BUILD := $(PYTHON) -m gaunt.build
+SOURCES := $(wildcard gaunt/*.py gaunt/*/*.py gaunt/templates/*.j2)
+
+PRIMITIVES := $(basename $(notdir $(wildcard designs/primitives/*.yaml)))
+SCHEMATICS := $(PRIMITIVES:%=cells/%.spice)
+BENCHES := $(PRIMITIVES:%=benches/%_gm.sp)
+LAYOUTS := $(PRIMITIVES:%=build/gds/%.gds)
+CONFIGS := primitives amux_core
+
+CONFIG ?= primitives
+BENCH ?= gm_eq
+CORNER ?= tt
+
+.PHONY: all views netlists layouts signoff test pytest pending sim clean
+
+all: views signoff
+
+$(VENV)/installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+# VIEWS
+views: netlists layouts
+
+netlists: $(SCHEMATICS) $(BENCHES)
+
+layouts: $(LAYOUTS)
+
+cells/%.spice: designs/primitives/%.yaml $(SOURCES) | $(VENV)/installed
+	$(BUILD) schematic $< $@
+
+benches/%_gm.sp: designs/primitives/%.yaml $(SOURCES) | $(VENV)/installed
+	$(BUILD) bench $< $@
+
+build/gds/%.gds: designs/primitives/%.yaml $(SOURCES) | $(VENV)/installed
+	$(BUILD) layout $< $@
+
+# SIGN-OFF
+signoff: views
+	status=0; for config in $(CONFIGS); do signoff run signoff/$$config.toml || status=1; done; exit $$status
+
+sim: views
+	signoff sim signoff/$(CONFIG).toml $(BENCH) --corner $(CORNER)
+
+# TESTS
+pytest: | $(VENV)/installed
+	$(PYTHON) -m pytest -q
+
+pending:
+	@echo "signoff/pending:"; sed 's/^/  /' signoff/pending
+
+test: views
+	status=0; \
+	$(MAKE) --no-print-directory pytest || status=1; \
+	for config in $(CONFIGS); do signoff run signoff/$$config.toml || status=1; done; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$status
+
+clean:
+	rm -rf build
