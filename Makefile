@@ -61,10 +61,15 @@ pytest: | $(VENV)/installed
 pending:
 	@echo "signoff/pending:"; sed 's/^/  /' signoff/pending
 
-test: views
+# Each stage prints its time, for the timing table in the README.
+test:
 	status=0; \
-	$(MAKE) --no-print-directory pytest || status=1; \
-	for config in $(CONFIGS); do signoff run signoff/$$config.toml || status=1; done; \
+	start=$$SECONDS; $(MAKE) --no-print-directory views || status=1; echo "=== views: $$((SECONDS - start)) s"; \
+	start=$$SECONDS; $(MAKE) --no-print-directory pytest || status=1; echo "=== pytest: $$((SECONDS - start)) s"; \
+	for config in $(CONFIGS); do \
+	  start=$$SECONDS; signoff run signoff/$$config.toml || status=1; \
+	  echo "=== signoff $$config: $$((SECONDS - start)) s"; \
+	done; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
 

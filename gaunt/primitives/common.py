@@ -57,6 +57,16 @@ def box(design, metal: str, x0: int, y0: int, x1: int, y1: int, purpose: str = "
     return rect
 
 
+def wire(design, grid, start: tuple[int, int], stop: tuple[int, int]) -> Rect:
+    """A straight wire on a routing grid, between two points given in database units."""
+    pitch = int(grid.vgrid.range[1] - grid.vgrid.range[0])
+    points = [[int(start[0]) // pitch, int(start[1]) // pitch], [int(stop[0]) // pitch, int(stop[1]) // pitch]]
+    for point, given in zip(points, (start, stop)):
+        if point[0] * pitch != int(given[0]) or point[1] * pitch != int(given[1]):
+            raise ValueError(f"wire end {given} is off the {grid.name} grid")
+    return design.route(grid=grid, mn=points)
+
+
 def via(design, name: str, x: int, y: int, columns: int = 1, rows: int = 1):
     """A via array centred on (x, y), moved to the nearest 10 nm so that every cut edge is on grid."""
     inst = tech.via_template(name, columns, rows).generate()

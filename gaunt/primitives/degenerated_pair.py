@@ -3,7 +3,7 @@
 from laygo2.object.database import Design
 
 from gaunt import devices, tech
-from gaunt.primitives.common import ResistorArray, box, pin, substrate_ring, via, via_count, via_stack
+from gaunt.primitives.common import ResistorArray, box, pin, substrate_ring, via, via_count, via_stack, wire
 
 TERMINALS = ("c_p", "c_n", "b_p", "b_n", "e_p", "e_n", "sub")
 
@@ -67,6 +67,10 @@ def degenerated_pair(name: str, re_p: ResistorArray, re_n: ResistorArray, units:
     e_top = b_bus["B"] - BUS_GAP - 800
     e_bus = {"A": e_top - EMITTER_BUS, "B": e_top - 2 * EMITTER_BUS - BUS_GAP}
 
+    collector_grid = tech.routing_grid("Metal1", "Metal2", COLLECTOR_STRAP, COLLECTOR_BUS, "Via1")
+    base_grid = tech.routing_grid("Metal1", "Metal2", BASE_STRAP, BASE_BUS, "Via1")
+    emitter_grid = tech.routing_grid("Metal3", "Metal4", EMITTER_STRAP, EMITTER_BUS, "Via3")
+
     for side, inst in row:
         collector = inst.pins["C"].xy
         base = inst.pins["B"].xy
@@ -74,18 +78,17 @@ def degenerated_pair(name: str, re_p: ResistorArray, re_n: ResistorArray, units:
         x = (int(collector[0][0]) + int(collector[1][0])) // 2
 
         bus = c_bus[side]
-        box(design, "Metal1", x - COLLECTOR_STRAP // 2, int(collector[0][1]), x + COLLECTOR_STRAP // 2,
-            bus + COLLECTOR_BUS)
-        count = via_count(COLLECTOR_STRAP, "Via1")
-        via(design, "Via1", x, bus + COLLECTOR_BUS // 2, count, via_count(COLLECTOR_BUS, "Via1"))
+        wire(design, collector_grid, (x, int(collector[0][1])), (x, bus + COLLECTOR_BUS))
+        via(design, "Via1", x, bus + COLLECTOR_BUS // 2, via_count(COLLECTOR_STRAP, "Via1"),
+            via_count(COLLECTOR_BUS, "Via1"))
 
         bus = b_bus[side]
-        box(design, "Metal1", x - BASE_STRAP // 2, bus, x + BASE_STRAP // 2, int(base[1][1]))
+        wire(design, base_grid, (x, bus), (x, int(base[1][1])))
         via(design, "Via1", x, bus + BASE_BUS // 2, via_count(BASE_STRAP, "Via1"), 1)
 
         bus = e_bus[side]
         pad_bottom, pad_top = int(emitter[0][1]), int(emitter[1][1])
-        box(design, "Metal3", x - EMITTER_STRAP // 2, bus, x + EMITTER_STRAP // 2, pad_top)
+        wire(design, emitter_grid, (x, bus), (x, pad_top))
         count = via_count(EMITTER_STRAP)
         via(design, "Via2", x, (pad_bottom + pad_top) // 2, count, via_count(pad_top - pad_bottom))
         via(design, "Via3", x, bus + EMITTER_BUS // 2, count, via_count(EMITTER_BUS, "Via3"))
@@ -108,7 +111,7 @@ def degenerated_pair(name: str, re_p: ResistorArray, re_n: ResistorArray, units:
         x0, y0, x1, y1 = block["start"]
         x = (x0 + x1) // 2
         bus = e_bus[side]
-        box(design, "Metal3", x - EMITTER_STRAP // 2, bus, x + EMITTER_STRAP // 2, y1)
+        wire(design, emitter_grid, (x, bus), (x, y1))
         via_stack(design, "Metal1", "Metal3", x, (y0 + y1) // 2, via_count(EMITTER_STRAP), 1)
         via(design, "Via3", x, bus + EMITTER_BUS // 2, via_count(EMITTER_STRAP, "Via3"),
             via_count(EMITTER_BUS, "Via3"))
@@ -118,15 +121,15 @@ def degenerated_pair(name: str, re_p: ResistorArray, re_n: ResistorArray, units:
     bus_left = 0
     for side, terminal in (("A", "c_p"), ("B", "c_n")):
         y = c_bus[side]
-        box(design, "Metal2", bus_left, y, row_right, y + COLLECTOR_BUS)
+        wire(design, collector_grid, (bus_left, y + COLLECTOR_BUS // 2), (row_right, y + COLLECTOR_BUS // 2))
         pin(design, "Metal2", nets[terminal], bus_left, y, bus_left + COLLECTOR_BUS, y + COLLECTOR_BUS)
     for side, terminal in (("A", "b_p"), ("B", "b_n")):
         y = b_bus[side]
-        box(design, "Metal2", bus_left, y, row_right, y + BASE_BUS)
+        wire(design, base_grid, (bus_left, y + BASE_BUS // 2), (row_right, y + BASE_BUS // 2))
         pin(design, "Metal2", nets[terminal], bus_left, y, bus_left + BASE_BUS, y + BASE_BUS)
     for side, terminal in (("A", "e_p"), ("B", "e_n")):
         y = e_bus[side]
-        box(design, "Metal4", bus_left, y, right, y + EMITTER_BUS)
+        wire(design, emitter_grid, (bus_left, y + EMITTER_BUS // 2), (right, y + EMITTER_BUS // 2))
         pin(design, "Metal4", nets[terminal], bus_left, y, bus_left + EMITTER_BUS, y + EMITTER_BUS)
 
     top = c_bus["B"] + COLLECTOR_BUS + RING_MARGIN

@@ -7,6 +7,7 @@ import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 import numpy as np
+from laygo2.object.database import GridLibrary
 from laygo2.object.grid import CircularMapping, CircularMappingArray, OneDimGrid, PlacementGrid, RoutingGrid
 from laygo2.object.template import NativeInstanceTemplate
 
@@ -175,3 +176,16 @@ def routing_grid(vertical: str, horizontal: str, vwidth: int, hwidth: int, via: 
         primary_grid="horizontal",
         vextension0=CircularMapping([vwidth // 2]), hextension0=CircularMapping([hwidth // 2]),
     )
+
+
+def grids() -> GridLibrary:
+    """The placement grid and one minimum-width routing grid for each metal pair up to Metal4."""
+    library = GridLibrary(name="sg13g2")
+    library.append(placement_grid())
+    for via, (lower, upper) in VIAS.items():
+        if via == "Via4":
+            continue
+        grid = routing_grid(lower, upper, metal_rules(lower)["width"], metal_rules(upper)["width"], via)
+        grid.name = f"route_{lower}_{upper}".lower()
+        library.append(grid)
+    return library
