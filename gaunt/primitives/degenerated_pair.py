@@ -6,6 +6,7 @@ from gaunt import devices, tech
 from gaunt.primitives.common import ResistorArray, box, pin, substrate_ring, via, via_count, via_stack, wire
 
 TERMINALS = ("c_p", "c_n", "b_p", "b_n", "e_p", "e_n", "sub")
+INNER_NETS = ("mid",)  # the RE midpoint; series joints are re_p_N and re_n_N
 
 # Wire widths and gaps, database units
 COLLECTOR_STRAP = 1200

@@ -1,0 +1,6 @@
+cell: incomplete_nets
+primitive: degenerated_pair
+units: 4
+re_p: {w: 4.5, l: 0.55, series: 2}
+re_n: {w: 4.5, l: 0.55, series: 2}
+nets: {c_p: outp}

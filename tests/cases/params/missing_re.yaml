@@ -1,0 +1,4 @@
+cell: missing_re
+primitive: degenerated_pair
+units: 4
+re_p: {w: 4.5, l: 0.55, series: 2}

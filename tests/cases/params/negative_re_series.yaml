@@ -1,0 +1,5 @@
+cell: degpair_negative_series
+primitive: degenerated_pair
+units: 4
+re_p: {w: 4.5, l: 0.55, series: 2}
+re_n: {w: 4.5, l: 0.55, series: -1}

@@ -1,0 +1,6 @@
+cell: shared_net
+primitive: degenerated_pair
+units: 4
+re_p: {w: 4.5, l: 0.55, series: 2}
+re_n: {w: 4.5, l: 0.55, series: 2}
+nets: {c_p: out, c_n: out, b_p: in_p, b_n: in_n, e_p: tail_p, e_n: tail_n, sub: vee}

@@ -1,0 +1,72 @@
+# Gaunt
+
+Gaunt (Grid-Assembled Units for NPN Tiles) is a library of HBT layout primitives for IHP SG13G2.
+Each primitive places the kit's SG13_dev PCells (npn13G2, rppd, rsil, ptap1) on laygo2 grids and
+routes them on laygo2 routing grids; klayout.db writes the GDS and draws what laygo2 cannot. The
+schematic and the layout of a cell are generated from one parameter file, so LVS holds them together.
+
+The first block is the core of a 2:1 analog multiplexer (`amux_core`) that time-interleaves two
+DACs. Its specification is `signoff/amux_core.limits.toml`, a locked copy that is never edited.
+
+## Set-up and use
+
+Two commands do all the set-up on a fresh machine. Both create `.venv` when it is missing.
+
+| command | what it does |
+|---|---|
+| `make` | builds every view from source and runs every signoff configuration |
+| `make test` | builds the views, runs pytest and every `signoff run`, and prints `signoff/pending` |
+
+CI runs `.ci/run`, which installs what the project uses and calls `make test`. It needs `PDK_ROOT`
+in the environment, pointing at the folder that holds `ihp-sg13g2`. The Makefile sets
+`PDK=ihp-sg13g2`.
+
+Other targets: `make views` (netlists, testbenches and GDS, only what is out of date) and
+`make sim CONFIG=primitives BENCH=gm_eq CORNER=tt` (one testbench while designing).
+
+## Tools
+
+The machine must provide these tools. `.ci/run` stops when one is missing.
+
+| tool | used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC with the kit's KLayout deck, LVS, extraction, testbenches over corners, planted faults |
+| ngspice, Magic, netgen, KLayout | run by `signoff` |
+| Python 3.11 with venv, make, patch, git | build and tests |
+
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every
+failing item is on the pending list `signoff/pending`, which holds everything of the project that
+is not met or not built yet.
+
+Python packages come from PyPI into `.venv` (see `pyproject.toml`): laygo2 0.6.9, klayout, Jinja2,
+PyYAML and pytest. laygo2 imports numpy and matplotlib without declaring them, and the kit's PCell
+library imports psutil, so these are listed too.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| `gaunt/tech/` | SG13G2 for laygo2: layer map and rule values read from the kit, grids, via table |
+| `gaunt/devices.py` | laygo2 templates for the SG13_dev PCells, measured in klayout.db |
+| `gaunt/gds.py` | writes a laygo2 design as GDS with PCell instances |
+| `gaunt/primitives/` | the degenerated pair and the parts it shares (resistor arrays, substrate ring) |
+| `gaunt/build.py`, `gaunt/templates/` | layout, schematic and testbench of a cell from its parameter file |
+| `designs/primitives/` | parameter files of the signed-off primitive cells |
+| `cells/`, `benches/` | generated schematics and testbenches, committed |
+| `signoff/` | signoff configurations, limits and the pending list |
+| `doc/` | design notes, among them the table of design review findings |
+| `tests/` | pytest suite, with its own inputs in `tests/cases/` |
+
+## Cells
+
+| cell | contents | signoff |
+|---|---|---|
+| `degpair_eq` | degenerated pair, 4 npn13G2 (Nx = 1) a side in ABBA order, RE of two rppd units (4.5 um by 0.55 um) a side | `signoff/primitives.toml` |
+| `degpair_uneq` | the same pair with one rppd unit on the n side | `signoff/primitives.toml` |
+| `amux_core` | not built yet | `signoff/amux_core.toml` (SIGNOFF OPEN) |
+
+## CI timing
+
+CI must end within 60 minutes on 2 cores, installs included.
+
+TIMING_TABLE
