@@ -35,7 +35,9 @@ def degenerated_pair(name: str, re_p: ResistorArray, re_n: ResistorArray, units:
     bases on Metal2 below it and emitters on Metal4 below the bases. The ring's Activ, pSD and
     Metal1 are drawn as rectangles on no grid, because laygo2 has no ring.
 
-    nets maps each terminal (c_p, c_n, b_p, b_n, e_p, e_n, sub) to the caller's net name.
+    re_p and re_n give the unit's width and length in um and the series and parallel counts. nets
+    maps each terminal (c_p, c_n, b_p, b_n, e_p, e_n, sub) to the caller's net name. Every
+    coordinate of the returned design is in database units of 1 nm.
     """
     if isinstance(units, bool) or not isinstance(units, int) or units < 4 or units % 2:
         raise ValueError(f"units = {units!r}: a device needs an even number of instances, at least 4")

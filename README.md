@@ -69,4 +69,18 @@ library imports psutil, so these are listed too.
 
 CI must end within 60 minutes on 2 cores, installs included.
 
-TIMING_TABLE
+Stage times of `.ci/run` on a clean clone with an empty HOME, measured on commit d09757b. The
+first column is this machine with 8 cores, the second the same run held to two cores with
+`taskset -c 0,1`.
+
+| stage | 8 cores (s) | 2 cores (s) |
+|---|---|---|
+| install (apt, venv, pip) | 37 | 37 |
+| `make views` | 11 | 10 |
+| pytest | 7 | 7 |
+| `signoff run signoff/primitives.toml` | 16 | 17 |
+| `signoff run signoff/amux_core.toml` | 6 | 4 |
+| whole `.ci/run` | 77 | 75 |
+
+The core is not in CI yet, so these figures hold only for the first cells. The stages are timed again
+when the core lands.
