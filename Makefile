@@ -16,6 +16,8 @@ PRIMITIVES := $(basename $(notdir $(wildcard designs/primitives/*.yaml)))
 SCHEMATICS := $(PRIMITIVES:%=cells/%.spice)
 BENCHES := $(PRIMITIVES:%=benches/%_gm.sp)
 LAYOUTS := $(PRIMITIVES:%=build/gds/%.gds)
+CORE := designs/amux_core/design.yaml
+CORE_BENCHES := $(patsubst gaunt/templates/bench_%.sp.j2,benches/%.sp,$(wildcard gaunt/templates/bench_*.sp.j2))
 CONFIGS := primitives amux_core
 
 CONFIG ?= primitives
@@ -34,7 +36,7 @@ $(VENV)/installed: pyproject.toml
 # VIEWS
 views: netlists layouts
 
-netlists: $(SCHEMATICS) $(BENCHES)
+netlists: $(SCHEMATICS) $(BENCHES) cells/amux_core.spice $(CORE_BENCHES)
 
 layouts: $(LAYOUTS)
 
@@ -43,6 +45,12 @@ cells/%.spice: designs/primitives/%.yaml $(SOURCES) | $(VENV)/installed
 
 benches/%_gm.sp: designs/primitives/%.yaml $(SOURCES) | $(VENV)/installed
 	$(BUILD) bench $< $@
+
+cells/amux_core.spice: $(CORE) $(SOURCES) | $(VENV)/installed
+	$(PYTHON) -m gaunt.core schematic $< $@
+
+benches/%.sp: gaunt/templates/bench_%.sp.j2 $(CORE) $(SOURCES) | $(VENV)/installed
+	$(PYTHON) -m gaunt.core bench:$* $(CORE) $@
 
 build/gds/%.gds: designs/primitives/%.yaml $(SOURCES) | $(VENV)/installed
 	$(BUILD) layout $< $@
