@@ -24,7 +24,7 @@ CONFIG ?= primitives
 BENCH ?= gm_eq
 CORNER ?= tt
 
-.PHONY: all views netlists layouts signoff test pytest pending sim clean
+.PHONY: all views netlists layouts signoff test pytest pending sim levels clean
 
 all: views signoff
 
@@ -58,6 +58,9 @@ build/gds/%.gds: designs/primitives/%.yaml $(SOURCES) | $(VENV)/installed
 # SIGN-OFF
 signoff: views
 	status=0; for config in $(CONFIGS); do signoff run signoff/$$config.toml || status=1; done; exit $$status
+
+levels: cells/amux_core.spice
+	$(PYTHON) -m gaunt.levels $(CORE) cells/amux_core.spice doc/level_plan.rst
 
 sim: views
 	signoff sim signoff/$(CONFIG).toml $(BENCH) --corner $(CORNER)

@@ -29,11 +29,9 @@
 {% endfor %}
 {% endfor %}
 * BIAS
-{{ r('Rref', 'vcc', 'nref', bias.reference) }}
-{{ q('Qref', 'nref', 'vbt', 'tref') }}
+{{ r('Rref', 'vcc', 'vbt', bias.reference) }}
+{{ q('Qref', 'vbt', 'vbt', 'tref') }}
 {{ r('Rtref', 'tref', 'vee', units.tail) }}
-{{ q('Qhelp', 'vcc', 'nref', 'vbt') }}
-{{ r('Rbleed', 'vbt', 'vee', bias.bleed) }}
 {{ r('Rcas1', 'vcc', 'vcas', bias.cascode_top) }}
 {{ r('Rcas2', 'vcas', 'vee', bias.cascode_bottom) }}
 .ends {{ cell }}

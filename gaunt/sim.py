@@ -1,0 +1,63 @@
+"""Plain ngspice runs on the kit's models, for the level plan and the hand figures."""
+
+import os
+import re
+import shutil
+import subprocess
+import tomllib
+from pathlib import Path
+
+from gaunt import tech
+
+LIMITS = Path("signoff/amux_core.limits.toml")
+VALUE = re.compile(r"^\s*([A-Za-z_][\w\[\]().@:-]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corners(limits: Path = LIMITS) -> dict[str, dict]:
+    """The specification's corners by name."""
+    data = tomllib.loads(Path(limits).read_text())
+    return {corner["name"]: corner for corner in data["corner"]}
+
+
+def model_lines(corner: dict) -> list[str]:
+    hbt = {"wcs": "hbt_wcs", "bcs": "hbt_bcs"}.get(corner.get("hbt"), "hbt_typ")
+    res = {"wcs": "res_wcs", "bcs": "res_bcs"}.get(corner.get("res"), "res_typ")
+    # Same shunt as the signoff runs: the slow corner's operating point does not converge without it.
+    return [f".lib cornerHBT.lib {hbt}", f".lib cornerRES.lib {res}", f".temp {corner['temp']}",
+            f".param vdd={corner['vdd']}", ".option rshunt=1e12"]
+
+
+def run(deck: str, folder: Path) -> dict[str, float]:
+    """Runs a deck in its own folder with the kit's .spiceinit and returns every 'name = number' it printed.
+
+    Any ngspice error, or a run that prints no figure, is an error.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    init = tech.kit_root() / "libs.tech" / "ngspice" / ".spiceinit"
+    if not init.is_file():
+        raise tech.KitError(f"{init} does not exist")
+    shutil.copy(init, folder / ".spiceinit")
+    (folder / "deck.sp").write_text(deck)
+    if shutil.which("ngspice") is None:
+        raise SimulationError("ngspice is not on PATH")
+    environment = dict(os.environ, PDK=tech.KIT, OMP_NUM_THREADS="1")
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True,
+                            text=True)
+    log = result.stdout + result.stderr
+    (folder / "ngspice.log").write_text(log)
+    failed = [line for line in log.splitlines() if re.search(r"\berror\b", line, re.IGNORECASE)]
+    if result.returncode != 0 or failed:
+        raise SimulationError(f"ngspice failed in {folder}: {(failed or [f'exit {result.returncode}'])[0]}")
+    values = {}
+    for line in log.splitlines():
+        match = VALUE.match(line)
+        if match:
+            values[match.group(1).lower()] = float(match.group(2))
+    if not values:
+        raise SimulationError(f"ngspice printed no figure in {folder}")
+    return values

@@ -1,0 +1,4 @@
+* Garbled: a device with two nodes.
+.subckt amux_core in1_p in1_n in2_p in2_n clk_p clk_n out_p out_n vcc vee
+XQa out_p clk_p npn13G2 Nx=1 le=0.9u we=0.07u
+.ends amux_core
