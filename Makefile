@@ -24,7 +24,7 @@ CONFIG ?= primitives
 BENCH ?= gm_eq
 CORNER ?= tt
 
-.PHONY: all views netlists layouts signoff test pytest pending sim levels clean
+.PHONY: all views netlists layouts signoff test pytest pending sim levels results clean
 
 all: views signoff
 
@@ -61,6 +61,11 @@ signoff: views
 
 levels: cells/amux_core.spice
 	$(PYTHON) -m gaunt.levels $(CORE) cells/amux_core.spice doc/level_plan.rst
+
+# Run after signoff: the table names the commit that the run was made on.
+results:
+	$(PYTHON) -m gaunt.results signoff/amux_core.limits.toml build/signoff/amux_core/spec/values.csv \
+	  doc/schematic_results.rst --run "signoff run signoff/amux_core.toml, commit $$(git rev-parse --short HEAD)"
 
 sim: views
 	signoff sim signoff/$(CONFIG).toml $(BENCH) --corner $(CORNER)
