@@ -5,11 +5,11 @@ The design review of the Gaunt plan found twelve faults in an earlier version of
 DR12. The plan now carries a fix for each. This note gives, for every finding, the case that failed,
 its severity, the fix and the test or signoff run that holds it.
 
-Only step 1 of the order of work is built. It contains the technology module, the device templates,
-the GDS export and the degenerated pair cells ``degpair_eq`` and ``degpair_uneq``, which are signed
-off in ``signoff/primitives.toml``. The core's configuration ``signoff/amux_core.toml`` has
-``layout = ""`` and ends in SIGNOFF OPEN. Most of the coverage therefore belongs to a later step,
-and each such row names that step and its key in ``signoff/pending``.
+Steps 1 and 2 of the order of work are built: the library's first cells, signed off in
+``signoff/primitives.toml``, and the core's schematic with every testbench, judged on the schematic
+at three corners in ``signoff/amux_core.toml``. The core has no layout yet, so that run ends in
+SIGNOFF OPEN. Coverage that belongs to a later step names that step and its key in
+``signoff/pending``.
 
 Findings
 --------
@@ -42,8 +42,11 @@ Findings
      - high
      - ``clocked`` is a command testbench. It reads ``$SIGNOFF_NETLIST``, takes every npn13G2 with
        its own collector and emitter nodes, and fails when the count differs from the schematic's.
-     - Not covered yet: the test with a netlist one device short, which must fail, step 2
-       (``gaunt:bench:clocked``).
+     - Covered on the schematic: ``clocked`` runs at three corners in ``signoff/amux_core.toml``,
+       and ``test_netlist_one_device_short_exits_nonzero`` and
+       ``test_committed_schematic_one_device_short_fails`` (``tests/test_measure_clocked.py``) fail
+       a netlist one device short. The reader has not yet met a klayout-pex netlist (step 6,
+       ``gaunt:pex:klayout_pex``).
    * - DR3
      - A rule of one pair per ring rejects the switching quad (two pairs) and the lone
        diode-connected reference device, so ``make check-layout`` fails a correct layout.
@@ -70,18 +73,20 @@ Findings
      - The ``dc`` testbench prints the signed gain of each path, and the binding row ``polarity``
        holds it above 0. The planted fault ``gm2_polarity`` must fail that row. The model
        comparison uses the signed gain.
-     - Not covered yet: the signed gain in the ``dc`` testbench and its check against the port
-       contract, step 2 (``gaunt:bench:dc``, ``gaunt:compare:polarity``). The ``gm2_polarity``
-       fault is step 5 (``amux_core:faults:gm2_polarity``) and the test with an inverted model is
-       step 8 (``gaunt:compare:verilog_a``). The row is in the specification and is reported as not
-       measured.
+     - Partly covered: the ``dc`` testbench prints ``gain_dc`` for each path, met on the schematic
+       at three corners (0.48 to 0.53), and ``test_gm2_collectors_crossed_make_input_2_negative``
+       (``tests/test_bench_dc.py``) renders the core with Gm2's switch collectors crossed and gets a
+       negative gain for input 2. Not covered yet: the planted fault ``gm2_polarity``, step 5
+       (``amux_core:faults:gm2_polarity``), and the test with an inverted model, step 8
+       (``gaunt:compare:verilog_a``).
    * - DR6
      - The core compresses by about 0.03 dB at full scale, so a tolerance of 0.3 dB passed both a
        linear model and one with twice the compression.
      - medium
      - Agreement within 30 % or 0.01 dB, whichever is larger.
-     - Not covered yet: tests with a linear and a doubled model, which must fail, step 2
-       (``gaunt:compare:compression``).
+     - Covered: the ``large`` post script compares the transient compression with the one from the
+       swept DC transfer curve and fails outside 30 % or 0.01 dB. ``test_linear_or_doubled_curve_fails``
+       (``tests/test_measure_large.py``) fails a linear and a doubled curve for each input.
    * - DR7
      - The typical -6.9 dB became about -7.3 dB at the slow corner and about -7.5 dB with 2 ohm of
        emitter wiring, below the -7 dB limit. With RL in rsil and RE in rppd the gain moved by
@@ -90,9 +95,10 @@ Findings
      - The gain is centred at -6.0 dB at the typical corner, RL and RE are built from one rppd
        unit, 0.3 dB is kept for wiring, and the schematic shows 0.4 dB of margin at the slow and
        fast corners.
-     - Not covered yet: the ``ac`` testbench on the schematic at three corners, step 2
-       (``gaunt:bench:ac``). RE is already built from the rppd unit in the degenerated pair. The RL
-       arrays are step 3 (``gaunt:primitive:load_arrays``).
+     - Covered on the schematic: the ``ac`` testbench at three corners gives -6.05 dB at the
+       typical corner, -6.53 dB at the slow corner and -5.73 dB at the fast one (margins 0.47 dB
+       and 0.73 dB, ``doc/schematic_results.rst``). RL and RE are one rppd unit. Not covered yet:
+       the gain after extraction, step 4 (``gaunt:layout:amux_core``).
    * - DR8
      - With a 520 mV sine clock the switches steer for only 47 to 64 degrees of each half period,
        and the sample at 80 % of the half period fell into the next transition. The error was 18 %
@@ -100,17 +106,21 @@ Findings
      - medium
      - The clock is the limited trapezoid of a 60 GHz buffer (520 mV, 5.8 ps edges), set in
        ``design.yaml``. The sample is taken at the middle of each output symbol.
-     - Not covered yet: the settle testbench at three corners, step 2 (``gaunt:bench:settle``),
-       with its comparison against a synthetic first-order step (``gaunt:compare:settle_error``).
+     - Covered on the schematic: the settle testbench at three corners gives 2.0 %, 4.1 % and
+       1.1 % (typical, slow, fast), sampled midway between the output's zero crossings.
+       ``test_first_order_step_gives_the_hand_error`` (``tests/test_measure_settle.py``) holds the
+       measurement to a synthetic first-order step within 0.2 points.
    * - DR9
      - Single Nx = 4 Gm and tail devices gave 16 mV of offset at 3 sigma over 40 samples, because
        the kit's mismatch model gives each instance the same spread whatever its Nx.
      - medium
      - Gm and tail devices are parallel single-emitter instances in a common-centroid pattern, at
        least 4 per Gm device and 8 per tail, with about 0.3 V across each tail resistor.
-     - Not covered yet: the offset testbench with 40 mismatch samples, step 2
-       (``gaunt:bench:offset``). The degenerated pair already builds each side from four Nx = 1
-       devices. The tails come with the core's schematic.
+     - Covered on the schematic: the offset testbench over 40 mismatch samples gives 9.1 mV at
+       3 sigma, the worse of the two selections. The Gm devices are four Nx = 1 instances a side
+       and each tail eight, each over its own 0.3 V resistor. The load resistors set most of the
+       offset, so the rppd unit was made 3.6 um wide. The common-centroid placement comes with the
+       layout, step 4.
    * - DR10
      - 20 clock periods covered only part of a 1 GHz input period, so one Gm device stopped 5 mV
        short of its full-scale VCE. The +600 mV settle stimulus took the low-side Gm VCE about 42 mV
@@ -118,8 +128,9 @@ Findings
      - high
      - ``clocked`` runs 30 periods (one whole input period after two settling periods) and also
        static inputs at +600 and -600 mV both ways round, printing ``vce_max_v`` for each.
-     - Not covered yet: the ``clocked`` testbench at three corners, step 2
-       (``gaunt:bench:clocked``).
+     - Covered on the schematic: ``clocked`` runs the 30-period sine case and both static cases at
+       three corners and prints ``vce_max_v`` for each. The largest is 1.419 V, in the static cases,
+       50 mV above the sine case.
    * - DR11
      - The 50 ohm port and termination halve the source voltage at the pins, so the transient
        testbenches put 0.5 V at the pins for a 1 V full scale. VCE read 108 mV low and compression
@@ -127,8 +138,9 @@ Findings
      - high
      - Full scale is 1 V differential peak-to-peak at the pins. The transient testbenches drive
        the pins directly and print the swing measured there.
-     - Not covered yet: the test that holds the measured swing to 1.0 V within 1 %, step 2
-       (``gaunt:bench:large``).
+     - Covered: every transient testbench drives the pins and prints the swing there, and its
+       script fails outside 1 % (``test_swing_limit`` in ``tests/test_measure_large.py``,
+       ``test_sine_swing_at_the_pins`` in ``tests/test_measure_clocked.py``).
    * - DR12
      - A quad that draws its base straps in a fixed crossed pattern either rejects the swapped pair
        of ``clock_polarity`` or ignores it. The fault copy then fails in the build or in LVS, which
@@ -262,6 +274,11 @@ Note that RL and RE are built from one rppd unit, so a wider unit widens RE too,
 change to keep 47.3 ohm. The current-density check is to hold every load resistor at its largest
 continuous current (``gaunt:check:current_density``, step 5).
 
+The core's schematic takes the fix. RL is five rppd units of 3.6 um in parallel, 18 um wide in all.
+In the level plan (``doc/level_plan.rst``) the most heavily loaded resistor carries 9.0 mA at the fast
+corner with the static 600 mV input (out_n at -0.403 V across 45 ohm), which is 0.50 mA/um. The
+check itself is not built yet.
+
 Case 2. Input common mode over temperature
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -309,3 +326,9 @@ held. With the clock common mode held, the Gm VCE rises toward the 1.5 V limit o
 the fast corner and falls toward saturation at the slow corner, where the supply is lowest. The
 binding testbenches at the least and greatest input and clock common modes of each corner, with the
 driver's VBE drift included, are not written yet (``gaunt:bench:common_mode_range``).
+
+For the core as designed, the level plan gives a largest VCE of 1.419 V, on the Gm device whose input
+is low in the static case. That VCE is the clock's high level less the input level, so a 50 mV fall
+of the input common mode at -40 C with the clock held would put it near 1.47 V, inside the limit but
+with little margin, and 80 mV the other way at 125 C takes it from the tails. These are estimates
+from the level plan. The case stays open until the testbenches run at the extreme common modes.
