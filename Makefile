@@ -23,6 +23,7 @@ CONFIGS := primitives amux_core
 CONFIG ?= primitives
 BENCH ?= gm_eq
 CORNER ?= tt
+SIM_FLAGS ?=
 
 .PHONY: all views netlists layouts signoff test pytest pending sim levels results clean
 
@@ -68,7 +69,7 @@ results:
 	  doc/schematic_results.rst --run "signoff run signoff/amux_core.toml, commit $$(git rev-parse --short HEAD)"
 
 sim: views
-	signoff sim signoff/$(CONFIG).toml $(BENCH) --corner $(CORNER)
+	signoff sim signoff/$(CONFIG).toml $(BENCH) --corner $(CORNER) $(SIM_FLAGS)
 
 # TESTS
 pytest: | $(VENV)/installed

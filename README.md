@@ -21,8 +21,14 @@ CI runs `.ci/run`, which installs what the project uses and calls `make test`. I
 in the environment, pointing at the folder that holds `ihp-sg13g2`. The Makefile sets
 `PDK=ihp-sg13g2`.
 
-Other targets: `make views` (netlists, testbenches and GDS, only what is out of date) and
-`make sim CONFIG=primitives BENCH=gm_eq CORNER=tt` (one testbench while designing).
+Other targets:
+
+| target | what it does |
+|---|---|
+| `make views` | netlists, testbenches and GDS, only what is out of date |
+| `make sim CONFIG=amux_core BENCH=ac CORNER=tt SIM_FLAGS=--schematic` | one testbench while designing, on the schematic until the core has a layout |
+| `make levels` | the core's level plan, `doc/level_plan.rst` |
+| `make results` | the result table `doc/schematic_results.rst` from the last `signoff run signoff/amux_core.toml` |
 
 ## Tools
 
@@ -39,7 +45,7 @@ failing item is on the pending list `signoff/pending`, which holds everything of
 is not met or not built yet.
 
 Python packages come from PyPI into `.venv` (see `pyproject.toml`): laygo2 0.6.9, klayout, Jinja2,
-PyYAML and pytest. laygo2 imports numpy and matplotlib without declaring them, and the kit's PCell
+PyYAML, spicelib, scikit-rf, sympy and pytest. laygo2 imports numpy and matplotlib without declaring them, and the kit's PCell
 library imports psutil, so these are listed too.
 
 ## Layout of the repository
@@ -51,6 +57,9 @@ library imports psutil, so these are listed too.
 | `gaunt/gds.py` | writes a laygo2 design as GDS with PCell instances |
 | `gaunt/primitives/` | the degenerated pair and the parts it shares (resistor arrays, substrate ring) |
 | `gaunt/build.py`, `gaunt/templates/` | layout, schematic and testbench of a cell from its parameter file |
+| `gaunt/core.py`, `designs/amux_core/` | the AMUX core's design file, schematic and testbenches |
+| `gaunt/measure/` | the testbenches' scripts (S-parameters, compression, settling, eye, VCE) |
+| `gaunt/sim.py`, `gaunt/levels.py`, `gaunt/hand.py`, `gaunt/results.py` | plain ngspice runs, level plan, hand figures, result table |
 | `designs/primitives/` | parameter files of the signed-off primitive cells |
 | `cells/`, `benches/` | generated schematics and testbenches, committed |
 | `signoff/` | signoff configurations, limits and the pending list |
@@ -63,7 +72,7 @@ library imports psutil, so these are listed too.
 |---|---|---|
 | `degpair_eq` | degenerated pair, 4 npn13G2 (Nx = 1) a side in ABBA order, RE of two rppd units (4.5 um by 0.55 um) a side | `signoff/primitives.toml` |
 | `degpair_uneq` | the same pair with one rppd unit on the n side | `signoff/primitives.toml` |
-| `amux_core` | not built yet | `signoff/amux_core.toml` (SIGNOFF OPEN) |
+| `amux_core` | the AMUX core's schematic with internal bias, every testbench, judged on the schematic; no layout yet | `signoff/amux_core.toml` (SIGNOFF OPEN) |
 
 ## CI timing
 
