@@ -169,9 +169,11 @@ def template(cellname: str) -> DeviceTemplate:
     return DeviceTemplate(cellname)
 
 
-def rppd_resistance(w: float, l: float, temp: float = 27.0) -> float:
-    """Nominal rppd resistance in ohm at the typical corner, from the kit's model card."""
-    weff = w + 0.006
-    sheet = 260.0
-    heads = 2 * 35e-6 / (w * 1e-6)
-    return sheet * l / weff + heads
+RPPD_SHEET = 260.0     # ohm/sq, typical
+RPPD_HEAD = 35e-6      # ohm m, each contact head
+RPPD_WIDTH_GROWTH = 0.006  # um
+
+
+def rppd_resistance(w: float, l: float) -> float:  # noqa: E741
+    """Typical rppd resistance in ohm of one unbent resistor, w and l in um, with the typical model's values."""
+    return RPPD_SHEET * l / (w + RPPD_WIDTH_GROWTH) + 2 * RPPD_HEAD / (w * 1e-6)

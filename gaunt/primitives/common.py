@@ -29,25 +29,6 @@ class ResistorArray:
                 raise ValueError(f"resistor {name} = {value!r} must be a whole number of units, at least 1")
         devices.resistor_params(self.kind, self.w, self.l)
 
-    @property
-    def unit_ohm(self) -> float:
-        return devices.rppd_resistance(self.w, self.l) if self.kind == "rppd" else None
-
-    @property
-    def ohm(self) -> float:
-        return self.unit_ohm * self.series / self.parallel
-
-    def spice(self, name: str, plus: str, minus: str, bulk: str) -> list[str]:
-        """Netlist lines of the array, one kit resistor a unit, with inner nodes named after the array."""
-        lines = []
-        for group in range(self.series):
-            left = plus if group == 0 else f"{name}_{group}"
-            right = minus if group == self.series - 1 else f"{name}_{group + 1}"
-            for unit in range(self.parallel):
-                lines.append(f"X{name}_{group}_{unit} {left} {right} {bulk} {self.kind} "
-                             f"w={devices.microns(self.w)} l={devices.microns(self.l)}")
-        return lines
-
 
 def box(design, metal: str, x0: int, y0: int, x1: int, y1: int, purpose: str = "drawing") -> Rect:
     x0, x1 = sorted((int(x0), int(x1)))

@@ -90,10 +90,10 @@ VIAS = {"Via1": ("Metal1", "Metal2"), "Via2": ("Metal2", "Metal3"), "Via3": ("Me
 
 
 def metal_rules(metal: str) -> dict[str, int]:
-    """Width, space, enclosure of the via below (side and end) for one metal, in database units."""
+    """Least width and space of one metal, in database units."""
     if metal == "Metal1":
-        return {"width": rule("M1.a"), "space": rule("M1.b"), "area": 0}
-    return {"width": rule("Mn.a"), "space": rule("Mn.b"), "area": 0}
+        return {"width": rule("M1.a"), "space": rule("M1.b")}
+    return {"width": rule("Mn.a"), "space": rule("Mn.b")}
 
 
 def via_rules(via: str) -> dict[str, int]:
