@@ -83,6 +83,43 @@ def pin(design, metal: str, net: str, x0: int, y0: int, x1: int, y1: int) -> Pin
     return shape
 
 
+# PARAMETER VALUES
+RESISTOR_KEYS = {"w", "l", "series", "parallel", "kind"}
+
+
+def parse_resistor(key: str, value) -> ResistorArray:
+    if not isinstance(value, dict) or set(value) - RESISTOR_KEYS:
+        raise ValueError(f"{key} takes only {', '.join(sorted(RESISTOR_KEYS))}")
+    try:
+        return ResistorArray(**value)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"{key}: {error}") from None
+
+
+def parse_nets(given, terminals: tuple[str, ...], inner: tuple[str, ...] = (), inner_prefixes: tuple[str, ...] = ()) -> dict:
+    """The caller's net for every terminal: all named, each name distinct and not an inner node."""
+    if given is None:
+        return {terminal: terminal for terminal in terminals}
+    if not isinstance(given, dict) or set(given) != set(terminals):
+        raise ValueError(f"nets must name exactly {', '.join(terminals)}")
+    names = list(given.values())
+    for name in names:
+        if not isinstance(name, str) or not name.isidentifier():
+            raise ValueError(f"net name {name!r} is not a plain name")
+        if name in inner or (inner_prefixes and name.startswith(inner_prefixes)):
+            raise ValueError(f"net name {name} is an inner node of the cell")
+    if len(set(names)) != len(names):
+        raise ValueError("nets names one net for two terminals")
+    return dict(given)
+
+
+def parse_whole(key: str, value, least: int = 1, even: bool = False) -> int:
+    if isinstance(value, bool) or not isinstance(value, int) or value < least or (even and value % 2):
+        kind = "an even whole number" if even else "a whole number"
+        raise ValueError(f"{key} = {value!r}; it must be {kind}, at least {least}")
+    return value
+
+
 # SUBSTRATE RING
 RING_WIDTH = 1000
 PSD_ENCLOSURE = 100  # pSD around the ring's Activ

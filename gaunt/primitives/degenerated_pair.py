@@ -3,10 +3,39 @@
 from laygo2.object.database import Design
 
 from gaunt import devices, tech
-from gaunt.primitives.common import ResistorArray, box, pin, substrate_ring, via, via_count, via_stack, wire
+from gaunt.primitives.common import (ResistorArray, box, parse_nets, parse_resistor, parse_whole, pin,
+                                     substrate_ring, via, via_count, via_stack, wire)
 
 TERMINALS = ("c_p", "c_n", "b_p", "b_n", "e_p", "e_n", "sub")
 INNER_NETS = ("mid",)  # the RE midpoint; series joints are re_p_N and re_n_N
+
+# PARAMETER FILE
+KEYS = {"units", "re_p", "re_n", "nets"}
+REQUIRED = {"re_p", "re_n"}
+BENCH = {"template": "pair_gm.sp.j2", "title": "transconductance",
+         "levels": {"tail_ma": 5, "collector_v": -1.5, "base_v": -2.0, "step_v": 0.01}}
+
+
+def parse(data: dict) -> dict:
+    data["units"] = parse_whole("units", data.get("units", 4), least=4, even=True)
+    data["re_p"] = parse_resistor("re_p", data["re_p"])
+    data["re_n"] = parse_resistor("re_n", data["re_n"])
+    data["nets"] = parse_nets(data.get("nets"), TERMINALS, INNER_NETS, ("re_p_", "re_n_"))
+    return data
+
+
+def layout(data: dict) -> Design:
+    return degenerated_pair(data["cell"], data["re_p"], data["re_n"], units=data["units"], nets=data["nets"])
+
+
+def schematic(data: dict) -> tuple[str, dict]:
+    nets = data["nets"]
+    return "degenerated_pair.spice.j2", {"cell": data["cell"], "ports": [nets[t] for t in TERMINALS], "nets": nets,
+                                        "units": data["units"], "resistors": {"p": data["re_p"], "n": data["re_n"]}}
+
+
+def bench(data: dict) -> tuple[str, dict]:
+    return BENCH["template"], {"cell": data["cell"], **BENCH["levels"]}
 
 # Wire widths and gaps, database units
 COLLECTOR_STRAP = 1200
