@@ -14,7 +14,7 @@ SOURCES := $(wildcard gaunt/*.py gaunt/*/*.py gaunt/templates/*.j2)
 
 PRIMITIVES := $(basename $(notdir $(wildcard designs/primitives/*.yaml)))
 SCHEMATICS := $(PRIMITIVES:%=cells/%.spice)
-BENCHES := $(PRIMITIVES:%=benches/%_gm.sp)
+BENCHES := $(PRIMITIVES:%=benches/primitives/%.sp)
 LAYOUTS := $(PRIMITIVES:%=build/gds/%.gds)
 CORE := designs/amux_core/design.yaml
 CORE_BENCHES := $(patsubst gaunt/templates/bench_%.sp.j2,benches/%.sp,$(wildcard gaunt/templates/bench_*.sp.j2))
@@ -44,7 +44,7 @@ layouts: $(LAYOUTS)
 cells/%.spice: designs/primitives/%.yaml $(SOURCES) | $(VENV)/installed
 	$(BUILD) schematic $< $@
 
-benches/%_gm.sp: designs/primitives/%.yaml $(SOURCES) | $(VENV)/installed
+benches/primitives/%.sp: designs/primitives/%.yaml $(SOURCES) | $(VENV)/installed
 	$(BUILD) bench $< $@
 
 cells/amux_core.spice: $(CORE) $(SOURCES) | $(VENV)/installed
