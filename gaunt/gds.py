@@ -67,6 +67,10 @@ class Writer:
         for rect in design.rects.values():
             name, purpose = rect.layer
             top.shapes(self.index(name, purpose)).insert(rect_box(rect))
+        for text in design.texts.values():
+            name, purpose = text.layer
+            x, y = (int(value) for value in np.asarray(text.xy)[0])
+            top.shapes(self.index(name, purpose)).insert(db.Text(text.text, db.Trans(x, y)))
         for pin in design.pins.values():
             name, _ = pin.layer
             box = rect_box(pin)

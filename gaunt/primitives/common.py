@@ -3,7 +3,7 @@
 from dataclasses import dataclass
 
 import numpy as np
-from laygo2.object.physical import Pin, Rect
+from laygo2.object.physical import Pin, Rect, Text
 
 from gaunt import devices, tech
 
@@ -73,6 +73,13 @@ def via_count(span: int, via_name: str = "Via2") -> int:
     end = max(rules["below"][1], rules["above"][1])
     room = span - 2 * end + rules["space"]
     return max(1, room // (rules["size"] + rules["space"]))
+
+
+def label(design, name: str, x: int, y: int) -> Text:
+    """The instance name on the TEXT layer at a device's centre, which the layout checks read."""
+    text = Text(xy=np.array([[int(x), int(y)], [int(x), int(y)]]), layer=["TEXT", "drawing"], text=name)
+    design.append(text)
+    return text
 
 
 def pin(design, metal: str, net: str, x0: int, y0: int, x1: int, y1: int) -> Pin:

@@ -3,7 +3,7 @@
 from laygo2.object.database import Design
 
 from gaunt import devices, tech
-from gaunt.primitives.common import (ResistorArray, box, parse_nets, parse_resistor, parse_whole, pin,
+from gaunt.primitives.common import (ResistorArray, box, label, parse_nets, parse_resistor, parse_whole, pin,
                                      substrate_ring, via, via_count, via_stack, wire)
 
 TERMINALS = ("c_p", "c_n", "b_p", "b_n", "e_p", "e_n", "sub")
@@ -109,18 +109,20 @@ def degenerated_pair(name: str, re_p: ResistorArray, re_n: ResistorArray, units:
         emitter = inst.pins["E"].xy
         x = (int(collector[0][0]) + int(collector[1][0])) // 2
 
+        # Every strap runs to the outer bus, so both nets of a pair have equal lengths on every layer.
         bus = c_bus[side]
-        wire(design, collector_grid, (x, int(collector[0][1])), (x, bus + COLLECTOR_BUS))
+        wire(design, collector_grid, (x, int(collector[0][1])), (x, c_bus["B"] + COLLECTOR_BUS))
         via(design, "Via1", x, bus + COLLECTOR_BUS // 2, via_count(COLLECTOR_STRAP, "Via1"),
             via_count(COLLECTOR_BUS, "Via1"))
 
         bus = b_bus[side]
-        wire(design, base_grid, (x, bus), (x, int(base[1][1])))
+        wire(design, base_grid, (x, b_bus["B"]), (x, int(base[1][1])))
         via(design, "Via1", x, bus + BASE_BUS // 2, via_count(BASE_STRAP, "Via1"), 1)
 
         bus = e_bus[side]
         pad_bottom, pad_top = int(emitter[0][1]), int(emitter[1][1])
-        wire(design, emitter_grid, (x, bus), (x, pad_top))
+        wire(design, emitter_grid, (x, e_bus["B"]), (x, pad_top))
+        label(design, inst.name, x, (pad_bottom + pad_top) // 2)
         count = via_count(EMITTER_STRAP)
         via(design, "Via2", x, (pad_bottom + pad_top) // 2, count, via_count(pad_top - pad_bottom))
         via(design, "Via3", x, bus + EMITTER_BUS // 2, count, via_count(EMITTER_BUS, "Via3"))
@@ -143,7 +145,7 @@ def degenerated_pair(name: str, re_p: ResistorArray, re_n: ResistorArray, units:
         x0, y0, x1, y1 = block["start"]
         x = (x0 + x1) // 2
         bus = e_bus[side]
-        wire(design, emitter_grid, (x, bus), (x, y1))
+        wire(design, emitter_grid, (x, e_bus["B"]), (x, y1))
         via_stack(design, "Metal1", "Metal3", x, (y0 + y1) // 2, via_count(EMITTER_STRAP), 1)
         via(design, "Via3", x, bus + EMITTER_BUS // 2, via_count(EMITTER_STRAP, "Via3"),
             via_count(EMITTER_BUS, "Via3"))
