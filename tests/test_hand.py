@@ -63,7 +63,9 @@ def test_operating_point_without_a_value_fails(missing):
 def typical(tmp_path_factory):
     design = core.load(DESIGN)
     corner = hand.sim.corners()["tt"]
-    values = hand.sim.run(hand.deck(design, "cells/amux_core.spice", corner), tmp_path_factory.mktemp("hand"))
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setenv("PDK", "ihp-sg13g2")
+        values = hand.sim.run(hand.deck(design, "cells/amux_core.spice", corner), tmp_path_factory.mktemp("hand"))
     return hand.figures(design, values, corner["temp"]), values
 
 

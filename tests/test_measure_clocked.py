@@ -193,8 +193,8 @@ def test_cases_follow_the_interface():
     interface = core.load(Path("designs/amux_core/design.yaml"))["interface"]
     period = 1e-9 / interface["clock"]["frequency_ghz"]
 
-    cases = clocked.cases(interface)
-    edges = clocked.clock(interface)
+    cases = clocked.cases(interface, clocked.common_modes(interface))
+    edges = clocked.clock(interface, interface["clock_cm_v"])
 
     assert cases["sine"]["periods"] == 30
     assert cases["sine"]["periods"] * period == pytest.approx(2 * period + 1e-9)
@@ -205,17 +205,42 @@ def test_cases_follow_the_interface():
     assert float(high["in1_p"]) - float(high["in1_n"]) == pytest.approx(interface["static_v"])
     assert float(high["in2_p"]) - float(high["in2_n"]) == pytest.approx(-interface["static_v"])
     assert (low["in1_p"], low["in2_p"]) == (high["in2_p"], high["in1_p"])
+    assert float(high["in1_p"]) + float(high["in1_n"]) == pytest.approx(2 * interface["input_cm_v"])
+    assert float(edges["high"]) + float(edges["low"]) == pytest.approx(2 * interface["clock_cm_v"])
 
 
-def pins(first: np.ndarray, second: np.ndarray) -> dict:
-    return {"time": np.arange(first.size), "in1_p": first / 2, "in1_n": -first / 2,
-            "in2_p": second / 2, "in2_n": -second / 2}
+@pytest.mark.parametrize("drift, skew", [(0.08, 0.05), (-0.05, -0.05), (0.0, 0.05)])
+def test_cases_move_with_drift_and_skew(drift, skew):
+    interface = core.load(Path("designs/amux_core/design.yaml"))["interface"]
+    levels = clocked.common_modes(interface, drift, skew)
+
+    held = clocked.cases(interface, levels)["static_in1_low"]["inputs"]
+    edges = clocked.clock(interface, levels["clock"])
+
+    assert levels["input"] == pytest.approx(interface["input_cm_v"] + drift - skew / 2)
+    assert levels["clock"] == pytest.approx(interface["clock_cm_v"] + drift + skew / 2)
+    gap = interface["clock_cm_v"] - interface["input_cm_v"]
+    assert levels["clock"] - levels["input"] == pytest.approx(gap + skew)
+    for pair in ("in1", "in2"):
+        assert (float(held[f"{pair}_p"]) + float(held[f"{pair}_n"])) / 2 == pytest.approx(levels["input"])
+    assert (float(edges["high"]) + float(edges["low"])) / 2 == pytest.approx(levels["clock"])
+    assert float(edges["high"]) - float(edges["low"]) == pytest.approx(interface["clock"]["swing_vpp"] / 2)
+
+
+LEVELS = {"input": -2.34, "clock": -1.35}
+
+
+def pins(first: np.ndarray, second: np.ndarray, levels: dict = LEVELS) -> dict:
+    clock = 0.13 * np.sign(np.sin(np.arange(first.size)))
+    return {"time": np.arange(first.size), "in1_p": levels["input"] + first / 2, "in1_n": levels["input"] - first / 2,
+            "in2_p": levels["input"] + second / 2, "in2_n": levels["input"] - second / 2,
+            "clk_p": levels["clock"] + clock, "clk_n": levels["clock"] - clock}
 
 
 @pytest.mark.parametrize("scale, passes", [(0.995, True), (0.989, False), (1.011, False)])
 def test_sine_swing_at_the_pins(scale, passes):
     wave = 0.5 * scale * np.sin(np.linspace(0, 2 * np.pi, 401))
-    traces, case = pins(wave, -wave), {"swing": 1.0}
+    traces, case = pins(wave, -wave), {"swing": 1.0, "common_modes": LEVELS}
 
     if passes:
         assert clocked.input_swings(traces, case) == [pytest.approx(scale), pytest.approx(scale)]
@@ -226,13 +251,52 @@ def test_sine_swing_at_the_pins(scale, passes):
 
 @pytest.mark.parametrize("level, passes", [(0.595, True), (0.593, False)])
 def test_static_level_at_the_pins(level, passes):
-    traces, case = pins(np.full(5, level), np.full(5, -0.6)), {"levels": (0.6, -0.6)}
+    traces, case = pins(np.full(5, level), np.full(5, -0.6)), {"levels": (0.6, -0.6), "common_modes": LEVELS}
 
     if passes:
         clocked.input_swings(traces, case)
     else:
         with pytest.raises(MeasureError, match="input 1"):
             clocked.input_swings(traces, case)
+
+
+@pytest.mark.parametrize("pair", ["in1", "in2", "clk"])
+@pytest.mark.parametrize("offset, passes", [(0.0009, True), (0.0011, False), (-0.0009, True), (-0.0011, False)])
+def test_common_mode_at_the_pins(pair, offset, passes):
+    wave = 0.5 * np.sin(np.linspace(0, 2 * np.pi, 401))
+    traces, case = pins(wave, -wave), {"swing": 1.0, "common_modes": LEVELS}
+    for side in ("p", "n"):
+        traces[f"{pair}_{side}"] = traces[f"{pair}_{side}"] + offset * (np.arange(wave.size) == 200)
+
+    if passes:
+        clocked.input_swings(traces, case)
+    else:
+        with pytest.raises(MeasureError, match={"in1": "input 1", "in2": "input 2", "clk": "clock"}[pair]
+                           + ": common mode"):
+            clocked.input_swings(traces, case)
+
+
+def test_nominal_traces_fail_against_shifted_levels():
+    wave = np.full(5, 0.6)
+    shifted = {"input": LEVELS["input"] + 0.025, "clock": LEVELS["clock"] - 0.025}
+
+    with pytest.raises(MeasureError, match="input 1: common mode -2.34 V at the pins, not -2.315 V"):
+        clocked.input_swings(pins(wave, -wave), {"levels": (0.6, -0.6), "common_modes": shifted})
+
+
+@pytest.mark.parametrize("environment, shifts", [
+    ({}, (0.0, 0.0)),
+    ({"SIGNOFF_CM_SKEW": "-0.05"}, (0.0, -0.05)),
+    ({"SIGNOFF_CM_DRIFT": "0.08", "SIGNOFF_CM_SKEW": "5e-2"}, (0.08, 0.05)),
+])
+def test_shifts_from_the_environment(environment, shifts):
+    assert clocked.shifts(environment) == pytest.approx(shifts)
+
+
+@pytest.mark.parametrize("text", ["0.04V", "", "nan", "-inf", "zero"])
+def test_garbled_shift_fails(text):
+    with pytest.raises(MeasureError, match="SIGNOFF_CM_DRIFT=.* is not a number of volts"):
+        clocked.shifts({"SIGNOFF_CM_DRIFT": text, "SIGNOFF_CM_SKEW": "0"})
 
 
 # RUNS
@@ -293,8 +357,8 @@ def test_static_case_agrees_with_operating_points(spice_folder):
     interface = design["interface"]
     schematic = Path("cells/amux_core.spice")
     found = clocked.devices(schematic, CELL)
-    case = clocked.cases(interface)["static_in1_high"]
-    edges = clocked.clock(interface)
+    case = clocked.cases(interface, clocked.common_modes(interface))["static_in1_high"]
+    edges = clocked.clock(interface, interface["clock_cm_v"])
 
     vce, _, _, current, _ = clocked.run_case("static_in1_high", case, design, found, spice_folder,
                                              spice_folder / "header.spice", schematic)

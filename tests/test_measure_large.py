@@ -38,23 +38,34 @@ def write_curve(path: Path, gain: float, cubic: float) -> None:
     np.savetxt(path, rows, fmt="%.12e", header=" ".join(large.SWEEP), comments="")
 
 
-@pytest.fixture(scope="session")
-def stand_in_run(tmp_path_factory):
-    """The rendered large deck run on a stand-in cell whose inputs pass through known cubics."""
+def simulate(tmp_path_factory, shifts: dict[str, float]) -> Path:
+    """The rendered large deck run on a stand-in cell whose inputs pass through known cubics.
+
+    Shifts are written after the deck body as well, where signoff writes them.
+    """
     folder = tmp_path_factory.mktemp("large")
     bench = core.bench(core.load(REPOSITORY / DESIGN), DESIGN, "large", folder / "bench.sp")
     body = bench.read_text().split("\n", 1)[1]
     values = f"gain1={GAIN} gain2={GAIN} cubic1={CUBIC[1]} cubic2={CUBIC[2]}"
+    rows = "".join(f".param {name}={value}\n" for name, value in shifts.items())
+    deck = body.replace("\n.end\n", f"\n{rows}.end\n") if rows else body
     (folder / "run.sp").write_text(f"* large testbench on a stand-in cell\n.param vdd=4.5 {values}\n"
-                                   f".include {CASES / 'cubic.spice'}\n{body}")
+                                   f".include {CASES / 'cubic.spice'}\n{deck}")
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
     errors = [line for line in (result.stdout + result.stderr).splitlines() if "error" in line.lower()]
     assert result.returncode == 0 and not errors, errors or result.stderr
     return folder
 
 
+@pytest.fixture(scope="session")
+def stand_in_run(tmp_path_factory):
+    return simulate(tmp_path_factory, {})
+
+
 @pytest.fixture
-def run(stand_in_run, tmp_path) -> Path:
+def run(stand_in_run, tmp_path, monkeypatch) -> Path:
+    for name in ("SIGNOFF_CM_DRIFT", "SIGNOFF_CM_SKEW"):
+        monkeypatch.delenv(name, raising=False)
     return Path(shutil.copytree(stand_in_run, tmp_path / "run"))
 
 
@@ -138,6 +149,44 @@ def test_swing_limit(run, drive, scale, passes):
     else:
         with pytest.raises(MeasureError, match="peak-to-peak at the pins"):
             large.measure(run, 1.0)
+
+
+# COMMON MODES AT THE PINS
+@pytest.mark.parametrize("column", ["input_cm", "clock_cm"])
+@pytest.mark.parametrize("offset, passes", [(0.0009, True), (0.0011, False), (-0.0009, True), (-0.0011, False)])
+@pytest.mark.parametrize("name", ["large_small_in1.txt", "large_full_in2.txt"])
+def test_common_mode_limit(run, name, column, offset, passes):
+    path = run / name
+    wave = np.loadtxt(path, skiprows=1)
+    wave[len(wave) // 2, large.TRANSIENT.index(column)] += offset
+    np.savetxt(path, wave, fmt="%.12e", header=" ".join(large.TRANSIENT), comments="")
+
+    if passes:
+        large.measure(run, 1.0)
+    else:
+        with pytest.raises(MeasureError, match=f"{name}: {column[:5]} common mode"):
+            large.measure(run, 1.0)
+
+
+def test_nominal_run_fails_against_shifted_levels(run, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CM_DRIFT", "0.08")
+    monkeypatch.setenv("SIGNOFF_CM_SKEW", "-0.05")
+
+    with pytest.raises(MeasureError, match="input common mode -2.34 V at the pins, not -2.235 V"):
+        large.measure(run, 1.0)
+
+
+def test_shifted_run_is_judged_at_its_own_levels(tmp_path_factory, monkeypatch):
+    folder = simulate(tmp_path_factory, {"cm_drift": 0.08, "cm_skew": -0.05})
+    monkeypatch.setenv("SIGNOFF_CM_DRIFT", "0.08")
+    monkeypatch.setenv("SIGNOFF_CM_SKEW", "-0.05")
+
+    result = figures(large.measure(folder, 1.0))
+
+    assert result[0][1] == pytest.approx(hand_compression(GAIN, CUBIC[1]), abs=2e-4)
+    monkeypatch.delenv("SIGNOFF_CM_DRIFT")
+    with pytest.raises(MeasureError, match="input common mode -2.235 V at the pins, not -2.315 V"):
+        large.measure(folder, 1.0)
 
 
 # BROKEN INPUTS

@@ -1,4 +1,5 @@
 import argparse
+import math
 import os
 import re
 import subprocess
@@ -21,6 +22,8 @@ SETTLE_PERIODS = 2
 STATIC_PERIODS = 6
 SKIPPED_PERIODS = 1             # start-up transient left out of every figure
 SWING_TOLERANCE = 0.01          # share of the intended level at the pins
+LEVEL_TOLERANCE = 1e-3          # common modes at the pins, V
+SHIFTS = ("SIGNOFF_CM_DRIFT", "SIGNOFF_CM_SKEW")
 SPICE_ERROR = re.compile(r"^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
                          r"timestep too small|no such command|no such vector|is not a valid .* line|"
                          r"undefined parameter|unable to open|unable to find definition|"
@@ -239,19 +242,42 @@ def average_current(traces: dict[str, np.ndarray], source: str = "vee") -> float
 
 
 # STIMULUS
-def clock(interface: dict) -> dict[str, str]:
+def shifts(environment=None) -> tuple[float, float]:
+    """cm_drift and cm_skew of the run in volts, from the environment that signoff sets. Each is 0 when unset."""
+    environment = os.environ if environment is None else environment
+    values = []
+    for name in SHIFTS:
+        text = environment.get(name)
+        if text is None:
+            values.append(0.0)
+            continue
+        try:
+            value = float(text)
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise MeasureError(f"{name}={text!r} is not a number of volts")
+        values.append(value)
+    return values[0], values[1]
+
+
+def common_modes(interface: dict, drift: float = 0.0, skew: float = 0.0) -> dict[str, float]:
+    """Input and clock common modes at the pins. The skew moves the clock against the inputs, half on each side."""
+    return {"input": interface["input_cm_v"] + drift - skew / 2, "clock": interface["clock_cm_v"] + drift + skew / 2}
+
+
+def clock(interface: dict, middle: float) -> dict[str, str]:
     period = 1e-9 / interface["clock"]["frequency_ghz"]
     edge = interface["clock"]["edge_ps"] * 1e-12 / 0.8
     swing = interface["clock"]["swing_vpp"]
-    middle = interface["clock_cm_v"]
     # The 50 % points are half a period apart, so each level is held for half a period less one edge.
     return {"low": f"{middle - swing / 4:.9g}", "high": f"{middle + swing / 4:.9g}", "edge": f"{edge:.9g}",
             "width": f"{period / 2 - edge:.9g}", "period": f"{period:.9g}"}
 
 
-def cases(interface: dict) -> dict[str, dict]:
-    """Input sources and length in clock periods of each case."""
-    middle = interface["input_cm_v"]
+def cases(interface: dict, levels: dict[str, float]) -> dict[str, dict]:
+    """Input sources, common modes at the pins and length in clock periods of each case."""
+    middle = levels["input"]
     period = 1e-9 / interface["clock"]["frequency_ghz"]
     full_scale = interface["full_scale_vpp"]
     amplitude = full_scale / 4                          # each pin of a differential pair
@@ -266,19 +292,33 @@ def cases(interface: dict) -> dict[str, dict]:
 
     first, second = static(held), static(-held)
     return {
-        "sine": {"periods": sine_periods, "swing": full_scale,
+        "sine": {"periods": sine_periods, "swing": full_scale, "common_modes": levels,
                  "inputs": {"in1_p": sine(1), "in1_n": sine(-1), "in2_p": sine(-1), "in2_n": sine(1)}},
         "static_in1_high": {"periods": STATIC_PERIODS, "levels": (interface["static_v"], -interface["static_v"]),
+                            "common_modes": levels,
                             "inputs": {"in1_p": first["p"], "in1_n": first["n"],
                                        "in2_p": second["p"], "in2_n": second["n"]}},
         "static_in1_low": {"periods": STATIC_PERIODS, "levels": (-interface["static_v"], interface["static_v"]),
+                           "common_modes": levels,
                            "inputs": {"in1_p": second["p"], "in1_n": second["n"],
                                       "in2_p": first["p"], "in2_n": first["n"]}},
     }
 
 
+def check_common_modes(traces: dict[str, np.ndarray], levels: dict[str, float]) -> None:
+    pairs = {"input 1": ("in1_p", "in1_n", "input"), "input 2": ("in2_p", "in2_n", "input"),
+             "clock": ("clk_p", "clk_n", "clock")}
+    for what, (positive, negative, kind) in pairs.items():
+        middle = (voltage(traces, positive) + voltage(traces, negative)) / 2
+        worst = int(np.argmax(np.abs(middle - levels[kind])))
+        if not abs(middle[worst] - levels[kind]) <= LEVEL_TOLERANCE:
+            raise MeasureError(f"{what}: common mode {middle[worst]:.5g} V at the pins, not {levels[kind]:.5g} V "
+                               f"within {LEVEL_TOLERANCE * 1000:g} mV")
+
+
 def input_swings(traces: dict[str, np.ndarray], case: dict) -> list[float]:
-    """Differential peak-to-peak of each input at the pins, checked against the case."""
+    """Differential peak-to-peak of each input at the pins, checked against the case with the common modes."""
+    check_common_modes(traces, case["common_modes"])
     differential = [voltage(traces, f"in{number}_p") - voltage(traces, f"in{number}_n") for number in (1, 2)]
     if "swing" in case:
         for number, wave in enumerate(differential, 1):
@@ -313,8 +353,8 @@ def run_case(name: str, case: dict, design: dict, found: list[Device], folder: P
     raw.unlink(missing_ok=True)
     netlist.render("clocked_run.sp.j2", deck, f"amux_core clocked testbench, case {name}", dut=DUT,
                    models=header.resolve(), circuit=circuit.resolve(), cell=design["cell"], ports=design["ports"],
-                   inputs=case["inputs"], clock=clock(interface), nodes=nodes, step=f"{STEP_PS}p", stop=f"{stop:.9g}",
-                   raw=raw.name)
+                   inputs=case["inputs"], clock=clock(interface, case["common_modes"]["clock"]), nodes=nodes,
+                   step=f"{STEP_PS}p", stop=f"{stop:.9g}", raw=raw.name)
     simulate(deck, folder / f"clocked_{name}.log")
     traces = window(read_raw(raw), SKIPPED_PERIODS * period, stop)
     vce, device, time = largest_vce(traces, found)
@@ -322,12 +362,14 @@ def run_case(name: str, case: dict, design: dict, found: list[Device], folder: P
 
 
 def measure(circuit: Path, header: Path, folder: Path, design_path: Path = DESIGN,
-            schematic: Path = SCHEMATIC) -> list[str]:
+            schematic: Path = SCHEMATIC, drift: float = 0.0, skew: float = 0.0) -> list[str]:
     design = core.load(design_path)
     found = devices(circuit, design["cell"], design["ports"])
     check_count(found, devices(schematic, design["cell"], design["ports"]))
+    levels = common_modes(design["interface"], drift, skew)
+    print(f"common modes at the pins: inputs {levels['input']:.4f} V, clock {levels['clock']:.4f} V", file=sys.stderr)
     lines = []
-    for name, case in cases(design["interface"]).items():
+    for name, case in cases(design["interface"], levels).items():
         vce, device, time, current, swings = run_case(name, case, design, found, folder, header, circuit)
         print(f"{name}: largest VCE {vce:.4f} V on {device.name} at {time * 1e12:.1f} ps", file=sys.stderr)
         lines += [f"vce_max_v = {vce:.5f}", f"iee_ma = {current * 1000:.4f}"]
@@ -345,8 +387,9 @@ def main(argv=None) -> int:
         missing = [name for name in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR") if not os.environ.get(name)]
         if missing:
             raise MeasureError(f"{', '.join(missing)} not set")
+        drift, skew = shifts()
         lines = measure(Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_HEADER"]),
-                        Path(os.environ["SIGNOFF_DIR"]), args.design, args.schematic)
+                        Path(os.environ["SIGNOFF_DIR"]), args.design, args.schematic, drift, skew)
     except (MeasureError, core.ParameterError) as error:
         print(f"clocked: {error}", file=sys.stderr)
         return 1

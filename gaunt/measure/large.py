@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
+from gaunt.measure import clocked
 from gaunt.measure.waveform import MeasureError, fundamental, interface, main, read
 
 FREQUENCY = 1e9                 # the testbench's sine
@@ -15,15 +16,34 @@ SWING_TOLERANCE = 0.01          # share of the intended swing at the pins
 AGREEMENT = 0.3                 # share of the DC curve's compression
 AGREEMENT_FLOOR_DB = 0.01
 GAIN_AGREEMENT = 0.1            # small-signal gain of the DC curve against the transient's
-TRANSIENT = ["time", "vin", "vout"]
+LEVEL_TOLERANCE = clocked.LEVEL_TOLERANCE
+TRANSIENT = ["time", "vin", "vout", "input_cm", "clock_cm"]
 SWEEP = ["v-sweep", "vin", "vout"]
 
 
-def transient_gain(path: Path) -> tuple[float, float]:
+def levels() -> dict[str, float]:
+    """Common modes at the pins for the run's cm_drift and cm_skew, which signoff sets in the environment."""
+    try:
+        return clocked.common_modes(interface(), *clocked.shifts())
+    except clocked.MeasureError as error:
+        raise MeasureError(str(error)) from None
+
+
+def check_common_modes(path: Path, wave: dict[str, np.ndarray], common_modes: dict[str, float]) -> None:
+    for kind in ("input", "clock"):
+        values = wave[f"{kind}_cm"]
+        worst = float(values[np.argmax(np.abs(values - common_modes[kind]))])
+        if not abs(worst - common_modes[kind]) <= LEVEL_TOLERANCE:
+            raise MeasureError(f"{path}: {kind} common mode {worst:.5g} V at the pins, not {common_modes[kind]:.5g} V "
+                               f"within {LEVEL_TOLERANCE * 1000:g} mV")
+
+
+def transient_gain(path: Path, common_modes: dict[str, float]) -> tuple[float, float]:
     """Gain at the fundamental and the peak-to-peak input over the last period."""
     wave = read(path, TRANSIENT, least_rows=100)
     if wave["time"][-1] < PERIODS / FREQUENCY * (1 - 1e-6):
         raise MeasureError(f"{path}: ends at {wave['time'][-1] * 1e9:.4g} ns, before the {PERIODS / FREQUENCY * 1e9:.4g} ns of the run")
+    check_common_modes(path, wave, common_modes)
     gain = abs(fundamental(wave["time"], wave["vout"], FREQUENCY)) / abs(fundamental(wave["time"], wave["vin"], FREQUENCY))
     last = wave["time"] >= wave["time"][-1] - 1 / FREQUENCY
     return gain, float(np.ptp(wave["vin"][last]))
@@ -67,11 +87,11 @@ def check_agreement(transient_db: float, curve_db: float, what: str) -> None:
                            f"from the DC transfer curve, more than {allowed:.4f} dB apart")
 
 
-def selection(folder: Path, number: int, full_vpp: float) -> tuple[float, float, float]:
+def selection(folder: Path, number: int, full_vpp: float, common_modes: dict[str, float]) -> tuple[float, float, float]:
     """Compression from the transient and from the DC curve, and the full-scale swing at the pins, of one input."""
     what = f"input {number}"
-    small_gain, small_vpp = transient_gain(folder / f"large_small_in{number}.txt")
-    full_gain, vin_pp = transient_gain(folder / f"large_full_in{number}.txt")
+    small_gain, small_vpp = transient_gain(folder / f"large_small_in{number}.txt", common_modes)
+    full_gain, vin_pp = transient_gain(folder / f"large_full_in{number}.txt", common_modes)
     check_swing(small_vpp, SMALL_VPP, f"{what}, small signal")
     check_swing(vin_pp, full_vpp, f"{what}, full scale")
     curve_small, curve_full = curve_gains(folder / f"large_dc_in{number}.txt", full_vpp)
@@ -82,12 +102,14 @@ def selection(folder: Path, number: int, full_vpp: float) -> tuple[float, float,
     return compression, curve, vin_pp
 
 
-def measure(folder: Path, full_vpp: float | None = None) -> list[str]:
+def measure(folder: Path, full_vpp: float | None = None, common_modes: dict[str, float] | None = None) -> list[str]:
     if full_vpp is None:
         full_vpp = interface()["full_scale_vpp"]
+    if common_modes is None:
+        common_modes = levels()
     lines = []
     for number in (1, 2):
-        compression, curve, vin_pp = selection(folder, number, full_vpp)
+        compression, curve, vin_pp = selection(folder, number, full_vpp, common_modes)
         lines += [f"input {number} selected: {compression:.4f} dB from the transient, {curve:.4f} dB from the DC curve",
                   f"compression_db = {compression:.5f}", f"vin_pp_v = {vin_pp:.5f}"]
     return lines

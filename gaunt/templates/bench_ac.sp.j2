@@ -1,3 +1,5 @@
+{% set input_cm = '{%s + cm_drift - cm_skew / 2}' % interface.input_cm_v %}
+{% set clock_cm = '{%s + cm_drift + cm_skew / 2}' % interface.clock_cm_v %}
 {% set half_swing = interface.clock.swing_vpp / 2 %}
 {% set inputs = ['in1_p', 'in1_n', 'in2_p', 'in2_n'] %}
 {% set outputs = ['out_p', 'out_n'] %}
@@ -5,10 +7,15 @@ Xdut {{ ports | join(' ') }} {{ cell }}
 Vcc vcc 0 0
 Vee vee 0 {-vdd}
 
+* COMMON-MODE SHIFTS
+* Both stay at 0 unless a row's at sets them. The .param lines that signoff writes after the deck
+* come last, so they win.
+.param cm_drift=0 cm_skew=0
+
 * INPUT PORTS AND TERMINATIONS
-Vicm icm 0 {{ interface.input_cm_v }}
+Vicm icm 0 {{ input_cm }}
 {% for pin in inputs %}
-Vport_{{ pin }} {{ pin }} 0 dc {{ interface.input_cm_v }} ac 0 portnum {{ loop.index }} z0 50
+Vport_{{ pin }} {{ pin }} 0 dc {{ input_cm }} ac 0 portnum {{ loop.index }} z0 50
 Rterm_{{ pin }} {{ pin }} icm 50
 {% endfor %}
 
@@ -21,7 +28,7 @@ Vport_{{ pin }} port_{{ pin }} 0 dc 0 ac 0 portnum {{ loop.index + 4 }} z0 50
 {% endfor %}
 
 * CLOCK AT STATIC LEVELS
-Vccm ccm 0 {{ interface.clock_cm_v }}
+Vccm ccm 0 {{ clock_cm }}
 Vck ck 0 {{ half_swing }}
 Eclk_p clk_p ccm ck 0 0.5
 Eclk_n clk_n ccm ck 0 -0.5

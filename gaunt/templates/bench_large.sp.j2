@@ -1,3 +1,5 @@
+{% set input_cm = '{%s + cm_drift - cm_skew / 2}' % interface.input_cm_v %}
+{% set clock_cm = '{%s + cm_drift + cm_skew / 2}' % interface.clock_cm_v %}
 {% set half_swing = interface.clock.swing_vpp / 2 %}
 {% set small_amplitude = 0.005 %}
 {% set full_amplitude = interface.full_scale_vpp / 2 %}
@@ -8,8 +10,13 @@ Vee vee 0 {-vdd}
 Cp out_p 0 30f
 Cn out_n 0 30f
 
+* COMMON-MODE SHIFTS
+* Both stay at 0 unless a row's at sets them. The .param lines that signoff writes after the deck
+* come last, so they win.
+.param cm_drift=0 cm_skew=0
+
 * INPUTS
-Vicm icm 0 {{ interface.input_cm_v }}
+Vicm icm 0 {{ input_cm }}
 Vd1 d1 0 dc 0 sin(0 0 {{ sine }})
 E1p in1_p icm d1 0 0.5
 E1n in1_n icm d1 0 -0.5
@@ -18,7 +25,7 @@ E2p in2_p icm d2 0 0.5
 E2n in2_n icm d2 0 -0.5
 
 * CLOCK
-Vccm ccm 0 {{ interface.clock_cm_v }}
+Vccm ccm 0 {{ clock_cm }}
 Vck ck 0 {{ half_swing }}
 Ecp clk_p ccm ck 0 0.5
 Ecn clk_n ccm ck 0 -0.5
@@ -48,7 +55,9 @@ alter @vd1[sin] = [ 0 {{ amplitude }} {{ sine }} ]
 tran 1p 2n 0 1p
 let vout = v(out_p) - v(out_n)
 let vin = v(in1_p) - v(in1_n)
-wrdata large_{{ name }}_in1.txt vin vout
+let input_cm = (v(in1_p) + v(in1_n)) / 2
+let clock_cm = (v(clk_p) + v(clk_n)) / 2
+wrdata large_{{ name }}_in1.txt vin vout input_cm clock_cm
 {% endfor %}
 alter @vd1[sin] = [ 0 0 {{ sine }} ]
 
@@ -59,7 +68,9 @@ alter @vd2[sin] = [ 0 {{ amplitude }} {{ sine }} ]
 tran 1p 2n 0 1p
 let vout = v(out_p) - v(out_n)
 let vin = v(in2_p) - v(in2_n)
-wrdata large_{{ name }}_in2.txt vin vout
+let input_cm = (v(in2_p) + v(in2_n)) / 2
+let clock_cm = (v(clk_p) + v(clk_n)) / 2
+wrdata large_{{ name }}_in2.txt vin vout input_cm clock_cm
 {% endfor %}
 .endc
 .end

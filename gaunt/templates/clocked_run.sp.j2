@@ -15,7 +15,7 @@ Vclk_n clk_n 0 PULSE({{ clock.high }} {{ clock.low }} 0 {{ clock.edge }} {{ cloc
 
 .control
 set filetype=ascii
-save i(vee){% for pin in inputs %} v({{ pin }}){% endfor %}
+save i(vee) v(clk_p) v(clk_n){% for pin in inputs %} v({{ pin }}){% endfor %}
 
 {% for node in nodes %}
 save v({{ node }})
