@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import pytest
 
@@ -61,10 +62,11 @@ def test_operating_point_without_a_value_fails(missing):
 # SIMULATED OPERATING POINT
 @pytest.fixture(scope="module")
 def typical(tmp_path_factory):
-    design = core.load(DESIGN)
-    corner = hand.sim.corners()["tt"]
     with pytest.MonkeyPatch.context() as patch:
         patch.setenv("PDK", "ihp-sg13g2")
+        patch.chdir(Path(__file__).resolve().parent.parent)
+        design = core.load(DESIGN)
+        corner = hand.sim.corners()["tt"]
         values = hand.sim.run(hand.deck(design, "cells/amux_core.spice", corner), tmp_path_factory.mktemp("hand"))
     return hand.figures(design, values, corner["temp"]), values
 
