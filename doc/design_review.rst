@@ -330,5 +330,11 @@ driver's VBE drift included, are not written yet (``gaunt:bench:common_mode_rang
 For the core as designed, the level plan gives a largest VCE of 1.419 V, on the Gm device whose input
 is low in the static case. That VCE is the clock's high level less the input level, so a 50 mV fall
 of the input common mode at -40 C with the clock held would put it near 1.47 V, inside the limit but
-with little margin, and 80 mV the other way at 125 C takes it from the tails. These are estimates
-from the level plan. The case stays open until the testbenches run at the extreme common modes.
+with little margin, and 80 mV the other way at 125 C takes it from the tails.
+
+The binding rows now run at the ends of a common-mode range for each corner: both levels move
+together by 0 V at 27 C, by up to -50 mV at the fast corner and by up to +80 mV at the slow corner,
+and the clock moves against the inputs by up to 50 mV either way. Every such row is met on the
+schematic (``signoff/amux_core.toml``, rows ``ROW_cm_CORNER``). The largest VCE is 1.469 V, with the
+clock 50 mV above its nominal place against the inputs. The drift alone leaves the Gm VCE unchanged,
+as the level plan predicts.
