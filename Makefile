@@ -19,13 +19,14 @@ LAYOUTS := $(PRIMITIVES:%=build/gds/%.gds)
 CORE := designs/amux_core/design.yaml
 CORE_BENCHES := $(patsubst gaunt/templates/bench_%.sp.j2,benches/%.sp,$(wildcard gaunt/templates/bench_*.sp.j2))
 CONFIGS := primitives amux_core
+CHECKED := $(shell grep -l '^checks:' designs/primitives/*.yaml)
 
 CONFIG ?= primitives
 BENCH ?= gm_eq
 CORNER ?= tt
 SIM_FLAGS ?=
 
-.PHONY: all views netlists layouts signoff test pytest pending sim levels results clean
+.PHONY: all views netlists layouts signoff test pytest check-layout pending sim levels results clean
 
 all: views signoff
 
@@ -71,6 +72,15 @@ results:
 sim: views
 	signoff sim signoff/$(CONFIG).toml $(BENCH) --corner $(CORNER) $(SIM_FLAGS)
 
+# LAYOUT CHECKS
+check-layout: layouts
+	@test -n "$(CHECKED)" || { echo "no parameter file has a checks section"; exit 1; }
+	status=0; for file in $(CHECKED); do \
+	  cell=$$(sed -n 's/^cell: *//p' $$file); \
+	  echo "=== layout checks: $$cell"; \
+	  $(PYTHON) -m gaunt.checks build/gds/$$cell.gds $$file || status=1; \
+	done; exit $$status
+
 # TESTS
 pytest: | $(VENV)/installed
 	$(PYTHON) -m pytest -q
@@ -83,6 +93,7 @@ test:
 	status=0; \
 	start=$$SECONDS; $(MAKE) --no-print-directory views || status=1; echo "=== views: $$((SECONDS - start)) s"; \
 	start=$$SECONDS; $(MAKE) --no-print-directory pytest || status=1; echo "=== pytest: $$((SECONDS - start)) s"; \
+	start=$$SECONDS; $(MAKE) --no-print-directory check-layout || status=1; echo "=== check-layout: $$((SECONDS - start)) s"; \
 	for config in $(CONFIGS); do \
 	  start=$$SECONDS; signoff run signoff/$$config.toml || status=1; \
 	  echo "=== signoff $$config: $$((SECONDS - start)) s"; \

@@ -6,7 +6,7 @@ import yaml
 
 from gaunt.primitives import KINDS
 
-COMMON_KEYS = {"cell", "primitive", "about"}
+COMMON_KEYS = {"cell", "primitive", "about", "checks"}
 
 
 class ParameterError(ValueError):

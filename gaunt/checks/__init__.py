@@ -1,0 +1,93 @@
+"""Layout checks on a GDS: substrate rings and paired routes, with klayout.db."""
+
+from dataclasses import dataclass
+from pathlib import Path
+
+import yaml
+
+from gaunt.checks import rings, routes
+from gaunt.checks.layout import CheckError, read
+from gaunt.checks.rings import Group
+
+SECTION_KEYS = {"rings", "routes"}
+GROUP_KEYS = {"kind", "devices"}
+
+
+@dataclass(frozen=True)
+class Checks:
+    cell: str | None
+    groups: list[Group]
+    pairs: list[tuple[str, str]]
+
+
+def load(path: Path) -> Checks:
+    """The cell name and the `checks` section of a parameter file.
+
+    Only `cell` and `checks` are read, so the same section works in a primitive's parameter file
+    and in a block's design.yaml.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"{path}: no such parameter file")
+    try:
+        data = yaml.safe_load(path.read_text())
+    except yaml.YAMLError as error:
+        raise CheckError(f"{path}: not valid YAML ({error.__class__.__name__})") from None
+    if not isinstance(data, dict):
+        raise CheckError(f"{path}: expected a mapping of parameters")
+    cell = data.get("cell")
+    if cell is not None and (not isinstance(cell, str) or not cell.isidentifier()):
+        raise CheckError(f"{path}: cell must be a plain name")
+    section = data.get("checks")
+    if section is None:
+        raise CheckError(f"{path}: no checks section")
+    if not isinstance(section, dict) or not section or set(section) - SECTION_KEYS:
+        raise CheckError(f"{path}: checks takes rings, routes or both")
+    try:
+        return Checks(cell, _groups(section.get("rings") or []), _pairs(section.get("routes") or []))
+    except ValueError as error:
+        raise CheckError(f"{path}: {error}") from None
+
+
+def _groups(entries) -> list[Group]:
+    if not isinstance(entries, list):
+        raise ValueError("checks.rings must be a list of groups")
+    groups = []
+    for entry in entries:
+        if not isinstance(entry, dict) or set(entry) != GROUP_KEYS:
+            raise ValueError(f"ring group {entry!r} must give exactly kind and devices")
+        if entry["kind"] not in rings.KINDS:
+            raise ValueError(f"ring group kind {entry['kind']!r} is not one of {', '.join(rings.KINDS)}")
+        patterns = entry["devices"]
+        if (not isinstance(patterns, list) or not patterns
+                or not all(isinstance(pattern, str) and pattern.strip() == pattern and pattern for pattern in patterns)):
+            raise ValueError(f"ring group devices {patterns!r} must be a list of name patterns")
+        groups.append(Group(entry["kind"], tuple(patterns)))
+    return groups
+
+
+def _pairs(entries) -> list[tuple[str, str]]:
+    if not isinstance(entries, list):
+        raise ValueError("checks.routes must be a list of net pairs")
+    pairs = []
+    for entry in entries:
+        if (not isinstance(entry, list) or len(entry) != 2
+                or not all(isinstance(name, str) and name.isidentifier() for name in entry)):
+            raise ValueError(f"route pair {entry!r} must be two net names")
+        if entry[0] == entry[1]:
+            raise ValueError(f"route pair {entry!r} names one net twice")
+        pairs.append((entry[0], entry[1]))
+    return pairs
+
+
+def run(gds: Path, parameters: Path, top: str | None = None, figures: list[str] | None = None) -> list[str]:
+    """Both checks on one cell. Returns the findings; bad inputs raise CheckError."""
+    checks = load(parameters)
+    top = top or checks.cell
+    if not top:
+        raise CheckError(f"{parameters}: no cell, and no top cell given")
+    _, cell = read(gds, top)
+    return rings.check(cell, checks.groups) + routes.check(cell, checks.pairs, figures)
+
+
+__all__ = ["CheckError", "Checks", "Group", "load", "run"]

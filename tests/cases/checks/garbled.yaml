@@ -1,0 +1,3 @@
+cell: routes
+checks:
+  routes: [[a_p, a_n]

@@ -1,0 +1,2 @@
+cell: routes
+primitive: degenerated_pair

@@ -1,0 +1,4 @@
+cell: routes
+checks:
+  routes:
+    - [a_p]

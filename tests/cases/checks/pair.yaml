@@ -1,0 +1,4 @@
+cell: pair
+checks:
+  rings:
+    - {kind: pair, devices: ["QA*", "QB*"]}

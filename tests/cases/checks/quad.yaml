@@ -1,0 +1,5 @@
+cell: quad
+checks:
+  rings:
+    - {kind: quad, devices: ["QS*"]}
+    - {kind: bias, devices: [QR]}

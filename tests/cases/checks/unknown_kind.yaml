@@ -1,0 +1,4 @@
+cell: pair
+checks:
+  rings:
+    - {kind: triple, devices: ["QA*"]}

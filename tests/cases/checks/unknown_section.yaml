@@ -1,0 +1,4 @@
+cell: routes
+checks:
+  density:
+    - [a_p, a_n]
