@@ -53,9 +53,12 @@ Findings
      - medium
      - Ring groups (pair, quad, bias group) are listed in ``design.yaml``. Every npn13G2 lies in
        exactly one closed ring, and both devices of each listed pair share one.
-     - Not covered yet: tests in which a quad ring and a one-device bias ring pass, a pair split
-       over two rings fails and a gap prints ``ring open``, step 3 (``gaunt:check:substrate_ring``).
-       The ``ring_gap`` fault follows in steps 3 and 4 (``amux_core:faults:ring_gap``).
+     - Covered: ``make check-layout`` runs the ring check of ``gaunt.checks`` on every cell with a
+       ``checks`` section. In ``tests/test_checks_rings.py`` a quad ring and a one-device bias ring
+       pass (``test_quad_ring_and_one_device_bias_ring_pass``), a pair split over two rings fails,
+       and a ring with one side left out prints ``ring open``, also on the real degenerated pair.
+       Not covered yet: the ``ring_gap`` fault on the core's layout, step 4
+       (``amux_core:faults:ring_gap``).
    * - DR4
      - A ``.ci/run`` of 75 minutes met the plan's budget of 120 minutes and broke the required 60.
        Installs, two venvs and six fault copies were left out of the plan's 45-minute target.
