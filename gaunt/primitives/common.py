@@ -1,4 +1,4 @@
-"""Parts shared by the primitives: resistor arrays, wires, vias and the substrate ring."""
+"""Parts shared by the primitives: resistor arrays, wires, vias, labels and pins."""
 
 from dataclasses import dataclass
 
@@ -125,42 +125,3 @@ def parse_whole(key: str, value, least: int = 1, even: bool = False) -> int:
         kind = "an even whole number" if even else "a whole number"
         raise ValueError(f"{key} = {value!r}; it must be {kind}, at least {least}")
     return value
-
-
-# SUBSTRATE RING
-RING_WIDTH = 1000
-PSD_ENCLOSURE = 100  # pSD around the ring's Activ
-
-
-def substrate_ring(design, inner: tuple[int, int, int, int], net: str, width: int = RING_WIDTH) -> tuple:
-    """A closed ptap ring (Activ, pSD, contacts, Metal1) whose hole is the given box.
-
-    laygo2 has no ring, so each layer is four overlapping rectangles that merge into one closed
-    ring. The Metal1 ring carries the net's pin at its lower-left corner.
-    """
-    x0, y0, x1, y1 = inner
-    outer = (x0 - width, y0 - width, x1 + width, y1 + width)
-    for layer, grow in (("Activ", 0), ("pSD", PSD_ENCLOSURE), ("Metal1", 0)):
-        ox0, oy0, ox1, oy1 = (outer[0] - grow, outer[1] - grow, outer[2] + grow, outer[3] + grow)
-        ix0, iy0, ix1, iy1 = (x0 + grow, y0 + grow, x1 - grow, y1 - grow)
-        box(design, layer, ox0, oy0, ox1, iy0)
-        box(design, layer, ox0, iy1, ox1, oy1)
-        box(design, layer, ox0, oy0, ix0, oy1)
-        box(design, layer, ix1, oy0, ox1, oy1)
-    size, space = tech.rule("Cnt.a"), tech.rule("Cnt.b1")
-    pitch = size + space
-    middle = width // 2 - size // 2
-
-    def row(start: int, stop: int) -> list[int]:
-        count = (stop - start - size) // pitch + 1
-        first = start + (stop - start - (count - 1) * pitch - size) // 2
-        return [first + k * pitch for k in range(count)]
-
-    for x in row(outer[0] + middle, outer[2] - middle):
-        box(design, "Cont", x, outer[1] + middle, x + size, outer[1] + middle + size)
-        box(design, "Cont", x, y1 + middle, x + size, y1 + middle + size)
-    for y in row(y0 + space, y1 - space):
-        box(design, "Cont", outer[0] + middle, y, outer[0] + middle + size, y + size)
-        box(design, "Cont", x1 + middle, y, x1 + middle + size, y + size)
-    pin(design, "Metal1", net, outer[0], outer[1], outer[0] + width, outer[1] + width)
-    return outer

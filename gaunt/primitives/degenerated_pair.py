@@ -3,8 +3,9 @@
 from laygo2.object.database import Design
 
 from gaunt import devices, tech
-from gaunt.primitives.common import (ResistorArray, box, label, parse_nets, parse_resistor, parse_whole, pin,
-                                     substrate_ring, via, via_count, via_stack, wire)
+from gaunt.primitives.common import (ResistorArray, box, label, parse_nets, parse_resistor, parse_whole, pin, via,
+                                     via_count, via_stack, wire)
+from gaunt.primitives.substrate_ring import substrate_ring
 
 TERMINALS = ("c_p", "c_n", "b_p", "b_n", "e_p", "e_n", "sub")
 INNER_NETS = ("mid",)  # the RE midpoint; series joints are re_p_N and re_n_N

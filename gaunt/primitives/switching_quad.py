@@ -1,0 +1,242 @@
+"""The switching quad: two current-switch pairs with crossed collectors."""
+
+from laygo2.object.database import Design
+
+from gaunt import devices, tech
+from gaunt.primitives.common import label, pin, via, via_count, wire
+from gaunt.primitives.substrate_ring import group_ring
+
+TERMINALS = ("e_p", "e_n", "b_p_out", "b_p_dummy", "b_n_out", "b_n_dummy", "out_p", "out_n", "dummy_p", "dummy_n",
+             "sub")
+BASES = ("b_p_out", "b_p_dummy", "b_n_out", "b_n_dummy")
+COLLECTORS = ("dummy_p", "out_p", "out_n", "dummy_n")  # bus order, from the row outwards
+EMITTERS = ("e_p", "e_n")  # bus order, from the row downwards
+NX_RANGE = (1, 10)
+
+# Row order, left to right: (instance, base, collector, emitter). The p pair's collectors go to
+# the n outputs and the n pair's to the p outputs.
+DEVICES = (("Qp_dummy", "b_p_dummy", "dummy_n", "e_p"),
+           ("Qp_out", "b_p_out", "out_n", "e_p"),
+           ("Qn_out", "b_n_out", "out_p", "e_n"),
+           ("Qn_dummy", "b_n_dummy", "dummy_p", "e_n"))
+
+# PARAMETER FILE
+KEYS = {"nx", "nets", "checks"}  # checks is read by gaunt.checks
+REQUIRED = {"nets"}
+BENCH = {"template": "quad_steer.sp.j2", "title": "steering",
+         "levels": {"tail_ma": 5, "step_ma": 1, "collector_v": -1.25, "clock_cm_v": -1.35, "clock_v": 0.13}}
+
+
+def check_nx(nx) -> int:
+    low, high = NX_RANGE
+    if isinstance(nx, bool) or not isinstance(nx, int) or not low <= nx <= high:
+        raise ValueError(f"nx = {nx!r}; it must be a whole number from {low} to {high}")
+    return nx
+
+
+def check_nets(nets) -> dict[str, str]:
+    """The caller's net for every terminal. Base nets may repeat; every other net is distinct."""
+    if not isinstance(nets, dict):
+        raise ValueError(f"nets must map each of {', '.join(TERMINALS)} to a net")
+    missing = [terminal for terminal in TERMINALS if terminal not in nets]
+    unknown = sorted(str(terminal) for terminal in nets if terminal not in TERMINALS)
+    problems = []
+    if missing:
+        problems.append(f"{', '.join(missing)} missing")
+    if unknown:
+        problems.append(f"{', '.join(unknown)} unknown")
+    if problems:
+        raise ValueError(f"nets must name exactly {', '.join(TERMINALS)} ({'; '.join(problems)})")
+    for terminal in TERMINALS:
+        name = nets[terminal]
+        if not isinstance(name, str) or not name.isidentifier():
+            raise ValueError(f"net name {name!r} of {terminal} is not a plain name")
+    owner = {}
+    for terminal in TERMINALS:
+        if terminal in BASES:
+            continue
+        name = nets[terminal]
+        if name in owner:
+            raise ValueError(f"{owner[name]} and {terminal} both name net {name}; collector, emitter and "
+                             "substrate nets must be distinct")
+        owner[name] = terminal
+    for terminal in BASES:
+        if nets[terminal] in owner:
+            raise ValueError(f"base net {nets[terminal]} of {terminal} is also the net of {owner[nets[terminal]]}")
+    return {terminal: nets[terminal] for terminal in TERMINALS}
+
+
+def ports(nets: dict[str, str]) -> list[str]:
+    """The cell's ports: each net once, in terminal order. Shared base nets are one port."""
+    found = []
+    for terminal in TERMINALS:
+        if nets[terminal] not in found:
+            found.append(nets[terminal])
+    return found
+
+
+def base_nets(nets: dict[str, str]) -> list[str]:
+    return [name for name in ports(nets) if name in {nets[terminal] for terminal in BASES}]
+
+
+def parse(data: dict) -> dict:
+    data["nx"] = check_nx(data.get("nx", 4))
+    data["nets"] = check_nets(data["nets"])
+    return data
+
+
+def layout(data: dict) -> Design:
+    return switching_quad(data["cell"], data["nets"], nx=data["nx"])
+
+
+def schematic(data: dict) -> tuple[str, dict]:
+    nets = data["nets"]
+    by_name = {device[0]: device for device in DEVICES}
+    rows = []
+    for name in ("Qp_out", "Qp_dummy", "Qn_out", "Qn_dummy"):
+        _, base, collector, emitter = by_name[name]
+        rows.append({"name": name, "collector": nets[collector], "base": nets[base], "emitter": nets[emitter]})
+    return "switching_quad.spice.j2", {"cell": data["cell"], "ports": ports(nets), "devices": rows,
+                                      "sub": nets["sub"], "nx": data["nx"]}
+
+
+def bench(data: dict) -> tuple[str, dict]:
+    """The steering testbench. The clock selects the p pair's out device, as in the core."""
+    nets = data["nets"]
+    levels = BENCH["levels"]
+    high, low = nets["b_p_out"], nets["b_p_dummy"]
+    if high == low:
+        raise ValueError("the steering testbench needs different base nets on the p pair's two devices")
+    stray = [name for name in base_nets(nets) if name not in (high, low)]
+    if stray:
+        raise ValueError(f"the steering testbench drives two clock nets ({high}, {low}); base net "
+                         f"{', '.join(stray)} is neither")
+    clock = {high: round(levels["clock_cm_v"] + levels["clock_v"], 6),
+             low: round(levels["clock_cm_v"] - levels["clock_v"], 6)}
+    tail, step = levels["tail_ma"], levels["step_ma"]
+    amperes = {"tail": tail, "step": step, "tail_low": tail - step / 2, "tail_high": tail + step / 2}
+    return BENCH["template"], {"cell": data["cell"], "ports": ports(nets), "nets": nets, "clock": clock,
+                               "collector_v": levels["collector_v"],
+                               **{key: f"{value:g}e-3" for key, value in amperes.items()}}
+
+
+# Wire widths and gaps, database units
+BASE_STRAP = 1000
+COLLECTOR_BUS = 3000
+BASE_BUS = 600
+EMITTER_BUS = 3000
+ROW_GAP = 600
+BUS_GAP = 400
+EMITTER_GAP = 1200
+GRID_PITCH = 5
+
+# Via arrays keep to 3 rows, because the kit's maximal deck asks for 0.29 um between cuts in
+# arrays of more than 3 x 3 (V1.b1, Vn.b1).
+VIA_ROWS = 3
+
+
+def switching_quad(name: str, nets: dict[str, str], nx: int = 4) -> Design:
+    """Two npn13G2 current-switch pairs with crossed collectors in one row and a closed substrate ring.
+
+    The p pair (emitters on e_p) sends its out device's collector to out_n and its dummy's to
+    dummy_n, and the n pair (e_n) sends its to out_p and dummy_p. Each device is one npn13G2 of
+    nx emitters (1 to 10, each 0.07 um x 0.9 um). The row is p dummy, p out, n out, n dummy, so
+    the two pairs mirror each other about the row's centre.
+
+    nets maps every terminal (e_p, e_n, b_p_out, b_p_dummy, b_n_out, b_n_dummy, out_p, out_n,
+    dummy_p, dummy_n, sub) to the caller's net. Base terminals that share a net share one base
+    bus and one pin, so a pair can be given its clock either way round. Collector, emitter and
+    substrate nets must be distinct.
+
+    Collectors come out on Metal1 straps to Metal2 buses above the row, bases on Metal1 straps to
+    Metal2 buses below it, and emitters on Metal3 straps to Metal4 buses below the bases. Every
+    bus spans the row, and every strap of a kind runs to the outermost bus of its kind, so each
+    pair of nets (out_p and out_n, dummy_p and dummy_n, e_p and e_n) has equal lengths and via
+    counts on every layer. Strap centres of an even nx fall on 5 nm, so the routing grids here
+    have a 5 nm pitch. The ring is a quad group's ring from group_ring, whose Activ, pSD and Metal1
+    are rectangles on no grid, because laygo2 has no ring. Every coordinate of the returned design
+    is in database units of 1 nm.
+    """
+    check_nx(nx)
+    nets = check_nets(nets)
+    bases = base_nets(nets)
+
+    design = Design(name=name, libname="gaunt")
+    npn = devices.template("npn13G2")
+    params = {"Nx": nx}
+    size = npn.size(params)
+    pitch, row_top = int(size[0]), int(size[1])
+    grid = tech.placement_grid()
+
+    # DEVICE ROW
+    row = []
+    for index, (instance, base, collector, emitter) in enumerate(DEVICES):
+        inst = npn.generate(name=instance, params=params)
+        design.place(inst, grid, [index * pitch // tech.PLACEMENT_PITCH, 0])
+        row.append((inst, base, collector, emitter))
+    row_right = len(DEVICES) * pitch
+
+    # BUS POSITIONS (lower edges)
+    c_bus = {terminal: row_top + ROW_GAP + k * (COLLECTOR_BUS + BUS_GAP) for k, terminal in enumerate(COLLECTORS)}
+    b_bus = {net: -ROW_GAP - (k + 1) * BASE_BUS - k * BUS_GAP for k, net in enumerate(bases)}
+    b_bottom = min(b_bus.values())
+    e_bus = {terminal: b_bottom - EMITTER_GAP - (k + 1) * EMITTER_BUS - k * BUS_GAP
+             for k, terminal in enumerate(EMITTERS)}
+    c_top = c_bus[COLLECTORS[-1]] + COLLECTOR_BUS
+    e_bottom = e_bus[EMITTERS[-1]]
+
+    sample = row[0][0]
+    c_width = int(sample.pins["C"].xy[1][0]) - int(sample.pins["C"].xy[0][0])
+    e_width = int(sample.pins["E"].xy[1][0]) - int(sample.pins["E"].xy[0][0])
+    collector_grid = tech.routing_grid("Metal1", "Metal2", c_width, COLLECTOR_BUS, "Via1", pitch=GRID_PITCH)
+    base_grid = tech.routing_grid("Metal1", "Metal2", BASE_STRAP, BASE_BUS, "Via1", pitch=GRID_PITCH)
+    emitter_grid = tech.routing_grid("Metal3", "Metal4", e_width, EMITTER_BUS, "Via3", pitch=GRID_PITCH)
+
+    # STRAPS
+    for inst, base, collector, emitter in row:
+        c_pin, b_pin, e_pin = (inst.pins[key].xy for key in ("C", "B", "E"))
+        x = (int(c_pin[0][0]) + int(c_pin[1][0])) // 2
+
+        wire(design, collector_grid, (x, int(c_pin[0][1])), (x, c_top))
+        via(design, "Via1", x, c_bus[collector] + COLLECTOR_BUS // 2, via_count(c_width, "Via1"),
+            min(VIA_ROWS, via_count(COLLECTOR_BUS, "Via1")))
+
+        wire(design, base_grid, (x, b_bottom), (x, int(b_pin[1][1])))
+        via(design, "Via1", x, b_bus[nets[base]] + BASE_BUS // 2, via_count(BASE_STRAP, "Via1"),
+            min(VIA_ROWS, via_count(BASE_BUS, "Via1")))
+
+        pad_bottom, pad_top = int(e_pin[0][1]), int(e_pin[1][1])
+        wire(design, emitter_grid, (x, e_bottom), (x, pad_top))
+        via(design, "Via2", x, (pad_bottom + pad_top) // 2, via_count(e_width),
+            min(VIA_ROWS, via_count(pad_top - pad_bottom)))
+        via(design, "Via3", x, e_bus[emitter] + EMITTER_BUS // 2, via_count(e_width, "Via3"),
+            min(VIA_ROWS, via_count(EMITTER_BUS, "Via3")))
+        label(design, inst.name, x, (pad_bottom + pad_top) // 2)
+
+    # BUSES AND PINS
+    for terminal in COLLECTORS:
+        y = c_bus[terminal] + COLLECTOR_BUS // 2
+        wire(design, collector_grid, (0, y), (row_right, y))
+    for net in bases:
+        y = b_bus[net] + BASE_BUS // 2
+        wire(design, base_grid, (0, y), (row_right, y))
+    for terminal in EMITTERS:
+        y = e_bus[terminal] + EMITTER_BUS // 2
+        wire(design, emitter_grid, (0, y), (row_right, y))
+
+    # Pins in port order, each net once. The substrate is the last port, on the ring.
+    for net in ports(nets)[:-1]:
+        terminal = next(t for t in TERMINALS if nets[t] == net)
+        if terminal in COLLECTORS:
+            y = c_bus[terminal]
+            pin(design, "Metal2", net, 0, y, COLLECTOR_BUS, y + COLLECTOR_BUS)
+        elif terminal in EMITTERS:
+            y = e_bus[terminal]
+            pin(design, "Metal4", net, 0, y, EMITTER_BUS, y + EMITTER_BUS)
+        else:
+            y = b_bus[net]
+            pin(design, "Metal2", net, 0, y, BASE_BUS, y + BASE_BUS)
+
+    # SUBSTRATE RING
+    group_ring(design, (0, e_bottom, row_right, c_top), nets["sub"], "quad")
+    return design

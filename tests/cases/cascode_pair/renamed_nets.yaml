@@ -1,0 +1,5 @@
+cell: cascode_renamed
+primitive: cascode_pair
+about: the cascode pair with every terminal renamed, as the core connects its output cascodes
+nx: 4
+nets: {c_p: out_p, c_n: out_n, b: vcas, e_p: x_p, e_n: x_n, sub: vee}

@@ -1,0 +1,7 @@
+cell: route_bad
+primitive: differential_route
+metal: Metal3
+width: 1.0
+spacing: 0.6
+length: 40.0
+crossings: [20.0]

@@ -1,0 +1,3 @@
+cell: load_bad
+primitive: load_array
+resistor: {kind: rppd, w: 3.6, l: 2.85, parallel: 5}

@@ -1,0 +1,3 @@
+cell: ring_bad
+primitive: substrate_ring
+group: bias

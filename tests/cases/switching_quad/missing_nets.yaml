@@ -1,0 +1,3 @@
+cell: quad_bad
+primitive: switching_quad
+nx: 4

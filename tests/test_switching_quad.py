@@ -1,0 +1,317 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+import yaml
+
+from gaunt import build, checks, devices, params, tech
+from gaunt.primitives import switching_quad as quad
+
+QUAD = "designs/primitives/quad.yaml"
+REVERSED = "designs/primitives/quad_reversed.yaml"
+DISTINCT = "tests/cases/switching_quad/distinct_bases.yaml"
+SHARED = "tests/cases/switching_quad/shared_base.yaml"
+ROUTED = ("Metal1", "Metal2", "Metal3", "Metal4")
+CUTS = ("Via1", "Via2", "Via3")
+
+# Each device's (collector, base, emitter) nets, as the core's switches section wires them.
+EXPECTED = {
+    QUAD: {"Qp_out": ("x_n", "clk_p", "g_p"), "Qp_dummy": ("d_n", "clk_n", "g_p"),
+           "Qn_out": ("x_p", "clk_p", "g_n"), "Qn_dummy": ("d_p", "clk_n", "g_n")},
+    REVERSED: {"Qp_out": ("x_n", "clk_p", "g_p"), "Qp_dummy": ("d_n", "clk_n", "g_p"),
+               "Qn_out": ("x_p", "clk_n", "g_n"), "Qn_dummy": ("d_p", "clk_p", "g_n")},
+    DISTINCT: {"Qp_out": ("load_n", "sel_a", "tail_p"), "Qp_dummy": ("dump_n", "sel_b", "tail_p"),
+               "Qn_out": ("load_p", "sel_c", "tail_n"), "Qn_dummy": ("dump_p", "sel_d", "tail_n")},
+    SHARED: {"Qp_out": ("x_n", "bias", "g_p"), "Qp_dummy": ("d_n", "bias", "g_p"),
+             "Qn_out": ("x_p", "bias", "g_n"), "Qn_dummy": ("d_p", "bias", "g_n")},
+}
+PORTS = {
+    QUAD: ["g_p", "g_n", "clk_p", "clk_n", "x_p", "x_n", "d_p", "d_n", "vee"],
+    REVERSED: ["g_p", "g_n", "clk_p", "clk_n", "x_p", "x_n", "d_p", "d_n", "vee"],
+    DISTINCT: ["tail_p", "tail_n", "sel_a", "sel_b", "sel_c", "sel_d", "load_p", "load_n", "dump_p", "dump_n", "vss"],
+    SHARED: ["g_p", "g_n", "bias", "x_p", "x_n", "d_p", "d_n", "vee"],
+}
+PAIRS = (("out_p", "out_n"), ("dummy_p", "dummy_n"), ("e_p", "e_n"))
+
+
+def subckt_ports(path: Path) -> list[str]:
+    for line in path.read_text().splitlines():
+        if line.lower().startswith(".subckt"):
+            return line.split()[2:]
+    raise AssertionError(f"{path} has no .subckt line")
+
+
+def pin_labels(layout: db.Layout) -> list[str]:
+    labels = []
+    for metal in tech.METALS:
+        index = layout.find_layer(*tech.layer(metal, "text"))
+        if index is None:
+            continue
+        for item in layout.top_cell().begin_shapes_rec(index).each():
+            if item.shape().is_text():
+                labels.append(item.shape().text_string)
+    return labels
+
+
+def device_labels(layout: db.Layout) -> dict[str, db.Point]:
+    index = layout.find_layer(*tech.layer("TEXT"))
+    found = {}
+    for shape in layout.top_cell().shapes(index).each():
+        if shape.is_text() and shape.text_string.startswith("Q"):
+            assert shape.text_string not in found, f"device label {shape.text_string} twice"
+            found[shape.text_string] = db.Point(shape.text_pos.x, shape.text_pos.y)
+    return found
+
+
+class Traced:
+    """The written GDS flattened and traced through Metal1 to Metal4, with nets named by the pin labels."""
+
+    def __init__(self, path: Path):
+        self.layout = db.Layout()
+        self.layout.read(str(path))
+        self.top = self.layout.top_cell()
+        self.devices = device_labels(self.layout)
+        self.top.flatten(-1, True)
+        self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(self.layout, self.top, []))
+        self.metals, self.cuts = {}, {}
+        for metal in ROUTED:
+            self.metals[metal] = self.l2n.make_layer(self.layout.layer(*tech.layer(metal)), metal)
+            text = self.l2n.make_text_layer(self.layout.layer(*tech.layer(metal, "text")), f"{metal}_text")
+            self.l2n.connect(self.metals[metal])
+            self.l2n.connect(self.metals[metal], text)
+        for cut in CUTS:
+            below, above = tech.VIAS[cut]
+            self.cuts[cut] = self.l2n.make_layer(self.layout.layer(*tech.layer(cut)), cut)
+            self.l2n.connect(self.cuts[cut])
+            self.l2n.connect(self.metals[below], self.cuts[cut])
+            self.l2n.connect(self.cuts[cut], self.metals[above])
+        self.l2n.extract_netlist()
+        self.circuit = self.l2n.netlist().circuit_by_name(self.top.name)
+
+    def net(self, name: str):
+        net = self.circuit.net_by_name(name)
+        assert net is not None, f"no net named {name} (a short gives a joined name)"
+        return net
+
+    def probe(self, metal: str, x: int, y: int) -> str:
+        net = self.l2n.probe_net(self.metals[metal], db.Point(x, y))
+        assert net is not None, f"nothing on {metal} at ({x}, {y})"
+        return net.expanded_name()
+
+    def area(self, name: str, metal: str) -> int:
+        return self.l2n.shapes_of_net(self.net(name), self.metals[metal], True).merged().area()
+
+    def cut_count(self, name: str, cut: str) -> int:
+        return self.l2n.shapes_of_net(self.net(name), self.cuts[cut], True).merged().count()
+
+
+def _read(path: Path) -> db.Layout:
+    layout = db.Layout()
+    layout.read(str(path))
+    return layout
+
+
+def built(parameters: str, tmp_path: Path) -> tuple[Path, Path]:
+    schematic, layout = tmp_path / "quad.spice", tmp_path / "quad.gds"
+    assert build.main(["schematic", parameters, str(schematic)]) == 0
+    assert build.main(["layout", parameters, str(layout)]) == 0
+    return schematic, layout
+
+
+# PORTS
+@pytest.mark.parametrize("parameters", [QUAD, REVERSED, DISTINCT, SHARED])
+def test_schematic_and_layout_name_the_same_ports(parameters, tmp_path):
+    schematic, layout = built(parameters, tmp_path)
+    written = _read(layout)
+
+    assert subckt_ports(schematic) == PORTS[parameters]
+    assert sorted(pin_labels(written)) == sorted(PORTS[parameters])
+    design = quad.layout(params.load(Path(parameters)))
+    assert [pin.netname for pin in design.pins.values()] == PORTS[parameters]
+
+
+def test_schematic_devices_follow_the_switches():
+    text = Path("cells/quad_reversed.spice").read_text()
+    lines = [line.split() for line in text.splitlines() if line.startswith("X")]
+
+    found = {words[0][1:]: tuple(words[1:4]) for words in lines}
+    assert found == EXPECTED[REVERSED]
+    assert all(words[4] == "vee" and "Nx=4" in words for words in lines)
+
+
+# CONNECTIONS ON THE GDS
+@pytest.mark.parametrize("parameters", [QUAD, REVERSED, DISTINCT, SHARED])
+def test_each_device_terminal_reaches_its_net(parameters, tmp_path):
+    _, layout = built(parameters, tmp_path)
+    traced = Traced(layout)
+    nx = yaml.safe_load(Path(parameters).read_text())["nx"]
+    pins = devices.measure("npn13G2", {"Nx": nx})["pins"]
+    emitter = pins["E"][1]
+    centre = ((emitter[0] + emitter[2]) // 2, (emitter[1] + emitter[3]) // 2)
+
+    assert set(traced.devices) == set(EXPECTED[parameters])
+    for name, position in traced.devices.items():
+        found = []
+        for terminal in ("C", "B", "E"):
+            metal, (x0, y0, x1, y1) = pins[terminal]
+            x = position.x + (x0 + x1) // 2 - centre[0]
+            y = position.y + (y0 + y1) // 2 - centre[1]
+            found.append(traced.probe(metal, x, y))
+        assert tuple(found) == EXPECTED[parameters][name], name
+
+
+@pytest.mark.parametrize("parameters", [QUAD, REVERSED, DISTINCT, SHARED])
+def test_every_port_is_one_net_without_shorts(parameters, tmp_path):
+    _, layout = built(parameters, tmp_path)
+    traced = Traced(layout)
+
+    named = sorted(net.name for net in traced.circuit.each_net() if net.name)
+    assert named == sorted(PORTS[parameters])
+
+
+# SYMMETRY
+@pytest.mark.parametrize("parameters", [QUAD, REVERSED, DISTINCT, SHARED])
+def test_paired_nets_have_equal_metal_and_cuts(parameters, tmp_path):
+    _, layout = built(parameters, tmp_path)
+    traced = Traced(layout)
+    nets = yaml.safe_load(Path(parameters).read_text())["nets"]
+
+    for first, second in PAIRS:
+        for metal in ROUTED:
+            assert traced.area(nets[first], metal) == traced.area(nets[second], metal), (first, second, metal)
+        for cut in CUTS:
+            assert traced.cut_count(nets[first], cut) == traced.cut_count(nets[second], cut), (first, second, cut)
+        assert traced.area(nets[first], "Metal2") > 0 or traced.area(nets[first], "Metal4") > 0
+
+
+def test_mirror_about_the_row_centre(tmp_path):
+    _, layout = built(QUAD, tmp_path)
+    positions = device_labels(_read(layout))
+
+    centre = (positions["Qp_out"].x + positions["Qn_out"].x) / 2
+    assert positions["Qp_out"].x + positions["Qn_out"].x == positions["Qp_dummy"].x + positions["Qn_dummy"].x
+    assert positions["Qp_dummy"].x < positions["Qp_out"].x < centre < positions["Qn_out"].x < positions["Qn_dummy"].x
+
+
+@pytest.mark.parametrize("parameters", [QUAD, REVERSED])
+def test_layout_checks_pass_on_the_signed_cells(parameters, tmp_path):
+    _, layout = built(parameters, tmp_path)
+    figures = []
+
+    assert checks.run(layout, Path(parameters), figures=figures) == []
+    assert any(line.startswith("routes: x_p, x_n on Metal1") for line in figures)
+    assert any(line.startswith("routes: g_p, g_n on Metal4") for line in figures)
+
+
+# SUBSTRATE RING
+@pytest.mark.parametrize("parameters", [QUAD, REVERSED])
+def test_one_closed_ring_holds_all_four_devices(parameters, tmp_path):
+    _, layout = built(parameters, tmp_path)
+    written = _read(layout)
+    top = written.top_cell()
+    positions = device_labels(written)
+
+    for layer in ("Activ", "pSD", "Metal1"):
+        # Only the top cell's own shapes: the devices draw Activ, pSD and Metal1 inside their cells.
+        index = written.find_layer(*tech.layer(layer))
+        ring = db.Region(top.shapes(index))
+        if layer == "Metal1":
+            ring = ring.interacting(db.Region(top.shapes(written.find_layer(*tech.layer("Cont")))))
+        polygons = list(ring.merged().each())
+        assert len(polygons) == 1, layer
+        assert polygons[0].holes() == 1, layer
+        hole = db.Polygon(list(polygons[0].each_point_hole(0)))
+        assert all(hole.inside(point) for point in positions.values()), layer
+
+    traced = Traced(layout)
+    contact = next(iter(db.Region(top.shapes(written.find_layer(*tech.layer("Cont")))).each())).bbox().center()
+    assert traced.probe("Metal1", contact.x, contact.y) == "vee"
+
+
+# BAD INPUT
+OUTPUTS = {"layout": "cell.gds", "schematic": "cell.spice", "bench": "cell.sp"}
+BAD_PARAMETERS = {
+    "nx_zero.yaml": "nx = 0; it must be a whole number from 1 to 10",
+    "nx_eleven.yaml": "nx = 11; it must be a whole number from 1 to 10",
+    "nx_text.yaml": "nx = 'four'",
+    "missing_nets.yaml": "missing key nets",
+    "missing_collector.yaml": "(dummy_p missing)",
+    "duplicated_collector.yaml": "out_p and dummy_n both name net x_p",
+    "emitter_on_collector.yaml": "e_n and out_n both name net x_n",
+    "base_on_collector.yaml": "base net x_p of b_n_out is also the net of out_p",
+    "unknown_terminal.yaml": "(b_p unknown)",
+    "spaced_net.yaml": "net name 'x p' of out_p is not a plain name",
+}
+BAD_FOR_BENCH = {
+    "distinct_bases.yaml": "base net sel_c, sel_d is neither",
+    "p_pair_one_base.yaml": "different base nets on the p pair's two devices",
+}
+
+
+def refused(view: str, parameters: Path, tmp_path: Path, capsys) -> str:
+    """Runs a build that must fail and returns its message. Nothing may be left in tmp_path."""
+    code = build.main([view, str(parameters), str(tmp_path / OUTPUTS[view])])
+    message = capsys.readouterr().err
+    assert code != 0, message
+    assert sorted(tmp_path.iterdir()) == []
+    return message
+
+
+@pytest.mark.parametrize("view", OUTPUTS)
+@pytest.mark.parametrize("name, problem", BAD_PARAMETERS.items())
+def test_bad_parameter_file_is_refused(name, problem, view, cases, tmp_path, capsys):
+    assert problem in refused(view, cases / "switching_quad" / name, tmp_path, capsys)
+
+
+@pytest.mark.parametrize("name, problem", BAD_FOR_BENCH.items())
+def test_bench_refuses_bases_off_the_two_clock_nets(name, problem, cases, tmp_path, capsys):
+    assert problem in refused("bench", cases / "switching_quad" / name, tmp_path, capsys)
+
+
+@pytest.mark.parametrize("nx", [0, 11, 4.0, True, "4"])
+def test_generator_refuses_bad_nx(nx):
+    nets = yaml.safe_load(Path(QUAD).read_text())["nets"]
+
+    with pytest.raises(ValueError, match="nx = "):
+        quad.switching_quad("quad", nets, nx=nx)
+
+
+# TESTBENCH
+def test_bench_drives_clk_p_high_and_holds_every_collector(tmp_path):
+    out = tmp_path / "quad.sp"
+    assert build.main(["bench", REVERSED, str(out)]) == 0
+    lines = out.read_text().splitlines()
+
+    assert f"Xdut {' '.join(PORTS[REVERSED])} quad_reversed" in lines
+    assert "Vclock_clk_p clk_p 0 -1.22" in lines
+    assert "Vclock_clk_n clk_n 0 -1.48" in lines
+    for source, net in (("Vout_p", "x_p"), ("Vout_n", "x_n"), ("Vdummy_p", "d_p"), ("Vdummy_n", "d_n")):
+        assert f"{source} hold {net} 0" in lines
+    assert "Vhold hold 0 -1.25" in lines
+
+
+# COMMITTED VIEWS
+VIEWS = [("schematic", "cells", "spice"), ("bench", "benches/primitives", "sp")]
+
+
+@pytest.mark.parametrize("cell", ["quad", "quad_reversed"])
+@pytest.mark.parametrize("view, folder, suffix", VIEWS)
+def test_committed_view_is_current(cell, view, folder, suffix, tmp_path):
+    out = tmp_path / f"{cell}.{suffix}"
+
+    assert build.main([view, f"designs/primitives/{cell}.yaml", str(out)]) == 0
+
+    assert out.read_text() == Path(f"{folder}/{cell}.{suffix}").read_text()
+
+
+def test_rebuild_in_new_process_is_byte_identical(tmp_path):
+    here, fresh = tmp_path / "here.gds", tmp_path / "fresh.gds"
+    assert build.main(["layout", REVERSED, str(here)]) == 0
+
+    result = subprocess.run([sys.executable, "-m", "gaunt.build", "layout", REVERSED, str(fresh)],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+
+    assert here.read_bytes() == fresh.read_bytes()
