@@ -153,10 +153,11 @@ Findings
      - The quad takes the base net of each pair, and the degenerated pair takes RE for each side.
        The primitives are signed off with a quad that has one pair reversed and a pair with
        unequal RE.
-     - Partly covered: ``degpair_uneq`` (RE of 94.6 ohm and 47.3 ohm) is signed off in
-       ``signoff/primitives.toml`` with its own transconductance row ``gm_uneq``, 10.98 mS to
-       13.11 mS over the three corners in the primitives signoff run. Not covered yet: the quad
-       with one pair reversed, step 3 (``gaunt:primitive:switching_quad``).
+     - Covered at primitive level: ``degpair_uneq`` (RE of 94.6 ohm and 47.3 ohm) and
+       ``quad_reversed`` (one pair's bases swapped) are signed off in ``signoff/primitives.toml``
+       with their own rows, so the layouts that ``re_halved`` and ``clock_polarity`` produce build
+       clean. Not covered yet: the two faults on the core, step 5
+       (``amux_core:faults:re_halved``, ``amux_core:faults:clock_polarity``).
 
 The review also noted one point without a number. The kit states its current-density limits for
 105 C, while the slow corner runs at 125 C, and the kit gives no limit there. The current-density

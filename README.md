@@ -15,7 +15,7 @@ Two commands do all the set-up on a fresh machine. Both create `.venv` when it i
 | command | what it does |
 |---|---|
 | `make` | builds every view from source and runs every signoff configuration |
-| `make test` | builds the views, runs pytest and every `signoff run`, and prints `signoff/pending` |
+| `make test` | builds the views, runs pytest, `make check-layout` and every `signoff run`, and prints `signoff/pending` |
 
 CI runs `.ci/run`, which installs what the project uses and calls `make test`. It needs `PDK_ROOT`
 in the environment, pointing at the folder that holds `ihp-sg13g2`. The Makefile sets
@@ -55,7 +55,8 @@ library imports psutil, so these are listed too.
 | `gaunt/tech/` | SG13G2 for laygo2: layer map and rule values read from the kit, grids, via table |
 | `gaunt/devices.py` | laygo2 templates for the SG13_dev PCells, measured in klayout.db |
 | `gaunt/gds.py` | writes a laygo2 design as GDS with PCell instances |
-| `gaunt/primitives/` | the degenerated pair and the parts it shares (resistor arrays, substrate ring) |
+| `gaunt/primitives/` | the primitives (`doc/primitives.rst`) and the parts they share |
+| `gaunt/checks/` | the layout checks of substrate rings and paired routes, run by `make check-layout` |
 | `gaunt/build.py`, `gaunt/templates/` | layout, schematic and testbench of a cell from its parameter file |
 | `gaunt/core.py`, `designs/amux_core/` | the AMUX core's design file, schematic and testbenches |
 | `gaunt/measure/` | the testbenches' scripts (S-parameters, compression, settling, eye, VCE) |
@@ -72,6 +73,11 @@ library imports psutil, so these are listed too.
 |---|---|---|
 | `degpair_eq` | degenerated pair, 4 npn13G2 (Nx = 1) a side in ABBA order, RE of two rppd units (4.5 um by 0.55 um) a side | `signoff/primitives.toml` |
 | `degpair_uneq` | the same pair with one rppd unit on the n side | `signoff/primitives.toml` |
+| `quad`, `quad_reversed` | switching quad with crossed collectors, and the same with one pair's bases swapped | `signoff/primitives.toml` |
+| `cascode` | cascode pair on one base strap | `signoff/primitives.toml` |
+| `load_rppd`, `load_rsil` | load arrays with end dummies | `signoff/primitives.toml` |
+| `route_crossed` | symmetric differential route with one crossing | `signoff/primitives.toml` |
+| `ring_bias` | substrate ring around a bias device | `signoff/primitives.toml` |
 | `amux_core` | the AMUX core's schematic with internal bias, every testbench, judged on the schematic; no layout yet | `signoff/amux_core.toml` (SIGNOFF OPEN) |
 
 ## CI timing
