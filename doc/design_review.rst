@@ -5,9 +5,9 @@ The design review of the Gaunt plan found twelve faults in an earlier version of
 DR12. The plan now carries a fix for each. This note gives, for every finding, the case that failed,
 its severity, the fix and the test or signoff run that holds it.
 
-Steps 1 and 2 of the order of work are built: the library's first cells, signed off in
-``signoff/primitives.toml``, and the core's schematic with every testbench, judged on the schematic
-at three corners in ``signoff/amux_core.toml``. The core has no layout yet, so that run ends in
+Steps 1 to 3 of the order of work are built: the library's primitives, each signed off in
+``signoff/primitives.toml`` and checked by ``make check-layout``, and the core's schematic with every
+testbench, judged on the schematic at three corners in ``signoff/amux_core.toml``. The core has no layout yet, so that run ends in
 SIGNOFF OPEN. Coverage that belongs to a later step names that step and its key in
 ``signoff/pending``.
 
