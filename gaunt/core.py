@@ -5,9 +5,9 @@ import sys
 from pathlib import Path
 
 import jinja2
-import yaml
 
 from gaunt import netlist
+from gaunt.mapping import read_mapping
 from gaunt.params import ParameterError
 
 KEYS = {"cell", "ports", "interface", "units", "gm", "tail", "switch_nx", "cascode_nx", "load", "switches", "bias"}
@@ -16,14 +16,7 @@ PORTS = ["in1_p", "in1_n", "in2_p", "in2_n", "clk_p", "clk_n", "out_p", "out_n",
 
 def load(path: Path) -> dict:
     path = Path(path)
-    if not path.is_file():
-        raise ParameterError(f"{path}: no such design file")
-    try:
-        data = yaml.safe_load(path.read_text())
-    except yaml.YAMLError as error:
-        raise ParameterError(f"{path}: not valid YAML ({error.__class__.__name__})") from None
-    if not isinstance(data, dict):
-        raise ParameterError(f"{path}: expected a mapping")
+    data = read_mapping(path, ParameterError, "design file")
     unknown, missing = set(data) - KEYS, KEYS - set(data)
     if unknown or missing:
         raise ParameterError(f"{path}: unknown keys {sorted(unknown)}, missing keys {sorted(missing)}")

@@ -2,8 +2,7 @@
 
 from pathlib import Path
 
-import yaml
-
+from gaunt.mapping import read_mapping
 from gaunt.primitives import KINDS
 
 COMMON_KEYS = {"cell", "primitive", "about", "checks"}
@@ -16,14 +15,7 @@ class ParameterError(ValueError):
 def load(path: Path) -> dict:
     """Reads and checks a primitive's parameter file; the primitive's own parse checks its keys' values."""
     path = Path(path)
-    if not path.is_file():
-        raise ParameterError(f"{path}: no such parameter file")
-    try:
-        data = yaml.safe_load(path.read_text())
-    except yaml.YAMLError as error:
-        raise ParameterError(f"{path}: not valid YAML ({error.__class__.__name__})") from None
-    if not isinstance(data, dict):
-        raise ParameterError(f"{path}: expected a mapping of parameters")
+    data = read_mapping(path, ParameterError)
     kind = KINDS.get(data.get("primitive"))
     if kind is None:
         raise ParameterError(f"{path}: unknown primitive {data.get('primitive')!r}")

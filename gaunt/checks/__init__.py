@@ -3,11 +3,10 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-import yaml
-
 from gaunt.checks import rings, routes
 from gaunt.checks.layout import CheckError, read
 from gaunt.checks.rings import Group
+from gaunt.mapping import read_mapping
 
 SECTION_KEYS = {"rings", "routes"}
 GROUP_KEYS = {"kind", "devices"}
@@ -27,14 +26,7 @@ def load(path: Path) -> Checks:
     and in a block's design.yaml.
     """
     path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"{path}: no such parameter file")
-    try:
-        data = yaml.safe_load(path.read_text())
-    except yaml.YAMLError as error:
-        raise CheckError(f"{path}: not valid YAML ({error.__class__.__name__})") from None
-    if not isinstance(data, dict):
-        raise CheckError(f"{path}: expected a mapping of parameters")
+    data = read_mapping(path, CheckError)
     cell = data.get("cell")
     if cell is not None and (not isinstance(cell, str) or not cell.isidentifier()):
         raise CheckError(f"{path}: cell must be a plain name")
