@@ -21,10 +21,8 @@ CORE_BENCHES := $(patsubst gaunt/templates/bench_%.sp.j2,benches/%.sp,$(wildcard
 CONFIGS := primitives amux_core
 CHECKED := $(shell grep -l '^checks:' designs/primitives/*.yaml)
 
-CONFIG ?= primitives
-BENCH ?= gm_eq
+BENCH ?= ac
 CORNER ?= tt
-SIM_FLAGS ?=
 
 .PHONY: all views netlists layouts signoff test pytest check-layout pending sim levels results clean
 
@@ -70,7 +68,7 @@ results:
 	  doc/schematic_results.rst --run "signoff run signoff/amux_core.toml, commit $$(git rev-parse --short HEAD)"
 
 sim: views
-	signoff sim signoff/$(CONFIG).toml $(BENCH) --corner $(CORNER) $(SIM_FLAGS)
+	$(PYTHON) -m gaunt.run $(BENCH) --corner $(CORNER)
 
 # LAYOUT CHECKS
 check-layout: layouts

@@ -1,0 +1,3 @@
+include = "signoff/amux_core.limits.toml"
+[[bench]
+name = "dc"

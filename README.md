@@ -26,7 +26,7 @@ Other targets:
 | target | what it does |
 |---|---|
 | `make views` | netlists, testbenches and GDS, only what is out of date |
-| `make sim CONFIG=amux_core BENCH=ac CORNER=tt SIM_FLAGS=--schematic` | one testbench while designing, on the schematic until the core has a layout |
+| `make sim BENCH=ac CORNER=tt` | one testbench of the core on its schematic through spicelib, while designing; it judges nothing |
 | `make levels` | the core's level plan, `doc/level_plan.rst` |
 | `make results` | the result table `doc/schematic_results.rst` from the last `signoff run signoff/amux_core.toml` |
 
@@ -60,7 +60,7 @@ library imports psutil, so these are listed too.
 | `gaunt/build.py`, `gaunt/templates/` | layout, schematic and testbench of a cell from its parameter file |
 | `gaunt/core.py`, `designs/amux_core/` | the AMUX core's design file, schematic and testbenches |
 | `gaunt/measure/` | the testbenches' scripts (S-parameters, compression, settling, eye, VCE) |
-| `gaunt/sim.py`, `gaunt/levels.py`, `gaunt/hand.py`, `gaunt/results.py` | plain ngspice runs, level plan, hand figures, result table |
+| `gaunt/sim.py`, `gaunt/run.py`, `gaunt/levels.py`, `gaunt/hand.py`, `gaunt/results.py` | plain ngspice runs, one testbench through spicelib, level plan, hand figures, result table |
 | `designs/primitives/` | parameter files of the signed-off primitive cells |
 | `cells/`, `benches/` | generated schematics and testbenches, committed |
 | `signoff/` | signoff configurations, limits and the pending list |
