@@ -65,7 +65,8 @@ levels: cells/amux_core.spice
 # Run after signoff: the table names the commit that the run was made on.
 results:
 	$(PYTHON) -m gaunt.results signoff/amux_core.limits.toml build/signoff/amux_core/spec/values.csv \
-	  doc/schematic_results.rst --run "signoff run signoff/amux_core.toml, commit $$(git rev-parse --short HEAD)"
+	  doc/schematic_results.rst --config signoff/amux_core.toml \
+	  --run "signoff run signoff/amux_core.toml, commit $$(git rev-parse --short HEAD)"
 
 sim: views
 	$(PYTHON) -m gaunt.run $(BENCH) --corner $(CORNER)

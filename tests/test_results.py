@@ -40,3 +40,9 @@ def test_table_from_values(cases):
 def test_broken_values_fail(cases, name, problem):
     with pytest.raises(results.ResultError, match=problem):
         results.read_values(cases / "results" / name)
+
+
+def test_common_mode_values_land_at_their_corner(cases):
+    values = results.read_values(cases / "results" / "values.csv")
+
+    assert values[("gain", "fast")] == [-5.73]
