@@ -14,3 +14,23 @@ def kit(monkeypatch):
 @pytest.fixture
 def cases() -> Path:
     return REPOSITORY / "tests" / "cases"
+
+
+VIEWS = ("layout", "schematic", "bench")
+
+
+@pytest.fixture
+def refused(tmp_path, capsys):
+    """Runs a build that must fail and returns its message. Nothing may be written."""
+    from gaunt import build
+
+    def run(view: str, parameters) -> str:
+        folder = tmp_path / "refused"
+        folder.mkdir(exist_ok=True)
+        code = build.main([view, str(parameters), str(folder / f"cell.{view}")])
+        message = capsys.readouterr().err
+        assert code != 0, message
+        assert sorted(folder.iterdir()) == []
+        return message
+
+    return run

@@ -20,34 +20,27 @@ BAD_PARAMETERS = {
 }
 
 
-def refused(view: str, parameters: str, tmp_path, capsys) -> str:
-    """Runs a build that must fail and returns its message. Nothing may be left in tmp_path."""
-    code = build.main([view, str(parameters), str(tmp_path / OUTPUTS[view])])
-    message = capsys.readouterr().err
-    assert code != 0, message
-    assert sorted(tmp_path.iterdir()) == []
-    return message
 
 
 # BAD INPUT
 @pytest.mark.parametrize("view", OUTPUTS)
 @pytest.mark.parametrize("name, problem", BAD_PARAMETERS.items())
-def test_bad_parameter_file_is_refused(name, problem, view, cases, tmp_path, capsys):
-    assert problem in refused(view, cases / "params" / name, tmp_path, capsys)
+def test_bad_parameter_file_is_refused(name, problem, view, cases, refused):
+    assert problem in refused(view, cases / "params" / name)
 
 
 @pytest.mark.parametrize("view", OUTPUTS)
-def test_wrong_kit_is_refused(view, monkeypatch, tmp_path, capsys):
+def test_wrong_kit_is_refused(view, monkeypatch, refused):
     monkeypatch.setenv("PDK", "nokit")
 
-    assert "PDK=nokit" in refused(view, EQUAL_PAIR, tmp_path, capsys)
+    assert "PDK=nokit" in refused(view, EQUAL_PAIR)
 
 
 @pytest.mark.parametrize("view", OUTPUTS)
-def test_missing_pdk_root_is_refused(view, monkeypatch, tmp_path, capsys):
+def test_missing_pdk_root_is_refused(view, monkeypatch, refused):
     monkeypatch.delenv("PDK_ROOT", raising=False)
 
-    assert "PDK_ROOT is not set" in refused(view, EQUAL_PAIR, tmp_path, capsys)
+    assert "PDK_ROOT is not set" in refused(view, EQUAL_PAIR)
 
 
 # REPEATABILITY

@@ -93,13 +93,8 @@ def test_renamed_nets_case_renames_every_terminal():
 # BAD INPUT
 @pytest.mark.parametrize("view", OUTPUTS)
 @pytest.mark.parametrize("name, problem", BAD_PARAMETERS.items())
-def test_bad_parameter_file_is_refused(name, problem, view, tmp_path, capsys):
-    code = build.main([view, str(CASES / name), str(tmp_path / OUTPUTS[view])])
-    message = capsys.readouterr().err
-
-    assert code != 0, message
-    assert problem in message
-    assert sorted(tmp_path.iterdir()) == []
+def test_bad_parameter_file_is_refused(name, problem, view, refused):
+    assert problem in refused(view, CASES / name)
 
 
 # SYMMETRY

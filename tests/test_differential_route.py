@@ -200,13 +200,8 @@ def test_committed_schematic_is_current(tmp_path):
 # BAD INPUT
 @pytest.mark.parametrize("view", OUTPUTS)
 @pytest.mark.parametrize("name, problem", BAD_PARAMETERS.items())
-def test_bad_parameter_file_is_refused(name, problem, view, cases, tmp_path, capsys):
-    code = build.main([view, str(cases / "differential_route" / name), str(tmp_path / OUTPUTS[view])])
-    message = capsys.readouterr().err
-
-    assert code != 0
-    assert problem in message
-    assert sorted(tmp_path.iterdir()) == []
+def test_bad_parameter_file_is_refused(name, problem, view, cases, refused):
+    assert problem in refused(view, cases / "differential_route" / name)
 
 
 @pytest.mark.parametrize("arguments, problem", [

@@ -151,10 +151,5 @@ def test_committed_schematic_is_current(tmp_path):
 # BAD INPUT
 @pytest.mark.parametrize("view", OUTPUTS)
 @pytest.mark.parametrize("name, problem", BAD_PARAMETERS.items())
-def test_bad_parameter_file_is_refused(name, problem, view, cases, tmp_path, capsys):
-    code = build.main([view, str(cases / "substrate_ring" / name), str(tmp_path / OUTPUTS[view])])
-    message = capsys.readouterr().err
-
-    assert code != 0
-    assert problem in message
-    assert sorted(tmp_path.iterdir()) == []
+def test_bad_parameter_file_is_refused(name, problem, view, cases, refused):
+    assert problem in refused(view, cases / "substrate_ring" / name)

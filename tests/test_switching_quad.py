@@ -250,24 +250,17 @@ BAD_FOR_BENCH = {
 }
 
 
-def refused(view: str, parameters: Path, tmp_path: Path, capsys) -> str:
-    """Runs a build that must fail and returns its message. Nothing may be left in tmp_path."""
-    code = build.main([view, str(parameters), str(tmp_path / OUTPUTS[view])])
-    message = capsys.readouterr().err
-    assert code != 0, message
-    assert sorted(tmp_path.iterdir()) == []
-    return message
 
 
 @pytest.mark.parametrize("view", OUTPUTS)
 @pytest.mark.parametrize("name, problem", BAD_PARAMETERS.items())
-def test_bad_parameter_file_is_refused(name, problem, view, cases, tmp_path, capsys):
-    assert problem in refused(view, cases / "switching_quad" / name, tmp_path, capsys)
+def test_bad_parameter_file_is_refused(name, problem, view, cases, refused):
+    assert problem in refused(view, cases / "switching_quad" / name)
 
 
 @pytest.mark.parametrize("name, problem", BAD_FOR_BENCH.items())
-def test_bench_refuses_bases_off_the_two_clock_nets(name, problem, cases, tmp_path, capsys):
-    assert problem in refused("bench", cases / "switching_quad" / name, tmp_path, capsys)
+def test_bench_refuses_bases_off_the_two_clock_nets(name, problem, cases, refused):
+    assert problem in refused("bench", cases / "switching_quad" / name)
 
 
 @pytest.mark.parametrize("nx", [0, 11, 4.0, True, "4"])
