@@ -84,18 +84,19 @@ library imports psutil, so these are listed too.
 
 CI must end within 60 minutes on 2 cores, installs included.
 
-Stage times of `.ci/run` on a clean clone with an empty HOME, measured on commit d09757b. The
-first column is this machine with 8 cores, the second the same run held to two cores with
-`taskset -c 0,1`.
+Stage times of `.ci/run` on a clean clone with an empty HOME. The 8-core column is this machine,
+measured on commit 4a0966b; the 2-core column is the same run held to two cores with
+`taskset -c 0,1`, measured on commit 2b06059, which differs from it only in tests.
 
 | stage | 8 cores (s) | 2 cores (s) |
 |---|---|---|
-| install (apt, venv, pip) | 37 | 37 |
-| `make views` | 11 | 10 |
-| pytest | 7 | 7 |
-| `signoff run signoff/primitives.toml` | 16 | 17 |
-| `signoff run signoff/amux_core.toml` | 6 | 4 |
-| whole `.ci/run` | 77 | 75 |
+| install (apt, venv, pip) | 96 | 93 |
+| `make views` | 86 | 86 |
+| pytest | 78 | 87 |
+| `make check-layout` | 16 | 15 |
+| `signoff run signoff/primitives.toml` | 19 | 30 |
+| `signoff run signoff/amux_core.toml` (schematic, common-mode rows, spec faults) | 214 | 676 |
+| whole `.ci/run` | 509 | 986 |
 
-The core is not in CI yet, so these figures hold only for the first cells. The stages are timed again
-when the core lands.
+The core has no layout yet, so its extraction and layout faults are not in these figures. The stages
+are timed again when the core's layout lands.
