@@ -7,8 +7,8 @@ its severity, the fix and the test or signoff run that holds it.
 
 Steps 1 to 3 of the order of work are built: the library's primitives, each signed off in
 ``signoff/primitives.toml`` and checked by ``make check-layout``, and the core's schematic with every
-testbench, judged on the schematic at three corners in ``signoff/amux_core.toml``. The core has no layout yet, so that run ends in
-SIGNOFF OPEN. Coverage that belongs to a later step names that step and its key in
+testbench, judged on the schematic at three corners in ``signoff/amux_core.toml``. The core has no
+layout yet, so that run ends in SIGNOFF OPEN. Coverage that belongs to a later step names that step and its key in
 ``signoff/pending``.
 
 Findings
@@ -32,10 +32,10 @@ Findings
      - ``make views`` runs klayout-pex once the project signs off on it, and deletes the old
        netlist first. ``make test`` runs ``make views``. RC becomes the signed netlist in a step of
        its own, and the faults are run again on it.
-     - Not covered yet: a whole ``signoff run`` on the klayout-pex netlist with ``re_halved`` and
-       ``clock_polarity`` caught, step 6 (``gaunt:pex:klayout_pex``), after the spec faults of step
-       5 (``amux_core:faults:re_halved``, ``amux_core:faults:clock_polarity``). No extracted
-       netlist exists today.
+     - Partly covered: the spec faults ``re_halved``, ``clock_polarity`` and ``gm2_polarity`` are
+       caught on the schematic in ``signoff run signoff/amux_core.toml``, because ``make views``
+       renders the patched design file into the schematic. Not covered yet: the same on the
+       klayout-pex netlist, step 6 (``gaunt:pex:klayout_pex``). No extracted netlist exists today.
    * - DR2
      - The VCE testbench probed nodes by their schematic names, which a klayout-pex netlist does
        not have. Every run was void and the row failed at every corner on a correct core.
@@ -79,9 +79,9 @@ Findings
      - Partly covered: the ``dc`` testbench prints ``gain_dc`` for each path, met on the schematic
        at three corners (0.48 to 0.53), and ``test_gm2_collectors_crossed_make_input_2_negative``
        (``tests/test_bench_dc.py``) renders the core with Gm2's switch collectors crossed and gets a
-       negative gain for input 2. Not covered yet: the planted fault ``gm2_polarity``, step 5
-       (``amux_core:faults:gm2_polarity``), and the test with an inverted model, step 8
-       (``gaunt:compare:verilog_a``).
+       negative gain for input 2. The planted fault ``gm2_polarity`` is caught on the
+       schematic in ``signoff run signoff/amux_core.toml``. Not covered yet: the test with an
+       inverted model, step 8 (``gaunt:compare:verilog_a``).
    * - DR6
      - The core compresses by about 0.03 dB at full scale, so a tolerance of 0.3 dB passed both a
        linear model and one with twice the compression.
@@ -156,8 +156,8 @@ Findings
      - Covered at primitive level: ``degpair_uneq`` (RE of 94.6 ohm and 47.3 ohm) and
        ``quad_reversed`` (one pair's bases swapped) are signed off in ``signoff/primitives.toml``
        with their own rows, so the layouts that ``re_halved`` and ``clock_polarity`` produce build
-       clean. Not covered yet: the two faults on the core, step 5
-       (``amux_core:faults:re_halved``, ``amux_core:faults:clock_polarity``).
+       clean. Both faults are caught on the core's schematic. Not covered yet: the two faults on the
+       core's layout, which does not exist yet (step 4, ``gaunt:layout:amux_core``).
 
 The review also noted one point without a number. The kit states its current-density limits for
 105 C, while the slow corner runs at 125 C, and the kit gives no limit there. The current-density
