@@ -6,7 +6,7 @@ from pathlib import Path
 
 import jinja2
 
-from gaunt import netlist
+from gaunt import devices, netlist
 from gaunt.mapping import read_mapping
 from gaunt.params import ParameterError
 
@@ -22,7 +22,75 @@ def load(path: Path) -> dict:
         raise ParameterError(f"{path}: unknown keys {sorted(unknown)}, missing keys {sorted(missing)}")
     if data["ports"] != PORTS:
         raise ParameterError(f"{path}: ports must be {' '.join(PORTS)}")
+    try:
+        check(data)
+    except (KeyError, TypeError, ValueError) as error:
+        raise ParameterError(f"{path}: {error}") from None
     return data
+
+
+# VALUES
+LEAST_GM_DEVICES = 4    # parallel Nx = 1 instances a side, for matching
+LEAST_TAIL_DEVICES = 8
+SWITCH_NODES = {"out": ("x_p", "x_n"), "dummy": ("d_p", "d_n")}
+SWITCH_EMITTERS = {"gm1_p": "g1p", "gm1_n": "g1n", "gm2_p": "g2p", "gm2_n": "g2n"}
+CLOCKS = ("clk_p", "clk_n")
+
+
+def whole(name: str, value, least: int, most: int | None = None) -> int:
+    if isinstance(value, bool) or not isinstance(value, int) or value < least or (most is not None and value > most):
+        span = f"{least} to {most}" if most is not None else f"at least {least}"
+        raise ValueError(f"{name} = {value!r} must be a whole number, {span}")
+    return value
+
+
+def unit(name: str, value) -> None:
+    if not isinstance(value, dict) or set(value) != {"w", "l"}:
+        raise ValueError(f"{name} must give exactly w and l")
+    for key in ("w", "l"):
+        if isinstance(value[key], bool) or not isinstance(value[key], (int, float)):
+            raise ValueError(f"{name}.{key} = {value[key]!r} must be a length in um")
+    devices.resistor_params("rppd", value["w"], value["l"])
+
+
+def check(data: dict) -> None:
+    """Every size and net of the design file, before anything is rendered from it."""
+    for name in ("signal", "tail"):
+        unit(f"units.{name}", data["units"][name])
+    if set(data["units"]) != {"signal", "tail"}:
+        raise ValueError("units must give exactly signal and tail")
+    whole("gm.devices", data["gm"]["devices"], LEAST_GM_DEVICES)
+    if set(data["gm"]["re"]) != set(SWITCH_EMITTERS):
+        raise ValueError(f"gm.re must give {', '.join(SWITCH_EMITTERS)}")
+    for side, array in data["gm"]["re"].items():
+        if not isinstance(array, dict) or set(array) != {"parallel"}:
+            raise ValueError(f"gm.re.{side} must give exactly parallel")
+        whole(f"gm.re.{side}.parallel", array["parallel"], 1)
+    whole("tail.devices", data["tail"]["devices"], LEAST_TAIL_DEVICES)
+    whole("switch_nx", data["switch_nx"], 1, 10)
+    whole("cascode_nx", data["cascode_nx"], 1, 10)
+    if set(data["load"]) != {"out_p", "out_n", "dummy_p", "dummy_n"}:
+        raise ValueError("load must give out_p, out_n, dummy_p and dummy_n")
+    for branch, array in data["load"].items():
+        if not isinstance(array, dict) or set(array) != {"parallel"}:
+            raise ValueError(f"load.{branch} must give exactly parallel")
+        whole(f"load.{branch}.parallel", array["parallel"], 1)
+    if set(data["switches"]) != set(SWITCH_EMITTERS):
+        raise ValueError(f"switches must give {', '.join(SWITCH_EMITTERS)}")
+    for name, pair in data["switches"].items():
+        if not isinstance(pair, dict) or set(pair) != {"emitter", "out", "dummy", "out_base", "dummy_base"}:
+            raise ValueError(f"switches.{name} must give emitter, out, dummy, out_base and dummy_base")
+        if pair["emitter"] != SWITCH_EMITTERS[name]:
+            raise ValueError(f"switches.{name}.emitter must be {SWITCH_EMITTERS[name]}")
+        for role, nodes in SWITCH_NODES.items():
+            if pair[role] not in nodes:
+                raise ValueError(f"switches.{name}.{role} = {pair[role]!r} must be one of {', '.join(nodes)}")
+        if {pair["out_base"], pair["dummy_base"]} != set(CLOCKS):
+            raise ValueError(f"switches.{name} must put one device on each of clk_p and clk_n")
+    for name in ("reference", "cascode_top", "cascode_bottom"):
+        unit(f"bias.{name}", data["bias"][name])
+    if set(data["bias"]) != {"reference", "cascode_top", "cascode_bottom"}:
+        raise ValueError("bias must give exactly reference, cascode_top and cascode_bottom")
 
 
 def schematic(data: dict, source: Path, out: Path) -> Path:

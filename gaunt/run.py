@@ -40,7 +40,7 @@ def configuration(path: Path) -> dict:
 
 
 def header(config: dict, corner: dict) -> str:
-    lines = sim.model_lines(corner)
+    lines = sim.model_lines(corner, shunt=False)
     options = config.get("spice", {}).get("options")
     if options:
         lines.append(f".option {options}")
@@ -48,6 +48,10 @@ def header(config: dict, corner: dict) -> str:
 
 
 def figures(text: str) -> list[str]:
+    """Every 'name = number' line; a figure printed as nan or inf is an error, never dropped."""
+    bad = [line.strip() for line in text.splitlines() if re.match(r"^\s*\w+\s*=\s*[-+]?(nan|inf)", line, re.IGNORECASE)]
+    if bad:
+        raise RunError(f"a figure is not a number: {bad[0]}")
     return [line.strip() for line in text.splitlines() if FIGURE.match(line)]
 
 
@@ -65,7 +69,7 @@ def run(config_path: Path, bench_name: str, corner_name: str, netlist: Path, fol
     folder.mkdir(parents=True)
     shutil.copy(tech.kit_root() / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
     (folder / "header.spice").write_text(header(config, corner))
-    environment = dict(os.environ, PDK=tech.KIT, SIGNOFF_DIR=str(folder), SIGNOFF_CORNER=corner_name,
+    environment = dict(os.environ, PDK=tech.KIT, OMP_NUM_THREADS="1", SIGNOFF_DIR=str(folder), SIGNOFF_CORNER=corner_name,
                        SIGNOFF_PROCESS=str(corner.get("process", "")), SIGNOFF_VDD=str(corner["vdd"]),
                        SIGNOFF_TEMP=str(corner["temp"]), SIGNOFF_SEED="0",
                        SIGNOFF_HEADER=str(folder / "header.spice"), SIGNOFF_NETLIST=str(Path(netlist).resolve()))
@@ -74,11 +78,15 @@ def run(config_path: Path, bench_name: str, corner_name: str, netlist: Path, fol
         title, _, body = Path(bench["deck"]).read_text().partition("\n")
         deck = folder / "run.sp"
         deck.write_text(f"{title}\n{header(config, corner)}.include {Path(netlist).resolve()}\n{body}")
-        code = NGspiceSimulator.run(deck, cwd=folder, stdout=(folder / "run.log").open("w"),
-                                    stderr=subprocess.STDOUT)
-        log = (folder / "run.log").read_text()
+        # spicelib starts ngspice with this process's environment, so one thread is asked for here.
+        os.environ.update(PDK=tech.KIT, OMP_NUM_THREADS="1")
+        with (folder / "console.log").open("w") as console:
+            code = NGspiceSimulator.run(deck, cwd=folder, stdout=console, stderr=subprocess.STDOUT)
+        # spicelib has ngspice write its output to run.log (-o) beside the deck; the console gets the rest.
+        log = (folder / "console.log").read_text() + ((folder / "run.log").read_text()
+                                                      if (folder / "run.log").is_file() else "")
         if code != 0 or re.search(r"^\s*error\b", log, re.IGNORECASE | re.MULTILINE):
-            raise RunError(f"ngspice failed in {folder}; see run.log")
+            raise RunError(f"ngspice failed in {folder}; see console.log")
         printed += figures(log)
         commands = [bench["post"]] if "post" in bench else []
     else:

@@ -23,12 +23,20 @@ def corners(limits: Path = LIMITS) -> dict[str, dict]:
     return {corner["name"]: corner for corner in data["corner"]}
 
 
-def model_lines(corner: dict) -> list[str]:
-    hbt = {"wcs": "hbt_wcs", "bcs": "hbt_bcs"}.get(corner.get("hbt"), "hbt_typ")
-    res = {"wcs": "res_wcs", "bcs": "res_bcs"}.get(corner.get("res"), "res_typ")
-    # Same shunt as the signoff runs: the slow corner's operating point does not converge without it.
-    return [f".lib cornerHBT.lib {hbt}", f".lib cornerRES.lib {res}", f".temp {corner['temp']}",
-            f".param vdd={corner['vdd']}", ".option rshunt=1e12"]
+SECTIONS = {None: "typ", "wcs": "wcs", "bcs": "bcs"}
+SHUNT = ".option rshunt=1e12"  # as in the signoff runs: the slow corner does not converge without it
+
+
+def model_lines(corner: dict, shunt: bool = True) -> list[str]:
+    """Model libraries, temperature and supply of a corner; an unknown corner value is an error."""
+    sections = {}
+    for kind in ("hbt", "res"):
+        if corner.get(kind) not in SECTIONS:
+            raise SimulationError(f"corner {corner.get('name')}: {kind} = {corner.get(kind)!r} is not wcs or bcs")
+        sections[kind] = SECTIONS[corner.get(kind)]
+    lines = [f".lib cornerHBT.lib hbt_{sections['hbt']}", f".lib cornerRES.lib res_{sections['res']}",
+             f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
+    return lines + [SHUNT] if shunt else lines
 
 
 def run(deck: str, folder: Path) -> dict[str, float]:
@@ -58,6 +66,8 @@ def run(deck: str, folder: Path) -> dict[str, float]:
         match = VALUE.match(line)
         if match:
             values[match.group(1).lower()] = float(match.group(2))
+        elif re.match(r"^\s*\w+\s*=\s*[-+]?(nan|inf)", line, re.IGNORECASE):
+            raise SimulationError(f"ngspice printed {line.strip()} in {folder}")
     if not values:
         raise SimulationError(f"ngspice printed no figure in {folder}")
     return values

@@ -288,3 +288,29 @@ def test_degenerated_pair_with_a_gap_in_its_ring_prints_ring_open(degpair):
     opened = [line for line in result.stdout.splitlines() if line.startswith("ring open: ")]
     assert sorted(line.split()[2] for line in opened) == ["QA0", "QA3", "QA4", "QA7", "QB1", "QB2", "QB5", "QB6"]
     assert result.stdout.splitlines()[-1] == "layout checks: 8 failures"
+
+
+def test_quad_group_of_three_devices_fails(tmp_path, capsys):
+    layout, top = new("quad")
+    ring(top, (0, 0, 20000, 6000))
+    for number, x in enumerate((2500, 7500, 12500)):
+        device(top, x, 3000, f"QS{number}")
+    ring(top, (30000, 0, 36000, 6000))
+    device(top, 33000, 3000, "QR")
+
+    status, lines = run(capsys, write(layout, tmp_path / "quad.gds"), "quad.yaml")
+
+    assert any("holds 3 devices, which is no quad" in line for line in lines)
+    assert status == 1
+
+
+@pytest.mark.parametrize("parameters", ["empty_routes.yaml", "empty_rings.yaml"])
+def test_section_that_lists_nothing_fails(tmp_path, capsys, parameters):
+    layout, top = new("pair")
+    ring(top, (0, 0, 10000, 4000))
+    device(top, 2500, 2000, "QA")
+
+    status, lines = run(capsys, write(layout, tmp_path / "pair.gds"), parameters)
+
+    assert status != 0
+    assert lines[-1] == "layout checks: not run"

@@ -250,3 +250,19 @@ def test_no_run_folder_fails(monkeypatch, capsys):
 
     assert large.main("large", large.measure) == 1
     assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+def test_dead_output_fails(run):
+    # A flat output gives no gain, and no figure may come of it (a NaN passes any limit test).
+    for name in ("large_small_in1.txt", "large_full_in1.txt"):
+        path = run / name
+        lines = path.read_text().splitlines()
+        columns = lines[0].split()
+        index = columns.index("vout")
+        rows = [line.split() for line in lines[1:]]
+        for row in rows:
+            row[index] = "0.0"
+        path.write_text("\n".join([lines[0], *(" ".join(row) for row in rows)]) + "\n")
+
+    with pytest.raises(MeasureError, match="gain"):
+        large.measure(run, 1.0)

@@ -218,3 +218,18 @@ def test_garbled_file_fails(tmp_path, damage):
 
     with pytest.raises(MeasureError, match="pam4_tran.txt"):
         pam4.measure(folder, FULL_SCALE)
+
+
+@pytest.mark.parametrize("scale", [0.0, -1.0], ids=["dead", "inverted"])
+def test_dead_or_inverted_output_fails(tmp_path, scale):
+    folder = write_case(tmp_path)
+    path = folder / "pam4_tran.txt"
+    lines = path.read_text().splitlines()
+    index = lines[0].split().index("vout")
+    rows = [line.split() for line in lines[1:]]
+    for row in rows:
+        row[index] = repr(scale * float(row[index]))
+    path.write_text("\n".join([lines[0], *(" ".join(row) for row in rows)]) + "\n")
+
+    with pytest.raises(MeasureError, match="do not rise with the code"):
+        pam4.measure(folder, 1.0)

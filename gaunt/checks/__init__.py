@@ -35,8 +35,11 @@ def load(path: Path) -> Checks:
         raise CheckError(f"{path}: no checks section")
     if not isinstance(section, dict) or not section or set(section) - SECTION_KEYS:
         raise CheckError(f"{path}: checks takes rings, routes or both")
+    empty = [key for key, value in section.items() if value in ([], None, "")]
+    if empty:
+        raise CheckError(f"{path}: checks.{empty[0]} lists nothing")
     try:
-        return Checks(cell, _groups(section.get("rings") or []), _pairs(section.get("routes") or []))
+        return Checks(cell, _groups(section.get("rings", [])), _pairs(section.get("routes", [])))
     except ValueError as error:
         raise CheckError(f"{path}: {error}") from None
 

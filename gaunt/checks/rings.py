@@ -8,6 +8,7 @@ import klayout.db as db
 from gaunt.checks.layout import area, index, point, region
 
 KINDS = ("pair", "quad", "bias")
+MULTIPLE = {"pair": 2, "quad": 4, "bias": 1}  # a group's device count is a whole multiple of this
 
 
 @dataclass(frozen=True)
@@ -133,12 +134,18 @@ def check(cell: db.Cell, groups: list[Group]) -> list[str]:
 
     named = [device for device in found if len(device.labels) == 1]
     for group in groups:
-        members = {}
+        members, unmatched = {}, False
         for pattern in group.patterns:
             matched = [device for device in named if fnmatchcase(device.name, pattern)]
             if not matched:
                 findings.append(f"rings: group {group}: {pattern} matches no device")
+                unmatched = True
             members.update((id(device), device) for device in matched)
+        # The count is judged only where every pattern matched and every name is single, so that one
+        # fault gives one finding.
+        names = [device.name for device in members.values()]
+        if not unmatched and len(set(names)) == len(names) and len(members) % MULTIPLE[group.kind]:
+            findings.append(f"rings: group {group} holds {len(members)} devices, which is no {group.kind}")
         shared = {}
         for device in members.values():
             if id(device) in home:

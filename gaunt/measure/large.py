@@ -69,20 +69,24 @@ def curve_gains(path: Path, full_vpp: float) -> tuple[float, float]:
     return curve_gain(sweep["vin"], sweep["vout"], SMALL_VPP), curve_gain(sweep["vin"], sweep["vout"], full_vpp)
 
 
+# Each test is written as "not within", so that a NaN fails it too.
 def check_swing(measured: float, intended: float, what: str) -> None:
-    if abs(measured - intended) > SWING_TOLERANCE * intended:
+    if not abs(measured - intended) <= SWING_TOLERANCE * intended:
         raise MeasureError(f"{what}: {measured:.5g} V peak-to-peak at the pins, not {intended:.5g} V within {SWING_TOLERANCE:.0%}")
 
 
 def check_gain(transient: float, curve: float, what: str) -> None:
-    if abs(transient - curve) > GAIN_AGREEMENT * curve:
+    if not (transient > 0 and curve > 0):
+        raise MeasureError(f"{what}: small-signal gain {transient:.4g} from the transient and {curve:.4g} from the "
+                           "DC transfer curve; a gain must be above zero")
+    if not abs(transient - curve) <= GAIN_AGREEMENT * curve:
         raise MeasureError(f"{what}: small-signal gain {transient:.4f} from the transient against {curve:.4f} "
                            f"from the DC transfer curve, more than {GAIN_AGREEMENT:.0%} apart")
 
 
 def check_agreement(transient_db: float, curve_db: float, what: str) -> None:
     allowed = max(AGREEMENT * abs(curve_db), AGREEMENT_FLOOR_DB)
-    if abs(transient_db - curve_db) > allowed:
+    if not abs(transient_db - curve_db) <= allowed:
         raise MeasureError(f"{what}: compression {transient_db:.4f} dB from the transient against {curve_db:.4f} dB "
                            f"from the DC transfer curve, more than {allowed:.4f} dB apart")
 
@@ -96,6 +100,7 @@ def selection(folder: Path, number: int, full_vpp: float, common_modes: dict[str
     check_swing(vin_pp, full_vpp, f"{what}, full scale")
     curve_small, curve_full = curve_gains(folder / f"large_dc_in{number}.txt", full_vpp)
     check_gain(small_gain, curve_small, what)
+    check_gain(full_gain, curve_full, f"{what}, full scale")
     compression = 20 * np.log10(small_gain / full_gain)
     curve = 20 * np.log10(curve_small / curve_full)
     check_agreement(compression, curve, what)

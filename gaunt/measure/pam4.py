@@ -82,6 +82,11 @@ def measure(folder: Path, full_vpp: float | None = None) -> list[str]:
     openings = eyes(samples, found)
     height = openings.min(axis=0)
     best = int(np.argmax(height))
+    # A dead or inverted output has no eye to measure, so it fails rather than reading as a zero opening.
+    means = [float(samples[found == code, best].mean()) for code in range(4)]
+    if not all(upper > lower for lower, upper in zip(means, means[1:])):
+        raise MeasureError("the output's mean levels at the best phase do not rise with the code: "
+                           + ", ".join(f"{value * 1000:.2f}" for value in means) + " mV")
     width = opening(phases, height, best)
 
     span = (wave["time"] >= starts[0]) & (wave["time"] <= starts[-1] + interval)
@@ -90,7 +95,7 @@ def measure(folder: Path, full_vpp: float | None = None) -> list[str]:
              f"eye_height_mv = {height[best] * 1000:.3f}", f"eye_width_ps = {width * 1e12:.2f}"]
     for number in (1, 2):
         swing = float(np.ptp(wave[f"vin{number}"][span]))
-        if abs(swing - full_vpp) > SWING_TOLERANCE * full_vpp:
+        if not abs(swing - full_vpp) <= SWING_TOLERANCE * full_vpp:
             raise MeasureError(f"input {number} spans {swing:.5g} V at the pins, not {full_vpp:.5g} V within {SWING_TOLERANCE:.0%}")
         lines.append(f"vin_pp_v = {swing:.5f}")
     return lines

@@ -98,11 +98,11 @@ def metal_rules(metal: str) -> dict[str, int]:
 
 def via_rules(via: str) -> dict[str, int]:
     """Cut size and space, and the enclosure of the cut by the metal below and above (side, end)."""
+    # The metal above a via encloses it by Mn.c and Mn.c1; Metal1 below Via1 by V1.c and V1.c1.
+    above = (rule("Mn.c"), rule("Mn.c1"))
     if via == "Via1":
-        return {"size": rule("V1.a"), "space": rule("V1.b"), "below": (rule("V1.c"), rule("V1.c1")),
-                "above": (rule("Vn.c"), rule("Vn.c1"))}
-    return {"size": rule("Vn.a"), "space": rule("Vn.b"), "below": (rule("Vn.c"), rule("Vn.c1")),
-            "above": (rule("Vn.c"), rule("Vn.c1"))}
+        return {"size": rule("V1.a"), "space": rule("V1.b"), "below": (rule("V1.c"), rule("V1.c1")), "above": above}
+    return {"size": rule("Vn.a"), "space": rule("Vn.b"), "below": (rule("Vn.c"), rule("Vn.c1")), "above": above}
 
 
 # VIA TEMPLATES

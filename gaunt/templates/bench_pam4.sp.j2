@@ -45,8 +45,7 @@ E2n in2_n icm d2 0 -0.5
 
 * CLOCK
 * The clock starts at a rising crossing, so the operating point that the transient starts from
-* heats both switch pairs alike. Started in one clock state, the switches' self-heating (about 5 ns)
-* was still settling at the end of the run, and the two inputs' errors differed by 2 points.
+* heats both switch pairs alike; the switches' self-heating takes about 5 ns to settle.
 Vccm ccm 0 {{ interface.clock_cm_v }}
 Vck ck 0 pwl(0 0 {{ (edge / 2) | round(4) }}p {{ half_swing }} {{ (period / 2 - edge / 2) | round(4) }}p {{ half_swing }}
 + {{ (period / 2 + edge / 2) | round(4) }}p -{{ half_swing }} {{ (period - edge / 2) | round(4) }}p -{{ half_swing }} {{ period }}p 0) r=0

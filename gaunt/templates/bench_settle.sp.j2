@@ -1,7 +1,7 @@
 {% set half_swing = interface.clock.swing_vpp / 2 %}
 {% set period = (1000 / interface.clock.frequency_ghz) | round(4) %}
 {% set edge = (interface.clock.edge_ps / 0.8) | round(4) %}
-{% set periods = 22 %}
+{% set periods = 24 %}  {# two periods more than the 40 measured symbols need, for the output's lag #}
 Xdut {{ ports | join(' ') }} {{ cell }}
 Vcc vcc 0 0
 Vee vee 0 {-vdd}

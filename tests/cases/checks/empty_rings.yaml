@@ -1,0 +1,3 @@
+cell: pair
+checks:
+  rings: []
