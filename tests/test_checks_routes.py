@@ -60,7 +60,7 @@ def test_straight_route_counts_its_length():
     layout, top = new()
     straight(top, "a", 0, 10000)
 
-    assert measured(top, "a").lengths == {"Metal1": 0, "Metal2": 10000, "Metal3": 0, "Metal4": 0, "Metal5": 0}
+    assert measured(top, "a").lengths == {"Metal1": 0, "Metal2": 10000, "Metal3": 0, "Metal4": 0, "Metal5": 0, "TopMetal1": 0, "TopMetal2": 0}
 
 
 def test_bent_route_counts_both_whole_rectangles():
@@ -102,8 +102,8 @@ def test_route_follows_vias_to_other_metals_and_counts_cuts():
 
     route = measured(top, "a")
 
-    assert route.lengths == {"Metal1": 8000, "Metal2": 10000, "Metal3": 3000, "Metal4": 0, "Metal5": 0}
-    assert route.cuts == {"Via1": 2, "Via2": 1, "Via3": 0, "Via4": 0}
+    assert route.lengths == {"Metal1": 8000, "Metal2": 10000, "Metal3": 3000, "Metal4": 0, "Metal5": 0, "TopMetal1": 0, "TopMetal2": 0}
+    assert route.cuts == {"Via1": 2, "Via2": 1, "Via3": 0, "Via4": 0, "TopVia1": 0, "TopVia2": 0}
 
 
 # LENGTH LIMITS
@@ -270,3 +270,14 @@ def test_unreadable_gds_fails(tmp_path, capsys):
 
     assert status == 2
     assert "not a readable layout" in capsys.readouterr().err
+
+
+def test_top_metal_routes_are_traced(tmp_path, capsys):
+    layout, top = new()
+    straight(top, "a_p", 0, 100000, "TopMetal1")
+    straight(top, "a_n", 5000, 120000, "TopMetal1")
+
+    status, lines = run(capsys, write(layout, tmp_path / "routes.gds"))
+
+    assert status == 1
+    assert any("TopMetal1" in line for line in lines)

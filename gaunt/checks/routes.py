@@ -7,6 +7,10 @@ import klayout.db as db
 from gaunt import tech
 from gaunt.checks.layout import index, point
 
+# The thick top metals carry routes too, so they are traced with the rest.
+METALS = tech.METALS + ["TopMetal1", "TopMetal2"]
+VIAS = {**tech.VIAS, "TopVia1": ("Metal5", "TopMetal1"), "TopVia2": ("TopMetal1", "TopMetal2")}
+
 SHARE = 100  # the length limit is one part in SHARE of the longer route
 FLOOR_UM = 0.2  # or this, whichever is larger
 
@@ -49,17 +53,17 @@ class Nets:
         flat.flatten(True)
         self.extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(self.layout, flat, []))
         self.layers = {name: self.extractor.make_polygon_layer(index(self.layout, name), name)
-                       for name in tech.METALS + list(tech.VIAS)}
-        for name in tech.METALS:
+                       for name in METALS + list(VIAS)}
+        for name in METALS:
             self.extractor.connect(self.layers[name])
-        for via, (below, above) in tech.VIAS.items():
+        for via, (below, above) in VIAS.items():
             self.extractor.connect(self.layers[via])
             self.extractor.connect(self.layers[below], self.layers[via])
             self.extractor.connect(self.layers[via], self.layers[above])
         self.extractor.extract_netlist()
 
         self.labels = {}
-        for metal in tech.METALS:
+        for metal in METALS:
             for shape in cell.shapes(index(cell.layout(), metal, "text")).each():
                 if shape.is_text():
                     at = shape.text.trans.disp
@@ -83,9 +87,9 @@ class Nets:
 
     def route(self, name: str, net: db.Net) -> Route:
         lengths = {metal: length(self.extractor.shapes_of_net(net, self.layers[metal], True))
-                   for metal in tech.METALS}
+                   for metal in METALS}
         cuts = {via: self.extractor.shapes_of_net(net, self.layers[via], True).merged().count()
-                for via in tech.VIAS}
+                for via in VIAS}
         return Route(name, lengths, cuts)
 
 
@@ -96,7 +100,7 @@ def limit(longer: int, dbu: float) -> float:
 
 def compare(first: Route, second: Route, dbu: float) -> list[str]:
     findings = []
-    for metal in tech.METALS:
+    for metal in METALS:
         a, b = first.lengths[metal], second.lengths[metal]
         longer = max(a, b)
         # Whole database units on both sides, so a case at the limit is not decided by rounding.
@@ -104,7 +108,7 @@ def compare(first: Route, second: Route, dbu: float) -> list[str]:
             findings.append(f"route length: {first.net}, {second.net} on {metal}: {a * dbu:.3f} um and "
                             f"{b * dbu:.3f} um differ by {abs(a - b) * dbu:.3f} um, over the "
                             f"{limit(longer, dbu) * dbu:.3f} um limit")
-    for via in tech.VIAS:
+    for via in VIAS:
         if first.cuts[via] != second.cuts[via]:
             findings.append(f"via count: {first.net}, {second.net} on {via}: "
                             f"{first.cuts[via]} and {second.cuts[via]} cuts")
@@ -114,11 +118,11 @@ def compare(first: Route, second: Route, dbu: float) -> list[str]:
 def describe(first: Route, second: Route, dbu: float) -> list[str]:
     """The measured figures of a pair, one line for each layer that either net uses."""
     lines = []
-    for metal in tech.METALS:
+    for metal in METALS:
         a, b = first.lengths[metal], second.lengths[metal]
         if a or b:
             lines.append(f"routes: {first.net}, {second.net} on {metal}: {a * dbu:.3f} um and {b * dbu:.3f} um")
-    for via in tech.VIAS:
+    for via in VIAS:
         if first.cuts[via] or second.cuts[via]:
             lines.append(f"routes: {first.net}, {second.net} on {via}: {first.cuts[via]} and {second.cuts[via]} cuts")
     return lines
@@ -128,8 +132,7 @@ def check(cell: db.Cell, pairs: list[tuple[str, str]], figures: list[str] | None
     """Findings of the route check, one line each; an empty list is a pass.
 
     The two routes of each pair must differ in length by at most 1 % of the longer or 0.2 um,
-    whichever is larger, on each of Metal1 to Metal5, and have equal via counts on each of Via1 to
-    Via4. When figures is a list, the measured lengths and counts are appended to it.
+    whichever is larger, on each metal from Metal1 to TopMetal2, and have equal via counts on each via layer. When figures is a list, the measured lengths and counts are appended to it.
     """
     if not pairs:
         return []
