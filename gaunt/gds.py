@@ -52,13 +52,9 @@ class Writer:
         params = template.pcell_params(inst.params)
         origin = devices.measure(inst.cellname, params)["origin"]
         cell = self.layout.create_cell(inst.cellname, devices.LIBRARY, params)
-        shift = db.Trans(-origin[0], -origin[1])
-        columns, rows = (int(n) for n in (inst.shape if inst.shape is not None else (1, 1)))
-        pitch = np.asarray(inst.pitch if inst.pitch is not None else (0, 0))
-        for column in range(columns):
-            for row in range(rows):
-                step = db.Trans(int(column * pitch[0]), int(row * pitch[1]))
-                top.insert(db.CellInstArray(cell.cell_index(), step * place * shift))
+        if inst.shape is not None:
+            raise ValueError(f"instance {inst.name}: arrays of devices are not written; place each one")
+        top.insert(db.CellInstArray(cell.cell_index(), place * db.Trans(-origin[0], -origin[1])))
 
     def write_design(self, design) -> db.Cell:
         top = self.layout.create_cell(design.cellname)

@@ -9,8 +9,8 @@ from gaunt import devices
 TEMPLATES = Path(__file__).parent / "templates"
 
 
-def environment(*folders: Path) -> jinja2.Environment:
-    loader = jinja2.FileSystemLoader([str(folder) for folder in (*folders, TEMPLATES)])
+def environment() -> jinja2.Environment:
+    loader = jinja2.FileSystemLoader(str(TEMPLATES))
     env = jinja2.Environment(loader=loader, undefined=jinja2.StrictUndefined, keep_trailing_newline=True,
                              trim_blocks=True, lstrip_blocks=True)
     env.filters["um"] = devices.microns

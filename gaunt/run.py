@@ -49,7 +49,7 @@ def header(config: dict, corner: dict) -> str:
 
 def figures(text: str) -> list[str]:
     """Every 'name = number' line; a figure printed as nan or inf is an error, never dropped."""
-    bad = [line.strip() for line in text.splitlines() if re.match(r"^\s*\w+\s*=\s*[-+]?(nan|inf)", line, re.IGNORECASE)]
+    bad = [line.strip() for line in text.splitlines() if sim.NOT_A_NUMBER.match(line)]
     if bad:
         raise RunError(f"a figure is not a number: {bad[0]}")
     return [line.strip() for line in text.splitlines() if FIGURE.match(line)]
@@ -85,8 +85,9 @@ def run(config_path: Path, bench_name: str, corner_name: str, netlist: Path, fol
         # spicelib has ngspice write its output to run.log (-o) beside the deck; the console gets the rest.
         log = (folder / "console.log").read_text() + ((folder / "run.log").read_text()
                                                       if (folder / "run.log").is_file() else "")
-        if code != 0 or re.search(r"^\s*error\b", log, re.IGNORECASE | re.MULTILINE):
-            raise RunError(f"ngspice failed in {folder}; see console.log")
+        problem = sim.fault(log) or (f"exit {code}" if code else None)
+        if problem:
+            raise RunError(f"ngspice failed in {folder}: {problem}")
         printed += figures(log)
         commands = [bench["post"]] if "post" in bench else []
     else:

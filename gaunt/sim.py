@@ -10,6 +10,8 @@ from pathlib import Path
 from gaunt import tech
 
 LIMITS = Path("signoff/amux_core.limits.toml")
+ERROR = re.compile(r"\berror\b", re.IGNORECASE)
+NOT_A_NUMBER = re.compile(r"^\s*\w+\s*=\s*[-+]?(nan|inf)", re.IGNORECASE)
 VALUE = re.compile(r"^\s*([A-Za-z_][\w\[\]().@:-]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -39,6 +41,14 @@ def model_lines(corner: dict, shunt: bool = True) -> list[str]:
     return lines + [SHUNT] if shunt else lines
 
 
+def fault(log: str) -> str | None:
+    """The first line that voids a run: an ngspice error, or a figure printed as nan or inf."""
+    for line in log.splitlines():
+        if ERROR.search(line) or NOT_A_NUMBER.match(line):
+            return line.strip()
+    return None
+
+
 def run(deck: str, folder: Path) -> dict[str, float]:
     """Runs a deck in its own folder with the kit's .spiceinit and returns every 'name = number' it printed.
 
@@ -58,16 +68,14 @@ def run(deck: str, folder: Path) -> dict[str, float]:
                             text=True)
     log = result.stdout + result.stderr
     (folder / "ngspice.log").write_text(log)
-    failed = [line for line in log.splitlines() if re.search(r"\berror\b", line, re.IGNORECASE)]
-    if result.returncode != 0 or failed:
-        raise SimulationError(f"ngspice failed in {folder}: {(failed or [f'exit {result.returncode}'])[0]}")
+    problem = fault(log) or (f"exit {result.returncode}" if result.returncode else None)
+    if problem:
+        raise SimulationError(f"ngspice failed in {folder}: {problem}")
     values = {}
     for line in log.splitlines():
         match = VALUE.match(line)
         if match:
             values[match.group(1).lower()] = float(match.group(2))
-        elif re.match(r"^\s*\w+\s*=\s*[-+]?(nan|inf)", line, re.IGNORECASE):
-            raise SimulationError(f"ngspice printed {line.strip()} in {folder}")
     if not values:
         raise SimulationError(f"ngspice printed no figure in {folder}")
     return values

@@ -33,3 +33,12 @@ def test_npn13g2_template_size_matches_pcell(emitters, tmp_path):
 def test_npn13g2_rejects_emitter_count_out_of_range(emitters):
     with pytest.raises(DeviceError, match=f"Nx = {emitters} is outside the kit's range 1 to 10"):
         devices.template("npn13G2").generate(name="Q0", params={"Nx": emitters})
+
+
+def test_device_array_is_refused(tmp_path):
+    design = Design(name="array", libname="gaunt")
+    design.append(devices.template("npn13G2").generate(name="Q0", shape=[2, 1], pitch=[6700, 0], params={"Nx": 1}))
+
+    with pytest.raises(ValueError, match="arrays of devices"):
+        gds.write(design, tmp_path / "array.gds")
+    assert not (tmp_path / "array.gds").exists()

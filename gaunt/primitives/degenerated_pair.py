@@ -150,7 +150,7 @@ def degenerated_pair(name: str, re_p: ResistorArray, re_n: ResistorArray, units:
         via_stack(design, "Metal1", "Metal3", x, (y0 + y1) // 2, via_count(EMITTER_STRAP), 1)
         via(design, "Via3", x, bus + EMITTER_BUS // 2, via_count(EMITTER_STRAP, "Via3"),
             via_count(EMITTER_BUS, "Via3"))
-    right = mid_n["outer"]
+    right = mid_n["edge"]
 
     # BUSES AND PINS
     bus_left = 0
@@ -212,8 +212,7 @@ def _resistor_block(design, array: ResistorArray, x: int, y: int, mirrored: bool
         for bar in group.values():
             box(design, "Metal1", *bar)
     end_key = "upper" if array.series % 2 else "lower"
-    return {"start": bars[0]["lower"], "end": bars[-1][end_key], "edge": x + count * pitch - RESISTOR_GAP,
-            "outer": x + count * pitch - RESISTOR_GAP}
+    return {"start": bars[0]["lower"], "end": bars[-1][end_key], "edge": x + count * pitch - RESISTOR_GAP}
 
 
 def _join(a: tuple, b: tuple) -> tuple:
