@@ -11,6 +11,10 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 BUILD := $(PYTHON) -m gaunt.build
 SOURCES := $(wildcard gaunt/*.py gaunt/*/*.py gaunt/templates/*.j2)
+# What a layout is drawn from; netlist templates and measurement scripts are left out, so that a
+# fault in them does not redraw every GDS.
+LAYOUT_SOURCES := $(wildcard gaunt/build.py gaunt/params.py gaunt/mapping.py gaunt/devices.py gaunt/gds.py \
+  gaunt/tech/*.py gaunt/primitives/*.py)
 
 PRIMITIVES := $(basename $(notdir $(wildcard designs/primitives/*.yaml)))
 SCHEMATICS := $(PRIMITIVES:%=cells/%.spice)
@@ -52,7 +56,7 @@ cells/amux_core.spice: $(CORE) $(SOURCES) | $(VENV)/installed
 benches/%.sp: gaunt/templates/bench_%.sp.j2 $(CORE) $(SOURCES) | $(VENV)/installed
 	$(PYTHON) -m gaunt.core bench:$* $(CORE) $@
 
-build/gds/%.gds: designs/primitives/%.yaml $(SOURCES) | $(VENV)/installed
+build/gds/%.gds: designs/primitives/%.yaml $(LAYOUT_SOURCES) | $(VENV)/installed
 	$(BUILD) layout $< $@
 
 # SIGN-OFF

@@ -2,14 +2,16 @@ Design review findings
 ======================
 
 The design review of the Gaunt plan found twelve faults in an earlier version of the plan, DR1 to
-DR12. The plan now carries a fix for each. This note gives, for every finding, the case that failed,
-its severity, the fix and the test or signoff run that holds it.
+DR12. A second review raised two cases against the plan, a review of the core's layout plan found
+DR13 to DR15, and a random draw of faults into the core's schematic found three that no row caught.
+This note gives, for every finding, the case that failed, its severity, the fix and the test or
+signoff run that holds it.
 
 Steps 1 to 3 of the order of work are built: the library's primitives, each signed off in
 ``signoff/primitives.toml`` and checked by ``make check-layout``, and the core's schematic with every
 testbench, judged on the schematic at three corners in ``signoff/amux_core.toml``. The core has no
-layout yet, so that run ends in SIGNOFF OPEN. Coverage that belongs to a later step names that step and its key in
-``signoff/pending``.
+layout yet, so that run ends in SIGNOFF OPEN. Coverage that belongs to a later step names that step
+and its key in ``signoff/pending``.
 
 Findings
 --------
@@ -80,7 +82,9 @@ Findings
        at three corners (0.48 to 0.53), and ``test_gm2_collectors_crossed_make_input_2_negative``
        (``tests/test_bench_dc.py``) renders the core with Gm2's switch collectors crossed and gets a
        negative gain for input 2. The planted fault ``gm2_polarity`` is caught on the
-       schematic in ``signoff run signoff/amux_core.toml``. Not covered yet: the test with an
+       schematic in ``signoff run signoff/amux_core.toml``. The own row ``polarity_live`` also
+       fails a dead path, which the ``polarity`` row passes when leakage gives it a positive sign,
+       and the planted fault ``gm2_tails_cut`` must fail it. Not covered yet: the test with an
        inverted model, step 8 (``gaunt:compare:verilog_a``).
    * - DR6
      - The core compresses by about 0.03 dB at full scale, so a tolerance of 0.3 dB passed both a
@@ -164,181 +168,126 @@ The review also noted one point without a number. The kit states its current-den
 check will write the temperature of the currents it used into its report. It is not built yet, step
 5 (``gaunt:check:current_density``).
 
-Cases from a second review of the plan
---------------------------------------
+Second review of the plan
+-------------------------
 
-Two further cases were raised against the plan. For each we ran the shortest simulation that
-decides it, with ngspice 45 on the kit's models (``cornerHBT.lib`` and ``cornerRES.lib``), one
-thread, at the corners of the specification:
-
-- typical: ``hbt_typ`` and ``res_typ`` at 27 C
-- fast: ``hbt_bcs`` and ``res_bcs`` at -40 C
-- slow: ``hbt_wcs`` and ``res_wcs`` at 125 C
-
-Both cases bear on parts that are not built yet, namely the core's schematic, the current-density
-check and the common-mode testbenches. They are listed in ``signoff/pending`` under
-``gaunt:check:current_density`` and ``gaunt:bench:common_mode_range``.
-
-Case 1. Load current at a held full-scale input
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The plan sizes RL for the balanced tail current. With 5 mA a tail and the kit's rule of 1.2 mA/um
-for rppd (SG13G2 Process Specification, section 2.8), RL must be at least 4.2 um wide. A held input
-adds its signal current to one side. With RE = 95 ohm and re of about 5 ohm, +0.5 V differential
-gives about 2.5 mA of signal current, so one load carries about 7.5 mA (1.8 mA/um at 4.2 um), and
-+600 mV gives about 8 mA. The case asks for RL to be sized for the tail current plus the full-scale
-signal current at the corner that draws the most.
-
-The load-current deck includes the cell ``degpair_eq`` (four Nx = 1 npn13G2 a side, and RE of two
-rppd units a side between each emitter and the midpoint) with ideal 5 mA tails at ``e_p`` and
-``e_n``. Each
-collector is loaded by one rppd unit (4.5 um by 0.55 um) from 0 V, in series with a 1.2 V source
-that stands in for the switch and cascode and puts the collectors near -1.5 V. The bases sit at
--2.0 V common mode with 0, +0.5 V and +0.6 V differential, and an operating point is taken at each.
-The Gm devices stayed in forward-active operation (VCE from 0.99 V to 1.89 V). The table gives the
-larger of the two load currents.
+Each case was decided by the shortest ngspice 45 run on the kit's models at the specification's
+corners, one thread.
 
 .. list-table::
    :header-rows: 1
+   :widths: 6 22 7 30 35
 
-   * - Corner
-     - Differential input (V)
-     - Load current (mA)
-     - On 4.5 um (mA/um)
-     - On 4.2 um (mA/um)
-     - Width for 1.2 mA/um (um)
-   * - typical
-     - 0
-     - 4.99
-     - 1.11
-     - 1.19
-     - 4.16
-   * - typical
-     - +0.5
-     - 7.30
-     - 1.62
-     - 1.74
-     - 6.09
-   * - typical
-     - +0.6
-     - 7.76
-     - 1.72
-     - 1.85
-     - 6.47
-   * - fast
-     - 0
-     - 5.00
-     - 1.11
-     - 1.19
-     - 4.16
-   * - fast
-     - +0.5
-     - 7.50
-     - 1.67
-     - 1.79
-     - 6.25
-   * - fast
-     - +0.6
-     - 8.00
-     - 1.78
-     - 1.90
-     - 6.67
-   * - slow
-     - 0
-     - 4.97
-     - 1.11
-     - 1.18
-     - 4.14
-   * - slow
-     - +0.5
-     - 7.10
-     - 1.58
-     - 1.69
-     - 5.92
-   * - slow
-     - +0.6
-     - 7.52
-     - 1.67
-     - 1.79
-     - 6.27
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Coverage
+   * - Case 1
+     - RL was sized for the balanced tail current. A held full-scale input adds its signal current to
+       one load, which at the fast corner carried 7.50 mA at full scale and 8.00 mA at +600 mV in the
+       load-current deck (``degpair_eq`` with ideal 5 mA tails), 1.79 and 1.90 mA/um on the plan's
+       4.2 um against 1.2 mA/um for rppd (SG13G2 Process Specification, section 2.8).
+     - high
+     - RL is sized for the tail current plus the held input's signal current at the corner that
+       draws the most. It is five rppd units of 3.6 um in parallel, 18 um in all.
+     - Covered in the circuit: the level plan (``doc/level_plan.rst``) gives 9.0 mA in the most
+       heavily loaded RL at the fast corner with the held 600 mV input, 0.50 mA/um. Not covered yet:
+       the current-density check that holds every resistor to it, step 5
+       (``gaunt:check:current_density``).
+   * - Case 2
+     - The testbenches held the input and clock common modes at one level each, while the drivers'
+       emitter followers move with temperature. The follower deck gave a VBE 49.9 mV higher at
+       -40 C and 79.5 mV lower at 125 C than at 27 C with the typical models, and the Gm VCE moves
+       by as much when the clock is held.
+     - medium
+     - Every binding row also runs at the ends of each corner's common-mode range: both levels move
+       by up to -50 mV at the fast corner and up to +80 mV at the slow corner, and the clock moves
+       against the inputs by up to 50 mV either way.
+     - Covered on the schematic: the rows ``ROW_cm_CORNER`` of ``signoff/amux_core.toml`` are met at
+       three corners, with the largest VCE at 1.469 V. Not covered yet: the same rows after
+       extraction, step 4 (``gaunt:layout:amux_core``).
 
-The tails and RE set the load current, so it does not depend on the width of RL, and the 4.2 um
-column is the same current in a narrower resistor. The fast corner draws the most, because RE is
-lowest there (the rppd unit measured 44.8 ohm in this deck, against 47.3 ohm at the typical corner).
+Review of the core's layout plan
+--------------------------------
 
-The case holds. At the fast corner a held full-scale input puts 7.50 mA through one load, which is
-1.79 mA/um at the plan's 4.2 um and 1.67 mA/um on the 4.5 um unit, against 1.2 mA/um. The +600 mV
-stimulus gives 8.00 mA (1.90 and 1.78 mA/um). The kit's rule needs RL at least 6.25 um wide for full
-scale and 6.67 um for +600 mV. Only the balanced current (1.11 mA/um on the 4.5 um unit) meets it.
-A load carries this current continuously whenever both inputs hold the same full-scale level, which
-DAC data can do for any length of time. In the core the load current is the Gm collector current
-less the base currents of the switch and cascode, which lowers these figures only slightly.
-
-Note that RL and RE are built from one rppd unit, so a wider unit widens RE too, and its length must
-change to keep 47.3 ohm. The current-density check is to hold every load resistor at its largest
-continuous current (``gaunt:check:current_density``, step 5).
-
-The core's schematic takes the fix. RL is five rppd units of 3.6 um in parallel, 18 um wide in all.
-In the level plan (``doc/level_plan.rst``) the most heavily loaded resistor carries 9.0 mA at the fast
-corner with the static 600 mV input (out_n at -0.403 V across 45 ohm), which is 0.50 mA/um. The
-check itself is not built yet.
-
-Case 2. Input common mode over temperature
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The testbenches hold the input and clock common modes at one level each. The emitter followers
-that drive the inputs move with temperature, by the case's estimate about -1.2 mV/K in VBE, or
-about 80 mV between 27 C and -40 C. With the clock common mode held, the Gm VCE moves by about as
-much, and no row covers the common-mode range.
-
-The follower deck places four Nx = 1 npn13G2 in parallel as an emitter follower, with the collector
-at 0 V, the base at -1.0 V and an ideal 4 mA current sink to -4.5 V (1 mA a device). It was also
-run at 2 mA and 5 mA. The kit's self-heating is on. VBE was taken from an operating point at each
-temperature, with the typical HBT models and with the models of the matching corner.
+The limits are those of the SG13G2 Process Specification (section 2.15, Maximum Current Densities;
+section 3.1, HBT parameters).
 
 .. list-table::
    :header-rows: 1
+   :widths: 6 22 7 30 35
 
-   * - HBT models
-     - VBE at -40 C (mV)
-     - VBE at 27 C (mV)
-     - VBE at 125 C (mV)
-   * - ``hbt_typ``
-     - 918.3
-     - 868.4
-     - 789.0
-   * - ``hbt_bcs``
-     - 905.0
-     - 854.5
-     - 773.7
-   * - ``hbt_wcs``
-     - 933.2
-     - 884.4
-     - 807.0
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Coverage
+   * - DR13
+     - The plan's design currents were too low. With input 1 held at +600 mV, input 2 at -600 mV and
+       the clock static, the fast corner gives 2.45 mA in each Gm instance, 9.78 mA in the selected
+       switch and its cascode, 5.94 mA in each tail and 3.85 mA in RE, where the plan said 1.6 mA
+       and 9.0 mA. The cascode primitive kept its collector strap on Metal1 at 7.4 um, good for
+       7.4 mA.
+     - high
+     - The design currents are those of the held 600 mV input with the clock static at the fast
+       corner. A strap that carries a switch or cascode current leaves Metal1 at once over at least
+       25 Via1 cuts, and every npn13G2 emitter stays under ICMAX = 3.5 mA.
+     - Not built yet: the level plan's current table and the primitives at the core's currents,
+       step 4 (``gaunt:levels:current_table``, ``gaunt:primitive:collector_straps``), and the
+       current-density check, step 5 (``gaunt:check:current_density``).
+   * - DR14
+     - The degenerated pair as drawn has about 11.5 ohm of wiring a side between the Gm emitters and
+       the RE midpoint. The gain falls by 0.08 dB an ohm and reaches -7.44 dB at the slow corner
+       against -7 dB, while Magic, which gives no wire resistance on nets that touch an npn13G2,
+       would judge about -6.7 dB.
+     - high
+     - The emitter-to-midpoint wiring is at most 3 ohm a side and equal on both sides, with RE heads
+       on Metal2 over a full Via1 row, at least 12 cuts a via level and every piece sized for
+       3.9 mA. The core's note gives the hand sum of the path.
+     - Not built yet: the emitter path of the degenerated pair, step 4
+       (``gaunt:primitive:emitter_path``), and the path-resistance check that stands in for Magic,
+       step 5 (``gaunt:check:path_resistance``).
+   * - DR15
+     - The cascode divider resistors are 1 um wide. Rcas1 carries 1.19 mA and Rcas2 1.13 mA at the
+       fast corner, while a head of three contacts carries 0.9 mA and its two Via1 cuts 0.8 mA, so
+       the heads are 1.3 to 1.5 times over.
+     - medium
+     - The divider resistors are drawn 2 um wide at twice the length, which keeps the ratio, and the
+       current-density check covers every resistor head, contact and via of the cell.
+     - Not built yet: the wider divider, step 4 (``gaunt:circuit:bias_resistor_width``), and the
+       current-density check, step 5 (``gaunt:check:current_density``).
 
-With the typical models VBE rises by 49.9 mV from 27 C to -40 C (-0.74 mV/K) and falls by 79.5 mV
-from 27 C to 125 C (-0.81 mV/K). At 2 mA and 5 mA the drifts are 48.7 mV to 53.8 mV toward -40 C
-and 77.5 mV to 85.8 mV toward 125 C. Between the corners as the specification pairs them, VBE is
-36.6 mV above typical at the fast corner (905.0 mV) and 61.5 mV below it at the slow corner
-(807.0 mV), a span of 98 mV. With self-heating turned off (``selft=0``) every VBE is about 17 mV
-higher and the typical drifts are 50.3 mV and 79.7 mV, so the drift does not come from
-self-heating.
+Random fault draw
+-----------------
 
-The case holds, with a smaller figure on the cold side than its estimate. The input common mode at
-the pins falls by about 50 mV at -40 C and rises by about 80 mV at 125 C when the driver's base is
-held. With the clock common mode held, the Gm VCE rises toward the 1.5 V limit of the ``vce`` row at
-the fast corner and falls toward saturation at the slow corner, where the supply is lowest. The
-binding testbenches at the least and greatest input and clock common modes of each corner, with the
-driver's VBE drift included, are not written yet (``gaunt:bench:common_mode_range``).
+Ten faults were drawn at random into ``cells/amux_core.spice`` and the core's testbenches were run on
+each at three corners. Seven were caught.
 
-For the core as designed, the level plan gives a largest VCE of 1.419 V, on the Gm device whose input
-is low in the static case. That VCE is the clock's high level less the input level, so a 50 mV fall
-of the input common mode at -40 C with the clock held would put it near 1.47 V, inside the limit but
-with little margin, and 80 mV the other way at 125 C takes it from the tails.
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 7 30 35
 
-The binding rows now run at the ends of a common-mode range for each corner: both levels move
-together by 0 V at 27 C, by up to -50 mV at the fast corner and by up to +80 mV at the slow corner,
-and the clock moves against the inputs by up to 50 mV either way. Every such row is met on the
-schematic (``signoff/amux_core.toml``, rows ``ROW_cm_CORNER``). The largest VCE is 1.469 V, with the
-clock 50 mV above its nominal place against the inputs. The drift alone leaves the Gm VCE unchanged,
-as the level plan predicts.
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Coverage
+   * - Offset
+     - Three faults unbalance input 2's path and passed every binding row: one of Gm2's four n-side
+       instances left out, the same on the p side, and one of Gm2's p-side tail units tied to Gm1's
+       emitter in place of vee. With input 2 selected they give +9.3 mV, -9.3 mV and -23.3 mV of
+       output offset at the typical corner (``signoff sim signoff/amux_core.toml offset --schematic
+       --samples 0`` on each patched copy). No row looked at a systematic offset, and the
+       per-selection offset rows had only an upper bound on a signed figure. The polarity row also
+       passed a dead path.
+     - high
+     - Own binding rows hold the offset of each selection and their difference on the nominal
+       netlist to 3.5 mV at every corner, the level at which a path offset difference makes a spur
+       at the clock frequency 40 dB under a full-scale output sine. The per-selection mismatch rows
+       are two-sided, and ``polarity_live`` holds each path's DC gain to at least 0.25 V/V.
+     - Covered on the schematic: the faults ``gm2n_device_lost``, ``gm2p_device_lost`` and
+       ``gm2p_tail_misplaced`` must fail ``offset_sys_in2`` and ``gm2_tails_cut`` must fail
+       ``polarity_live`` in ``signoff run signoff/amux_core.toml``. ``tests/test_measure_offset.py``
+       holds the offset figures to their rows 0.1 mV past each limit. Not covered yet: the same
+       after extraction, step 4 (``gaunt:layout:amux_core``).

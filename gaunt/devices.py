@@ -2,6 +2,7 @@
 
 import functools
 import sys
+import tempfile
 
 import klayout.db as db
 import numpy as np
@@ -26,7 +27,17 @@ def pcell_library() -> db.Library:
             raise tech.KitError(f"kit folder {path} does not exist")
         if str(path) not in sys.path:
             sys.path.append(str(path))
-    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+    # The kit writes each PCell module to TEMP/NAME_pre.py and deletes it after the import, so two
+    # builds that load the library at once (the fault copies do) race on one file. Each process
+    # imports it from a folder of its own.
+    shared = tempfile.tempdir
+    with tempfile.TemporaryDirectory(prefix="gaunt-pcell-") as folder:
+        tempfile.tempdir = folder
+        try:
+            import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+        finally:
+            tempfile.tempdir = shared
 
     library = db.Library.library_by_name(LIBRARY)
     if library is None:

@@ -87,7 +87,8 @@ def table(limits: Path, values_path: Path, corners: list[str], run: str, config:
              *rows_table("Rows of the specification", rows(limits), values, corners)]
     if config is not None and rows(config):
         lines += ["The project's own rows hold the binding rows at the ends of each corner's common-mode",
-                  "range, each at its one corner, and the offset of each selection on its own.", "",
+                  "range, each at its one corner, the least DC gain of each path, the systematic offset of",
+                  "each selection and their difference, and the mismatch offset of each selection on its own.", "",
                   *rows_table("The project's own rows", rows(config), values, corners)]
     return "\n".join(lines)
 

@@ -10,7 +10,10 @@ from pathlib import Path
 from gaunt import tech
 
 LIMITS = Path("signoff/amux_core.limits.toml")
-ERROR = re.compile(r"\berror\b", re.IGNORECASE)
+# Lines that void a run. ngspice goes on after many of these and exits 0, so its log is read.
+ERROR = re.compile(r"\b(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timestep too small|no such command|"
+                   r"no such vector|is not a valid .* line|undefined parameter|unable to open|unable to find definition|"
+                   r"too (few|many) parameters for subcircuit|can't find|not found|is not available", re.IGNORECASE)
 NOT_A_NUMBER = re.compile(r"^\s*\w+\s*=\s*[-+]?(nan|inf)", re.IGNORECASE)
 VALUE = re.compile(r"^\s*([A-Za-z_][\w\[\]().@:-]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
@@ -49,10 +52,29 @@ def fault(log: str) -> str | None:
     return None
 
 
+def simulate(deck: Path, log: Path) -> str:
+    """Runs ngspice in batch on a deck in its own folder, one thread, and writes its output to log.
+
+    Any ngspice error, a figure printed as nan or inf, or a non-zero exit is an error.
+    """
+    deck, log = Path(deck), Path(log)
+    if shutil.which("ngspice") is None:
+        raise SimulationError("ngspice is not on PATH")
+    environment = dict(os.environ, PDK=tech.KIT, OMP_NUM_THREADS="1")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, env=environment, capture_output=True,
+                            text=True)
+    text = result.stdout + result.stderr
+    log.write_text(text)
+    problem = fault(text) or (f"exit {result.returncode}" if result.returncode else None)
+    if problem:
+        raise SimulationError(f"ngspice failed on {deck}: {problem}; see {log}")
+    return text
+
+
 def run(deck: str, folder: Path) -> dict[str, float]:
     """Runs a deck in its own folder with the kit's .spiceinit and returns every 'name = number' it printed.
 
-    Any ngspice error, or a run that prints no figure, is an error.
+    A run that prints no figure is an error.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -61,16 +83,7 @@ def run(deck: str, folder: Path) -> dict[str, float]:
         raise tech.KitError(f"{init} does not exist")
     shutil.copy(init, folder / ".spiceinit")
     (folder / "deck.sp").write_text(deck)
-    if shutil.which("ngspice") is None:
-        raise SimulationError("ngspice is not on PATH")
-    environment = dict(os.environ, PDK=tech.KIT, OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True,
-                            text=True)
-    log = result.stdout + result.stderr
-    (folder / "ngspice.log").write_text(log)
-    problem = fault(log) or (f"exit {result.returncode}" if result.returncode else None)
-    if problem:
-        raise SimulationError(f"ngspice failed in {folder}: {problem}")
+    log = simulate(folder / "deck.sp", folder / "ngspice.log")
     values = {}
     for line in log.splitlines():
         match = VALUE.match(line)

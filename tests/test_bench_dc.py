@@ -58,33 +58,3 @@ def test_gm2_collectors_crossed_make_input_2_negative(tmp_path):
     assert first > 0.3
     assert second < -0.3
     assert -second == pytest.approx(first, rel=0.05)
-
-
-# OFFSET TESTBENCH
-def offsets(folder: Path, first_mv: float, second_mv: float) -> dict[str, list[float]]:
-    """What the offset testbench prints on a stand-in cell with a set offset in each clock state."""
-    bench = folder / "offset.sp"
-    done = subprocess.run([sys.executable, "-m", "gaunt.core", "bench:offset", str(DESIGN), str(bench)],
-                          capture_output=True, text=True)
-    assert done.returncode == 0, done.stderr
-    title, *body = bench.read_text().splitlines()
-    stand_in = [".subckt amux_core in1_p in1_n in2_p in2_n clk_p clk_n out_p out_n vcc vee",
-                f"Bout out_p out_n V = v(clk_p) > v(clk_n) ? {first_mv}m : {second_mv}m",
-                "Rout out_n vcc 1k", "Rsupply vcc vee 1k", ".ends amux_core"]
-    deck = folder / "offset_stand_in.sp"
-    deck.write_text("\n".join([title, ".param vdd=4.5", *stand_in, *body]) + "\n")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    assert done.returncode == 0 and "rror" not in done.stdout, done.stdout[-2000:]
-    printed = {}
-    for name, value in re.findall(r"(?m)^(offset\w*) = (\S+)$", done.stdout):
-        printed.setdefault(name, []).append(float(value))
-    return printed
-
-
-@pytest.mark.parametrize("first, second, larger", [(3, -5, -5), (-5, 3, -5), (5, -3, 5), (-3, 5, 5), (2, 2, 2)])
-def test_offset_takes_the_larger_selection_with_its_sign(tmp_path, first, second, larger):
-    printed = offsets(tmp_path, first, second)
-
-    assert printed["offset_in1_mv"] == [pytest.approx(first)]
-    assert printed["offset_in2_mv"] == [pytest.approx(second)]
-    assert printed["offset_mv"] == [pytest.approx(larger)]

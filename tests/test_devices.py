@@ -1,3 +1,7 @@
+import os
+import subprocess
+import sys
+
 import klayout.db as db
 import pytest
 from laygo2.object.database import Design
@@ -42,3 +46,16 @@ def test_device_array_is_refused(tmp_path):
     with pytest.raises(ValueError, match="arrays of devices"):
         gds.write(design, tmp_path / "array.gds")
     assert not (tmp_path / "array.gds").exists()
+
+
+def test_library_import_leaves_the_shared_temp_folder_alone(tmp_path):
+    # Another build's copy of a kit module, half way through its import
+    other = tmp_path / "bondpad_code_pre.py"
+    other.write_text("# another process\n")
+    script = "from gaunt import devices; devices.pcell_library(); print('loaded')"
+    done = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True,
+                          env=dict(os.environ, TMPDIR=str(tmp_path)))
+
+    assert done.returncode == 0 and "loaded" in done.stdout, done.stderr[-2000:]
+    assert other.read_text() == "# another process\n"
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["bondpad_code_pre.py"]

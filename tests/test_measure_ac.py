@@ -115,13 +115,14 @@ def test_resonant_output_gives_hand_peaking_and_bandwidth(simulate, capsys):
         assert result["bw_ghz"] == pytest.approx(bandwidth_hz / 1e9, rel=0.01)
 
 
-def test_response_that_never_falls_3_db_fails(simulate, capsys):
+def test_response_that_never_falls_3_db_leaves_out_only_the_bandwidth(simulate, capsys):
     folder = simulate("one_pole", rout=1.0, leak1=0.01, leak2=0.01)
 
-    assert ac.main([str(folder)]) == 1
+    assert ac.main([str(folder)]) == 0
     captured = capsys.readouterr()
-    assert captured.out == ""
-    assert "never falls 3 dB" in captured.err
+    names = [line.split(" = ")[0] for line in captured.out.splitlines()]
+    assert names == ["gain_db", "isolation_db", "peaking_db"] * 2
+    assert captured.err.count("no bw_ghz, the gain never falls 3 dB") == 2
 
 
 # AGREEMENT WITH THE PINS
@@ -186,8 +187,9 @@ def test_no_run_folder_fails(monkeypatch, capsys):
 def test_peaking_takes_the_highest_peak(curve):
     frequency, transparent_db, deselected_db = read_curve(curve)
 
-    result = ac.figures(frequency, transparent_db, deselected_db)
+    result, missing = ac.figures(frequency, transparent_db, deselected_db)
 
+    assert missing == {}
     assert result["peaking_db"] == pytest.approx(2.0)
     assert result["bw_ghz"] == pytest.approx(50 * math.sqrt(2))
     assert result["isolation_db"] == pytest.approx(44.0)
@@ -201,10 +203,24 @@ def test_bandwidth_takes_the_first_crossing(curve, second_db):
     assert ac.bandwidth(frequency, transparent_db) == pytest.approx(2e9 * 2.5 ** fraction)
 
 
-@pytest.mark.parametrize("curve, message", [("starts_above_1ghz", "1 GHz lies outside"),
-                                            ("ends_below_20ghz", "20 GHz lies outside")])
-def test_sweep_that_misses_a_frequency_fails(curve, message):
+@pytest.mark.parametrize("curve, lost, message", [
+    ("starts_above_1ghz", {"gain_db", "bw_ghz", "peaking_db"}, "1 GHz lies outside"),
+    ("ends_below_20ghz", {"isolation_db"}, "20 GHz lies outside")])
+def test_sweep_that_misses_a_frequency_loses_only_its_figures(curve, lost, message):
     frequency, transparent_db, deselected_db = read_curve(curve)
 
-    with pytest.raises(ac.MeasureError, match=message):
-        ac.figures(frequency, transparent_db, deselected_db)
+    found, missing = ac.figures(frequency, transparent_db, deselected_db)
+
+    assert set(missing) == lost
+    assert set(found) == {"gain_db", "bw_ghz", "isolation_db", "peaking_db"} - lost
+    assert all(message in reason for reason in missing.values())
+
+
+def test_deselected_path_with_zero_transmission_loses_the_isolation():
+    frequency, transparent_db, deselected_db = read_curve("two_peaks_low_first")
+
+    found, missing = ac.figures(frequency, transparent_db, ac.decibels(np.zeros_like(deselected_db)))
+
+    assert set(missing) == {"isolation_db"}
+    assert "transmission of zero" in missing["isolation_db"]
+    assert set(found) == {"gain_db", "bw_ghz", "peaking_db"}

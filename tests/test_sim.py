@@ -36,3 +36,25 @@ def test_ngspice_nan_fails(tmp_path):
 
     with pytest.raises(sim.SimulationError):
         sim.run(deck, tmp_path)
+
+
+@pytest.mark.parametrize("line", ["doAnalyses: TRAN:  Timestep too small; time = 1e-12", "Error: no such vector vout",
+                                  "simulation(s) aborted", "Fatal error in the model", "vout = nan",
+                                  "Unable to find definition of model npn13g2", "Error on line 4 : unknown device",
+                                  "Warning from checkvalid: vector nowhere is not available or has zero length."])
+def test_lines_that_void_a_run(line):
+    assert sim.fault(f"Circuit: deck\n{line}\nvin = 1.0\n") == line
+
+
+@pytest.mark.parametrize("line", ["settle_error_pct = 2.5", "error = 3.1", "Note: No compatibility mode selected!"])
+def test_lines_that_do_not_void_a_run(line):
+    assert sim.fault(f"Circuit: deck\n{line}\n") is None
+
+
+def test_runner_writes_the_log_of_a_failed_run(tmp_path):
+    deck = tmp_path / "broken.sp"
+    deck.write_text("* broken\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nprint v(nowhere)\n.endc\n.end\n")
+
+    with pytest.raises(sim.SimulationError, match="broken.sp"):
+        sim.simulate(deck, tmp_path / "broken.log")
+    assert (tmp_path / "broken.log").read_text()

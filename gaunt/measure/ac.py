@@ -94,10 +94,9 @@ def sdd21(network: skrf.Network, inputs: str) -> np.ndarray:
 
 
 def decibels(values: np.ndarray) -> np.ndarray:
-    magnitude = np.abs(values)
-    if np.any(magnitude == 0):
-        raise MeasureError("zero transmission, cannot take its logarithm")
-    return 20 * np.log10(magnitude)
+    """Magnitude in dB, -inf where the transmission is zero."""
+    with np.errstate(divide="ignore"):
+        return 20 * np.log10(np.abs(values))
 
 
 def value_at(frequency: np.ndarray, gain_db: np.ndarray, target_hz: float) -> float:
@@ -136,14 +135,28 @@ def peaking(frequency: np.ndarray, gain_db: np.ndarray) -> float:
     return float(np.max(gain_db) - gain_db[0])
 
 
-def figures(frequency: np.ndarray, transparent_db: np.ndarray, deselected_db: np.ndarray) -> dict[str, float]:
-    return {
-        "gain_db": value_at(frequency, transparent_db, REFERENCE_HZ),
-        "bw_ghz": bandwidth(frequency, transparent_db) / 1e9,
-        "isolation_db": value_at(frequency, transparent_db, ISOLATION_HZ)
-                        - value_at(frequency, deselected_db, ISOLATION_HZ),
-        "peaking_db": peaking(frequency, transparent_db),
+def figures(frequency: np.ndarray, transparent_db: np.ndarray,
+            deselected_db: np.ndarray) -> tuple[dict[str, float], dict[str, str]]:
+    """Each figure that can be found, and the reason for each that cannot."""
+    rules = {
+        "gain_db": lambda: value_at(frequency, transparent_db, REFERENCE_HZ),
+        "bw_ghz": lambda: bandwidth(frequency, transparent_db) / 1e9,
+        "isolation_db": lambda: (value_at(frequency, transparent_db, ISOLATION_HZ)
+                                 - value_at(frequency, deselected_db, ISOLATION_HZ)),
+        "peaking_db": lambda: peaking(frequency, transparent_db),
     }
+    found, missing = {}, {}
+    for name, rule in rules.items():
+        try:
+            value = rule()
+        except MeasureError as error:
+            missing[name] = str(error)
+            continue
+        if np.isfinite(value):
+            found[name] = value
+        else:
+            missing[name] = f"{value} from a transmission of zero"
+    return found, missing
 
 
 def check_agreement(sdd21_db: float, pin_db: float, selection: str) -> None:
@@ -153,18 +166,22 @@ def check_agreement(sdd21_db: float, pin_db: float, selection: str) -> None:
                            f"{pin_db:.4f} dB differ by {difference:.4f} dB at 1 GHz, more than {AGREEMENT_DB:g} dB")
 
 
-def measure(folder: Path) -> list[dict[str, float]]:
-    """Figures of each selection, input 1 first."""
-    results = []
+def measure(folder: Path) -> tuple[list[dict[str, float]], list[str]]:
+    """Figures of each selection, input 1 first, and a line for each figure that was not found."""
+    results, missing = [], []
     for (transparent, deselected), pin_db in zip(SELECTIONS, pin_gains(folder / "run.log")):
         network = read_network(folder / f"ac_{transparent}.raw")
         frequency = network.f
-        transparent_db = decibels(sdd21(network, transparent))
-        deselected_db = decibels(sdd21(network, deselected))
-        result = figures(frequency, transparent_db, deselected_db)
-        check_agreement(result["gain_db"], pin_db, transparent)
-        results.append(result)
-    return results
+        found, reasons = figures(frequency, decibels(sdd21(network, transparent)),
+                                 decibels(sdd21(network, deselected)))
+        # Without the gain at 1 GHz the cross-check with the pins cannot be made, so no figure of the
+        # selection stands.
+        if "gain_db" not in found:
+            raise MeasureError(f"{transparent} selected: no gain_db, {reasons['gain_db']}")
+        check_agreement(found["gain_db"], pin_db, transparent)
+        results.append(found)
+        missing += [f"{transparent} selected: no {name}, {reason}" for name, reason in reasons.items()]
+    return results, missing
 
 
 def main(argv=None) -> int:
@@ -176,15 +193,18 @@ def main(argv=None) -> int:
         print("gaunt.measure.ac: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
 
-    # Every selection is measured before anything is printed, so a failed run prints no figure.
+    # A broken run prints nothing. A figure that cannot be found is left out and named on stderr, so
+    # that its own row fails while the others are still judged.
     try:
-        results = measure(folder)
+        results, missing = measure(folder)
     except MeasureError as error:
         print(f"gaunt.measure.ac: {error}", file=sys.stderr)
         return 1
     for result in results:
         for name, value in result.items():
             print(f"{name} = {value:.4f}")
+    for line in missing:
+        print(f"gaunt.measure.ac: {line}", file=sys.stderr)
     return 0
 
 

@@ -2,14 +2,13 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from gaunt import core, netlist
+from gaunt import core, netlist, sim
 
 DESIGN = Path("designs/amux_core/design.yaml")
 SCHEMATIC = Path("cells/amux_core.spice")
@@ -24,10 +23,6 @@ SKIPPED_PERIODS = 1             # start-up transient left out of every figure
 SWING_TOLERANCE = 0.01          # share of the intended level at the pins
 LEVEL_TOLERANCE = 1e-3          # common modes at the pins, V
 SHIFTS = ("SIGNOFF_CM_DRIFT", "SIGNOFF_CM_SKEW")
-SPICE_ERROR = re.compile(r"^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
-                         r"timestep too small|no such command|no such vector|is not a valid .* line|"
-                         r"undefined parameter|unable to open|unable to find definition|"
-                         r"too (few|many) parameters for subcircuit|can't find|not found", re.IGNORECASE)
 
 
 class MeasureError(RuntimeError):
@@ -333,16 +328,6 @@ def input_swings(traces: dict[str, np.ndarray], case: dict) -> list[float]:
 
 
 # RUNS
-def simulate(deck: Path, log: Path) -> None:
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True,
-                            env=dict(os.environ, OMP_NUM_THREADS="1"))
-    text = result.stdout + result.stderr
-    log.write_text(text)
-    failed = [line.strip() for line in text.splitlines() if SPICE_ERROR.search(line)]
-    if result.returncode != 0 or failed:
-        raise MeasureError(f"ngspice failed on {deck}: {(failed or [f'exit code {result.returncode}'])[0]}; see {log}")
-
-
 def run_case(name: str, case: dict, design: dict, found: list[Device], folder: Path, header: Path,
              circuit: Path) -> tuple[float, Device, float, float, list[float]]:
     interface = design["interface"]
@@ -355,7 +340,10 @@ def run_case(name: str, case: dict, design: dict, found: list[Device], folder: P
                    models=header.resolve(), circuit=circuit.resolve(), cell=design["cell"], ports=design["ports"],
                    inputs=case["inputs"], clock=clock(interface, case["common_modes"]["clock"]), nodes=nodes,
                    step=f"{STEP_PS}p", stop=f"{stop:.9g}", raw=raw.name)
-    simulate(deck, folder / f"clocked_{name}.log")
+    try:
+        sim.simulate(deck, folder / f"clocked_{name}.log")
+    except sim.SimulationError as error:
+        raise MeasureError(str(error)) from None
     traces = window(read_raw(raw), SKIPPED_PERIODS * period, stop)
     vce, device, time = largest_vce(traces, found)
     return vce, device, time, average_current(traces), input_swings(traces, case)

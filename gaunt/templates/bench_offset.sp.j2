@@ -26,16 +26,5 @@ alter vck dc = -{{ half_swing }}
 op
 let offset_in2_mv = 1000 * (v(out_p) - v(out_n))
 print offset_in2_mv
-let offset_in1_mv = op1.offset_in1_mv
-
-* A mismatch statistic takes one value a sample, so offset_mv is the signed offset of the
-* selection with the larger magnitude. With a systematic offset on one selection this can hide the
-* other's spread, so each selection also has a row of its own on offset_in1_mv and offset_in2_mv.
-if abs(offset_in1_mv) ge abs(offset_in2_mv)
-  let offset_mv = offset_in1_mv
-else
-  let offset_mv = offset_in2_mv
-end
-print offset_mv
 .endc
 .end
