@@ -7,6 +7,7 @@ import klayout.db as db
 from laygo2.object.database import Design
 
 from gaunt import devices, tech
+from gaunt.tech import current
 from gaunt.primitives.common import ResistorArray, box, parse_nets, parse_resistor, pin, via, via_count
 from gaunt.primitives.substrate_ring import RING_WIDTH, substrate_ring
 
@@ -19,12 +20,12 @@ REQUIRED = {"resistor", "current_ma"}
 BENCH = {"template": "load_resistance.sp.j2", "title": "resistance", "levels": {"test_ma": 1}}
 
 # CURRENT LIMITS
-# SG13G2 Process Specification, sections 2.8 and 2.15, rated for 11 years at 105 C.
-METAL1_MA_PER_UM = 1.0
-METAL2_MA_PER_UM = 2.0
-VIA1_MA = 0.4
-CONTACT_MA = 0.3
-RPPD_MA_PER_UM = 1.2  # rppd body; the kit rates rsil by its contacts only
+# The kit rates rsil by its contacts only, so only rppd has a body limit.
+METAL1_MA_PER_UM = current.METAL_MA_PER_UM["Metal1"]
+METAL2_MA_PER_UM = current.METAL_MA_PER_UM["Metal2"]
+VIA1_MA = current.CUT_MA["Via1"]
+CONTACT_MA = current.CUT_MA["Cont"]
+RPPD_MA_PER_UM = current.RPPD_MA_PER_UM
 
 # Layout, database units
 UNIT_GAP = 600
