@@ -20,6 +20,7 @@ PRIMITIVES := $(basename $(notdir $(wildcard designs/primitives/*.yaml)))
 SCHEMATICS := $(PRIMITIVES:%=cells/%.spice)
 BENCHES := $(PRIMITIVES:%=benches/primitives/%.sp)
 LAYOUTS := $(PRIMITIVES:%=build/gds/%.gds)
+PICTURES := $(PRIMITIVES:%=doc/img/%.png)
 CORE := designs/amux_core/design.yaml
 CORE_BENCHES := $(patsubst gaunt/templates/bench_%.sp.j2,benches/%.sp,$(wildcard gaunt/templates/bench_*.sp.j2))
 CONFIGS := primitives amux_core
@@ -28,7 +29,7 @@ CHECKED := $(shell grep -l '^checks:' designs/primitives/*.yaml)
 BENCH ?= ac
 CORNER ?= tt
 
-.PHONY: all views netlists layouts signoff test pytest check-layout pending sim levels results clean
+.PHONY: all views netlists layouts signoff test pytest check-layout pending sim levels results pictures clean
 
 all: views signoff
 
@@ -71,6 +72,12 @@ results:
 	$(PYTHON) -m gaunt.results signoff/amux_core.limits.toml build/signoff/amux_core/spec/values.csv \
 	  doc/schematic_results.rst --config signoff/amux_core.toml \
 	  --run "signoff run signoff/amux_core.toml, commit $$(git rev-parse --short HEAD)"
+
+# Pictures of the layouts for the design notes, committed
+pictures: $(PICTURES)
+
+doc/img/%.png: build/gds/%.gds gaunt/picture.py | $(VENV)/installed
+	$(PYTHON) -m gaunt.picture $< $@
 
 sim: views
 	$(PYTHON) -m gaunt.run $(BENCH) --corner $(CORNER)
