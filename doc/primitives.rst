@@ -10,6 +10,14 @@ Routes of a net pair are drawn alike: every strap of a pair runs to the outer bu
 the same length on every metal and the same via count, which ``make check-layout`` measures on the
 GDS. Device names are written on the TEXT layer at each npn13G2's centre for the ring check.
 
+A block places primitives as subcells: ``gaunt.gds.template`` turns a design into a laygo2 template,
+and ``gaunt.gds.write`` takes the placed designs as its cells and writes one cell for each, however
+often it is placed. Each placement carries its instance name in GDS property 61, the property that
+Magic reads as a cell use's name. The layout checks name a device or pin label under a placement by
+the instance names down to it, then the label (``gm1/QA0``, ``gm1/c_p``), so two placements of one
+primitive give distinct names and a check section can name either. A placement without the property
+is named by its cell. Labels of the top cell keep their own names, so a flat cell reads as before.
+
 .. list-table:: Primitives and their signed-off cells
    :header-rows: 1
 

@@ -66,13 +66,17 @@ def _pairs(entries) -> list[tuple[str, str]]:
         raise ValueError("checks.routes must be a list of net pairs")
     pairs = []
     for entry in entries:
-        if (not isinstance(entry, list) or len(entry) != 2
-                or not all(isinstance(name, str) and name.isidentifier() for name in entry)):
+        if not isinstance(entry, list) or len(entry) != 2 or not all(map(net_name, entry)):
             raise ValueError(f"route pair {entry!r} must be two net names")
         if entry[0] == entry[1]:
             raise ValueError(f"route pair {entry!r} names one net twice")
         pairs.append((entry[0], entry[1]))
     return pairs
+
+
+def net_name(name) -> bool:
+    """A plain name, or one under subcell instances (gm1/c_p)."""
+    return isinstance(name, str) and all(part.isidentifier() for part in name.split("/"))
 
 
 def run(gds: Path, parameters: Path, top: str | None = None, figures: list[str] | None = None) -> list[str]:

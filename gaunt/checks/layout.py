@@ -5,6 +5,7 @@ from pathlib import Path
 import klayout.db as db
 
 from gaunt import tech
+from gaunt.gds import INSTANCE_NAME
 
 
 class CheckError(ValueError):
@@ -34,6 +35,35 @@ def index(layout: db.Layout, name: str, purpose: str = "drawing") -> int:
 def region(cell: db.Cell, name: str, purpose: str = "drawing") -> db.Region:
     """Every shape of one layer under the cell, flattened into the cell's coordinates."""
     return db.Region(cell.begin_shapes_rec(index(cell.layout(), name, purpose)))
+
+
+def texts(cell: db.Cell, name: str, purpose: str = "drawing") -> list[tuple[str, db.Point]]:
+    """Texts of one layer under the cell, with hierarchical names and positions in the cell's coordinates.
+
+    A text in a subcell is named by the instances down to it and then its own string, joined by
+    slashes (gm1/QA0). An instance is named by its INSTANCE_NAME property, or by its cell's name
+    where it has none. A text of the cell itself keeps its string, so a flat cell reads as before.
+
+    Texts in a leaf cell other than the top cell are skipped, because they are the PCells' own texts
+    (the npn13G2 writes its name and C, B, E there, and rppd its value). A layout flattened before the
+    check therefore shows those texts as extra labels.
+    """
+    found = []
+    shapes = cell.begin_shapes_rec(index(cell.layout(), name, purpose))
+    while not shapes.at_end():
+        shape = shapes.shape()
+        owner = shapes.cell()
+        if shape.is_text() and (owner.cell_index() == cell.cell_index() or not owner.is_leaf()):
+            text = shape.text.transformed(shapes.trans())
+            path = [instance_name(element.inst()) for element in shapes.path()]
+            found.append(("/".join([*path, text.string]), db.Point(text.trans.disp.x, text.trans.disp.y)))
+        shapes.next()
+    return found
+
+
+def instance_name(instance: db.Instance) -> str:
+    name = instance.property(INSTANCE_NAME)
+    return str(name) if name is not None else instance.cell.name
 
 
 def um(layout: db.Layout, value: int) -> str:

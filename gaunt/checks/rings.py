@@ -5,7 +5,7 @@ from fnmatch import fnmatchcase
 
 import klayout.db as db
 
-from gaunt.checks.layout import area, index, point, region
+from gaunt.checks.layout import area, point, region, texts
 
 KINDS = ("pair", "quad", "bias")
 MULTIPLE = {"pair": 2, "quad": 4, "bias": 1}  # a group's device count is a whole multiple of this
@@ -41,22 +41,8 @@ class Ring:
 
 # DEVICES
 def labels(cell: db.Cell) -> list[tuple[str, db.Point]]:
-    """TEXT labels under the cell, with their positions in the cell's coordinates.
-
-    Labels drawn in a leaf cell other than the top cell are skipped, because they are the PCells'
-    own texts (the npn13G2 writes its name and C, B, E there, and rppd its value). A layout
-    flattened before the check therefore shows those texts as extra labels.
-    """
-    found = []
-    shapes = cell.begin_shapes_rec(index(cell.layout(), "TEXT"))
-    while not shapes.at_end():
-        shape = shapes.shape()
-        owner = shapes.cell()
-        if shape.is_text() and (owner.cell_index() == cell.cell_index() or not owner.is_leaf()):
-            text = shape.text.transformed(shapes.trans())
-            found.append((text.string, db.Point(text.trans.disp.x, text.trans.disp.y)))
-        shapes.next()
-    return found
+    """TEXT labels under the cell, named by their place in the hierarchy (gm1/QA0 in a subcell gm1)."""
+    return texts(cell, "TEXT")
 
 
 def devices(cell: db.Cell) -> tuple[list[Device], list[str]]:

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from gaunt import tech
-from gaunt.checks.layout import index, point
+from gaunt.checks.layout import index, point, texts
 
 # The thick top metals carry routes too, so they are traced with the rest.
 METALS = tech.METALS + ["TopMetal1", "TopMetal2"]
@@ -41,10 +41,11 @@ def length(shapes: db.Region) -> int:
 
 
 class Nets:
-    """Connectivity of the metals and vias of one cell, flattened, with the pin labels of its top.
+    """Connectivity of the metals and vias of one cell, flattened, with the pin labels at every depth.
 
-    Labels are read on each metal's text purpose in the cell itself, not in its subcells. Contacts
-    are not traced, so a net stops at the devices' own Metal1.
+    Labels are read on each metal's text purpose. A label of a subcell is named by its place in the
+    hierarchy (gm1/c_p), one of the cell itself by its own string. Contacts are not traced, so a net
+    stops at the devices' own Metal1.
     """
 
     def __init__(self, cell: db.Cell):
@@ -64,10 +65,8 @@ class Nets:
 
         self.labels = {}
         for metal in METALS:
-            for shape in cell.shapes(index(cell.layout(), metal, "text")).each():
-                if shape.is_text():
-                    at = shape.text.trans.disp
-                    self.labels.setdefault(shape.text_string, []).append((metal, db.Point(at.x, at.y)))
+            for name, at in texts(cell, metal, "text"):
+                self.labels.setdefault(name, []).append((metal, at))
 
     def net(self, name: str) -> tuple[db.Net | None, str | None]:
         """The one net that the labels of this name lie on, or a finding that says why there is none."""

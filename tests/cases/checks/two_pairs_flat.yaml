@@ -1,0 +1,4 @@
+cell: two_pairs
+checks:
+  rings:
+    - {kind: pair, devices: ["QA*", "QB*"]}
