@@ -88,7 +88,10 @@ def run(deck: str, folder: Path) -> dict[str, float]:
     for line in log.splitlines():
         match = VALUE.match(line)
         if match:
-            values[match.group(1).lower()] = float(match.group(2))
+            try:
+                values[match.group(1).lower()] = float(match.group(2))
+            except ValueError:
+                raise SimulationError(f"garbled figure in {folder}: {line.strip()}") from None
     if not values:
         raise SimulationError(f"ngspice printed no figure in {folder}")
     return values
