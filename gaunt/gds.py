@@ -65,8 +65,9 @@ def content(design) -> list:
     for inst in design.instances.values():
         name = inst.name if inst.libname == LIBRARY else None
         params = sorted((inst.params or {}).items()) if inst.libname == devices.LIBRARY else []
-        found.append(("instance", inst.libname, inst.cellname, name, repr(params), tuple(int(value) for value in inst.xy),
-                      inst.transform, None if inst.shape is None else repr(inst.shape)))
+        place = tuple(int(value) for value in inst.xy)
+        found.append(("instance", inst.libname, inst.cellname, name, repr(params), place, inst.transform,
+                      None if inst.shape is None else repr(inst.shape)))
     for rect in design.rects.values():
         found.append(("rect", *rect.layer, rect_box(rect).to_s()))
     for text in design.texts.values():

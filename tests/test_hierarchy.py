@@ -85,8 +85,8 @@ def test_flat_patterns_match_nothing_under_subcells(placed, capsys):
     status, lines = run(capsys, placed, "two_pairs_flat.yaml")
 
     assert status == 1
-    assert lines == ["rings: group pair QA*, QB*: QA* matches no device", "rings: group pair QA*, QB*: QB* matches no device",
-                     "layout checks: 2 failures"]
+    assert lines == ["rings: group pair QA*, QB*: QA* matches no device",
+                     "rings: group pair QA*, QB*: QB* matches no device", "layout checks: 2 failures"]
 
 
 def test_placements_carry_their_names_and_share_one_cell(placed):
@@ -176,7 +176,7 @@ def test_subcell_is_placed_by_its_lower_left_corner(tmp_path):
     layout, written = read(gds.write(top, tmp_path / "holder.gds", cells=[cell]), "holder")
 
     assert written.bbox() == db.Box(10000, 20000, 13000, 21100)
-    assert (inst.bbox.tolist()) == [[10000, 20000], [13000, 21100]]
+    assert inst.bbox.tolist() == [[10000, 20000], [13000, 21100]]
 
 
 # SMALL HIERARCHICAL LAYOUTS

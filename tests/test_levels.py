@@ -71,8 +71,8 @@ def test_every_npn_and_rppd_gets_a_probe():
 
     lines = text.splitlines()
     source = Path("cells/amux_core.spice").read_text().splitlines()
-    devices_and_resistors = [line for line in source if line.startswith("X") and (" npn13G2 " in line or " rppd " in line)]
-    assert len(names) == len(set(names)) == len(devices_and_resistors)
+    probed = [line for line in source if line.startswith("X") and (" npn13G2 " in line or " rppd " in line)]
+    assert len(names) == len(set(names)) == len(probed)
     assert len(lines) == len(source) + len(names)
     assert "Vprobe_qg1p0 probe_qg1p0 e1p 0" in lines
     assert "XQg1p0 g1p in1_p probe_qg1p0 vee npn13G2 Nx=1 le=0.9u we=0.07u" in lines
@@ -168,8 +168,8 @@ def test_currents_against_hand_figures(tmp_path):
     assert sum(values[f"i_{name.lower()}"] for name in to_vee) == pytest.approx(values["iee_ma"], rel=1e-3)
 
     # Input 1 is held positive, so RE carries current from e1p to e1n through m1.
-    re_p = sum(values[f"i_re1p{unit}"] for unit in range(3))
-    re_n = sum(values[f"i_re1n{unit}"] for unit in range(3))
+    re_p = sum(values[f"i_{name.lower()}"] for name in names if name.startswith("Re1p"))
+    re_n = sum(values[f"i_{name.lower()}"] for name in names if name.startswith("Re1n"))
     assert re_p > 1.0
     assert re_n == pytest.approx(-re_p, rel=1e-3)
 
