@@ -314,3 +314,26 @@ def test_section_that_lists_nothing_fails(tmp_path, capsys, parameters):
 
     assert status != 0
     assert lines[-1] == "layout checks: not run"
+
+
+# TAIL GROUPS
+@pytest.mark.parametrize("order, finding", [
+    ("pnnppnnp", None),
+    ("pnnp", None),
+    ("pnnppn", "rings: group tail Qp*, Qn* holds 6 devices, which is no tail"),
+    ("pnnppnn", "rings: group tail Qp*, Qn* holds 7 devices, which is no tail"),
+])
+def test_tail_group_holds_whole_abba_blocks(tmp_path, capsys, order, finding):
+    layout, top = new("tail")
+    ring(top, (0, 0, 5000 * len(order), 4000))
+    seen = {"p": 0, "n": 0}
+    for number, tail in enumerate(order):
+        device(top, 2500 + 5000 * number, 2000, f"Q{tail}{seen[tail]}")
+        seen[tail] += 1
+
+    status, lines = run(capsys, write(layout, tmp_path / "tail.gds"), "tail.yaml")
+
+    if finding is None:
+        assert (status, lines) == (0, ["layout checks: pass"])
+    else:
+        assert (status, lines) == (1, [finding, "layout checks: 1 failures"])

@@ -10,6 +10,11 @@ from gaunt.checks.layout import area, index, point, region
 KINDS = ("pair", "quad", "bias")
 MULTIPLE = {"pair": 2, "quad": 4, "bias": 1}  # a group's device count is a whole multiple of this
 
+# TAIL ARRAYS
+# Two tails interleaved in ABBA blocks, so a group holds four devices for each block.
+KINDS += ("tail",)
+MULTIPLE["tail"] = 4
+
 
 @dataclass(frozen=True)
 class Group:

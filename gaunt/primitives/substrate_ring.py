@@ -15,6 +15,10 @@ PSD_ENCLOSURE = 100  # pSD around the ring's Activ
 # yet, and all three take the 1 um that the degenerated pair was first signed off with.
 CLEARANCE = {"pair": 1000, "quad": 1000, "bias": 1000}
 
+# TAIL ARRAYS
+# Two tails interleaved in one row take the pair's clearance too.
+CLEARANCE["tail"] = 1000
+
 
 @dataclass(frozen=True)
 class Ring:

@@ -1,0 +1,4 @@
+cell: tail
+checks:
+  rings:
+    - {kind: tail, devices: ["Qp*", "Qn*"]}
