@@ -1,0 +1,254 @@
+"""The tail array: two split tails of npn13G2 devices, each device over its own rppd emitter unit."""
+
+import math
+
+import numpy as np
+from laygo2.object.database import Design
+from laygo2.object.physical import Text
+
+from gaunt import devices, tech
+from gaunt.primitives.common import (ResistorArray, box, label, parse_nets, parse_resistor, pin, via, via_count,
+                                     wire)
+from gaunt.primitives.load_array import _contact_length, parse_current
+from gaunt.primitives.substrate_ring import RING_WIDTH, group_ring
+from gaunt.tech import current
+
+TERMINALS = ("c_p", "c_n", "b", "sub")
+TAILS = {"A": "p", "B": "n"}  # ABBA letters to tails
+INNER_PREFIX = "emitter_"  # emitter_p0, emitter_n0, ...: each device's emitter, above its unit
+LEAST_DEVICES = 2
+GRID = 2 * tech.RESOLUTION  # unit width and length
+
+# PARAMETER FILE
+KEYS = {"devices", "resistor", "current_ma", "nets"}
+REQUIRED = {"devices", "resistor", "current_ma", "nets"}
+BENCH = {"template": "tail_mirror.sp.j2", "title": "mirror", "levels": {"collector_v": 1.5, "step_pct": 10}}
+
+
+def parse(data: dict) -> dict:
+    data["devices"] = check_devices(data["devices"])
+    data["resistor"] = check_unit(parse_resistor("resistor", data["resistor"]))
+    data["current_ma"] = parse_current(data["current_ma"])
+    data["nets"] = parse_nets(data["nets"], TERMINALS, inner_prefixes=(INNER_PREFIX,))
+    check_current(data["devices"], data["resistor"], data["current_ma"])
+    return data
+
+
+def layout(data: dict) -> Design:
+    return tail_array(data["cell"], data["resistor"], data["current_ma"], count=data["devices"], nets=data["nets"])
+
+
+def schematic(data: dict) -> tuple[str, dict]:
+    nets = data["nets"]
+    rows = [{"name": name, "collector": nets[f"c_{tail}"], "emitter": f"{INNER_PREFIX}{tail}{k}"}
+            for tail in ("p", "n") for k, name in enumerate(names(data["devices"], tail))]
+    return "tail_array.spice.j2", {"cell": data["cell"], "ports": [nets[t] for t in TERMINALS], "nets": nets,
+                                   "devices": rows, "unit": data["resistor"]}
+
+
+def bench(data: dict) -> tuple[str, dict]:
+    levels = BENCH["levels"]
+    reference = data["current_ma"] / data["devices"]
+    step = reference * levels["step_pct"] / 100
+    amperes = {"reference": reference, "low": reference - step / 2, "high": reference + step / 2, "step": step}
+    return BENCH["template"], {"cell": data["cell"], "ports": [data["nets"][t] for t in TERMINALS],
+                               "nets": data["nets"], "unit": data["resistor"], "collector_v": levels["collector_v"],
+                               **{key: f"{value:.6g}e-3" for key, value in amperes.items()}}
+
+
+def names(count: int, tail: str) -> list[str]:
+    return [f"Q{tail}{k}" for k in range(count)]
+
+
+# PARAMETER CHECKS
+def check_devices(value) -> int:
+    if isinstance(value, bool) or not isinstance(value, int) or value < LEAST_DEVICES:
+        raise ValueError(f"devices = {value!r}; a tail takes a whole number of devices, at least {LEAST_DEVICES}")
+    if value % 2:
+        raise ValueError(f"devices = {value}; the two tails interleave in ABBA blocks, so a tail takes an even "
+                         "number of devices")
+    return value
+
+
+def check_unit(unit) -> ResistorArray:
+    if not isinstance(unit, ResistorArray):
+        raise TypeError("the emitter unit must be a ResistorArray")
+    if unit.kind != "rppd" or (unit.series, unit.parallel) != (1, 1):
+        raise ValueError("resistor: each tail device takes one rppd unit (kind rppd, series 1, parallel 1)")
+    # The unit is centred under its device, so half its width must stay on the 5 nm grid.
+    for key in ("w", "l"):
+        value = getattr(unit, key)
+        nanometres = value / tech.DBU
+        if abs(nanometres - round(nanometres)) > 1e-6 or round(nanometres) % GRID:
+            raise ValueError(f"resistor {key} = {value} um is off the {GRID * tech.DBU:.2f} um grid")
+    return unit
+
+
+# CURRENT LIMITS
+VIA_ROWS = 3  # larger arrays need the wider cut space of V1.b1
+BUS_LEAST = 1200  # the least bus that holds three rows of Via1 cuts
+BUS_STEP = 100
+
+
+def limits(unit: ResistorArray) -> list[tuple[str, float]]:
+    """Every piece of one device's path, with the largest current that it carries in mA.
+
+    Both heads of a unit are alike, so one row stands for the upper head, which takes the emitter
+    strap, and the lower one, which takes the vee bus.
+    """
+    collector, emitter = _strap("C"), _strap("E")
+    head = _head(unit)
+    size, space = tech.rule("Cnt.a"), tech.rule("Cnt.b")
+    contacts = (_contact_length(unit.kind, unit.w, unit.l) + space) // (size + space)
+    collector_cuts = via_count(collector, "Via1") * VIA_ROWS
+    head_cuts = via_count(head[2] - head[0], "Via1")
+    head_width = (head[2] - head[0]) * tech.DBU
+    return [
+        ("an npn13G2 emitter (ICMAX)", current.ICMAX_MA),
+        (f"the collector strap (Metal1, {collector * tech.DBU:g} um wide)", current.wire_ma("Metal1", collector)),
+        (f"the collector's {collector_cuts} Via1 cuts", collector_cuts * current.CUT_MA["Via1"]),
+        (f"the emitter strap (Metal2, {emitter * tech.DBU:g} um wide)", current.wire_ma("Metal2", emitter)),
+        (f"an rppd unit {unit.w:g} um wide", current.RPPD_MA_PER_UM * unit.w),
+        (f"a head of {contacts} contacts", contacts * current.CUT_MA["Cont"]),
+        (f"a head's Metal1 ({head_width:g} um wide)", current.wire_ma("Metal1", head[2] - head[0])),
+        (f"a head's row of {head_cuts} Via1 cuts", head_cuts * current.CUT_MA["Via1"]),
+    ]
+
+
+def check_current(count: int, unit: ResistorArray, current_ma: float) -> None:
+    """Refuses a tail current that any piece of a device's path cannot carry, naming every such piece."""
+    share = current_ma / count
+    over = [f"{what} carries at most {most:g} mA" for what, most in limits(unit) if share > most + 1e-9]
+    if over:
+        raise ValueError(f"{current_ma:g} mA a tail is {share:g} mA in each of {count} devices: " + "; ".join(over))
+
+
+def bus_width(current_ma: float) -> int:
+    """A Metal2 bus wide enough for current_ma, in database units."""
+    needed = current_ma / current.METAL_MA_PER_UM["Metal2"] / tech.DBU
+    return max(BUS_LEAST, int(math.ceil(needed / BUS_STEP - 1e-9)) * BUS_STEP)
+
+
+def _strap(terminal: str) -> int:
+    """The width of an npn13G2 (Nx = 1) pin, which its strap keeps, in database units."""
+    _, (x0, _, x1, _) = devices.measure("npn13G2", devices.npn13g2_params(1))["pins"][terminal]
+    return x1 - x0
+
+
+def _head(unit: ResistorArray) -> tuple[int, int, int, int]:
+    """The upper head's Metal1 pin box in the unit template's frame."""
+    params = devices.resistor_params(unit.kind, unit.w, unit.l)
+    return devices.measure(unit.kind, params)["pins"]["2"][1]
+
+
+# LAYOUT
+# Wire widths and gaps, database units
+ROW_GAP = 600
+BUS_GAP = 400
+BASE_STRAP = 600
+BASE_BUS = 600
+UNIT_GAP = 600
+
+
+def tail_array(name: str, unit: ResistorArray, current_ma: float, count: int = 8,
+               nets: dict[str, str] | None = None) -> Design:
+    """Two tails of `count` npn13G2 (Nx = 1) each, interleaved ABBA in one row, in a ptap ring.
+
+    Each device sits over its own rppd unit, which runs from its emitter to the vee bus, and all
+    bases hang on one Metal1 bus between the row and the units. The p tail's collectors go to the
+    inner of two Metal2 buses above the row and the n tail's to the outer one. Every collector strap
+    runs to the outer bus, so both collector nets have equal lengths and via counts on every layer.
+    Emitter straps fall on Metal2 across the base bus to the units' upper heads, and the lower
+    heads sit on the vee bus, which reaches over the ring's sides and is tied to them.
+
+    current_ma is the largest continuous current of one tail in mA. It sizes the collector buses
+    and the vee bus, which carries both tails, so the caller may tie vee anywhere along that bus.
+    Every other piece is checked against its share. The bus's own pin sits in its middle, where the
+    drop along the bus is symmetric about the row's centre. The caller must not take the return
+    current through the ring, whose Metal1 carries only a tap's current. nets maps c_p, c_n, b and
+    sub to the caller's nets. Every coordinate of the returned design is in database units of 1 nm.
+    """
+    count = check_devices(count)
+    unit = check_unit(unit)
+    current_ma = parse_current(current_ma)
+    nets = parse_nets(nets, TERMINALS, inner_prefixes=(INNER_PREFIX,))
+    check_current(count, unit, current_ma)
+
+    design = Design(name=name, libname="gaunt")
+    grid = tech.placement_grid()
+    npn = devices.template("npn13G2")
+    pitch, row_top = (int(value) for value in npn.size({"Nx": 1}))
+    resistor = devices.template(unit.kind)
+    params = {"w": unit.w, "l": unit.l}
+    unit_width, unit_height = (int(value) for value in resistor.size(params))
+    order = "ABBA" * (count // 2)
+    row_right = len(order) * pitch
+
+    # BUS POSITIONS (lower edges)
+    collector_bus = bus_width(current_ma)
+    return_bus = bus_width(2 * current_ma)
+    c_bus = {"A": row_top + ROW_GAP, "B": row_top + ROW_GAP + collector_bus + BUS_GAP}
+    c_top = c_bus["B"] + collector_bus
+    b_bus = -ROW_GAP - BASE_BUS
+    unit_bottom = b_bus - UNIT_GAP - unit_height
+
+    c_strap, e_strap = _strap("C"), _strap("E")
+    collector_grid = tech.routing_grid("Metal1", "Metal2", c_strap, collector_bus, "Via1")
+    emitter_grid = tech.routing_grid("Metal2", "Metal3", e_strap, tech.metal_rules("Metal3")["width"], "Via2")
+    c_cuts = (via_count(c_strap, "Via1"), min(VIA_ROWS, via_count(collector_bus, "Via1")))
+
+    # DEVICES AND UNITS
+    seen = {"A": 0, "B": 0}
+    lower_heads = []
+    for index, side in enumerate(order):
+        tail = TAILS[side]
+        k = seen[side]
+        seen[side] += 1
+        device = npn.generate(name=f"Q{tail}{k}", params={"Nx": 1})
+        design.place(device, grid, [index * pitch // tech.PLACEMENT_PITCH, 0])
+        collector, base, emitter = (device.pins[key].xy for key in ("C", "B", "E"))
+        x = (int(collector[0][0]) + int(collector[1][0])) // 2
+        emitter_bottom, emitter_top = int(emitter[0][1]), int(emitter[1][1])
+        label(design, device.name, x, (emitter_bottom + emitter_top) // 2)
+
+        wire(design, collector_grid, (x, int(collector[0][1])), (x, c_top))
+        via(design, "Via1", x, c_bus[side] + collector_bus // 2, *c_cuts)
+
+        box(design, "Metal1", x - BASE_STRAP // 2, b_bus, x + BASE_STRAP // 2, int(base[1][1]))
+
+        placed = resistor.generate(name=f"R{tail}{k}", params=params)
+        design.place(placed, grid, [(x - unit_width // 2) // tech.PLACEMENT_PITCH,
+                                    unit_bottom // tech.PLACEMENT_PITCH])
+        upper = [int(value) for value in placed.pins["2"].xy.flatten()]
+        lower = [int(value) for value in placed.pins["1"].xy.flatten()]
+        cuts = via_count(upper[2] - upper[0], "Via1")
+        wire(design, emitter_grid, (x, upper[1]), (x, emitter_top))
+        via(design, "Via1", x, (upper[1] + upper[3]) // 2, cuts, 1)
+        via(design, "Via1", x, (lower[1] + lower[3]) // 2, cuts, 1)
+        lower_heads.append(lower)
+
+    # BUSES AND PINS
+    for side, terminal in (("A", "c_p"), ("B", "c_n")):
+        y = c_bus[side]
+        wire(design, collector_grid, (0, y + collector_bus // 2), (row_right, y + collector_bus // 2))
+        pin(design, "Metal2", nets[terminal], 0, y, collector_bus, y + collector_bus)
+    box(design, "Metal1", 0, b_bus, row_right, b_bus + BASE_BUS)
+    pin(design, "Metal1", nets["b"], 0, b_bus, BASE_BUS, b_bus + BASE_BUS)
+
+    # RETURN BUS AND RING
+    # The bus's upper edge is the lower heads' inner edge, so it covers every head's via row.
+    return_top = lower_heads[0][3]
+    return_bottom = return_top - return_bus
+    ring = group_ring(design, (0, return_bottom, row_right, c_top), nets["sub"], "tail")
+    left, right = ring.hole[0] - RING_WIDTH, ring.hole[2] + RING_WIDTH
+    box(design, "Metal2", left, return_bottom, right, return_top)
+    for x in (left + RING_WIDTH // 2, right - RING_WIDTH // 2):
+        via(design, "Via1", x, (return_bottom + return_top) // 2, via_count(RING_WIDTH, "Via1"),
+            min(VIA_ROWS, via_count(return_bus, "Via1")))
+    # laygo2 keeps one pin of a name, and the ring holds sub's, so the bus gets its pin shape and text.
+    middle = row_right // 2
+    box(design, "Metal2", middle - return_bus // 2, return_bottom, middle + return_bus // 2, return_top,
+        purpose="pin")
+    design.append(Text(xy=np.array([[middle, (return_bottom + return_top) // 2]] * 2), layer=["Metal2", "text"],
+                       text=nets["sub"]))
+    return design

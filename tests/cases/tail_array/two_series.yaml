@@ -1,0 +1,6 @@
+cell: tail_bad
+primitive: tail_array
+devices: 8
+resistor: {w: 2.0, l: 1.73, series: 2}
+current_ma: 5.94
+nets: {c_p: e1p, c_n: e1n, b: vbt, sub: vee}
