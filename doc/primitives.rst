@@ -38,6 +38,11 @@ GDS. Device names are written on the TEXT layer at each npn13G2's centre for the
    * - ``substrate_ring``
      - ring_bias
      - the closed ptap ring that every other primitive uses, here around a diode-connected bias device
+   * - ``tail_array``
+     - tail_array
+     - two split tails of npn13G2 (Nx = 1) interleaved ABBA in one row, each device over its own rppd
+       emitter unit to the vee bus, all bases on one bus, and every piece sized or checked against
+       the caller's tail current
 
 Results
 -------
@@ -104,6 +109,23 @@ extracted netlist. The table gives the figures of ``signoff run signoff/primitiv
      - 854.3
      - 785.9
      - 896.6
+   * - tail_array
+     - current of each tail (mA), hand 5.91 to 5.94
+     - 5.96
+     - 5.94
+     - 5.97
+   * - tail_array
+     - each tail's share of a step of Iref, hand 8 alpha
+     - 7.97
+     - 7.94
+     - 7.98
+   * - tail_array
+     - p tail against n tail (%), hand 0
+     - 0.00
+     - 0.00
+     - 0.00
+
+The tail_array rows come from ``signoff run signoff/primitives.toml`` at commit c520ca9.
 
 Notes
 -----
@@ -117,3 +139,8 @@ Notes
   which states them for 105 C.
 - The transconductance of the degenerated pair is 7 % under its hand value at the typical corner,
   because the hand value leaves out the devices' own emitter and base resistance.
+- The tail array at the core's size (8 devices a tail, 5.94 mA a tail) is 111.4 um by 30.3 um. Its
+  vee bus is sized for both tails and tied to the ring at its ends, and the caller connects vee to
+  that bus, because the ring's 1 um of Metal1 carries only a tap's current. The testbench drives the
+  bases from a diode-connected npn13G2 over one unit through a unity buffer, so each tail carries
+  N alpha Iref and the corners' spread of rppd and VBE cancels.
