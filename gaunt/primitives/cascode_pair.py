@@ -1,19 +1,18 @@
 """The cascode pair: two npn13G2 devices whose bases share one strap."""
 
-import math
-
 from laygo2.object.database import Design
 
 from gaunt import devices, tech
-from gaunt.primitives.common import box, label, parse_nets, parse_whole, pin, via, via_count
-from gaunt.primitives.load_array import METAL1_MA_PER_UM, METAL2_MA_PER_UM, VIA1_MA, parse_current
+from gaunt.primitives.common import box, label, parse_nets, parse_whole, pin, via
+from gaunt.primitives.current_paths import Piece, check_path, collector_landing, device_pieces
+from gaunt.primitives.load_array import parse_current
 from gaunt.primitives.substrate_ring import group_ring
 
 TERMINALS = ("c_p", "c_n", "b", "e_p", "e_n", "sub")
 
 # PARAMETER FILE
 KEYS = {"nx", "current_ma", "nets"}
-REQUIRED = set()
+REQUIRED = {"current_ma"}
 BENCH = {"template": "cascode_alpha.sp.j2", "title": "current gain",
          "levels": {"emitter_ma": 5, "step_ma": 1, "base_v": -0.36, "collector_v": -0.22}}
 
@@ -21,7 +20,7 @@ BENCH = {"template": "cascode_alpha.sp.j2", "title": "current gain",
 def parse(data: dict) -> dict:
     data["nx"] = parse_whole("nx", data.get("nx", 4))
     devices.npn13g2_params(data["nx"])
-    data["current_ma"] = parse_current(data.get("current_ma", 5))
+    data["current_ma"] = parse_current(data["current_ma"])
     data["nets"] = parse_nets(data.get("nets"), TERMINALS)
     sizing(data["nx"], data["current_ma"])
     return data
@@ -50,48 +49,42 @@ GAP = 600
 
 
 def sizing(nx: int, current_ma: float) -> dict:
-    """Checks the device's own pins against the current in each collector and emitter; sizes the collector vias.
+    """Sizes one device's collector landing for current_ma and checks every piece of its paths.
 
-    The collector strap is as wide as the C pin on Metal1 and the emitter strap as wide as the E pin
-    on Metal2, so both widths grow with Nx. Raises ValueError when either cannot carry current_ma.
+    current_ma is the largest continuous current of one collector or emitter. The collector strap
+    is as wide as the C pin on Metal2 and the emitter strap as wide as the E pin on Metal2, so both
+    widths grow with Nx. Raises ValueError naming the first piece that cannot carry current_ma.
     """
-    pins = devices.measure("npn13G2", devices.npn13g2_params(nx))["pins"]
-    collector = pins["C"][1][2] - pins["C"][1][0]
-    emitter = pins["E"][1][2] - pins["E"][1][0]
-    for name, width, limit in (("collector", collector, METAL1_MA_PER_UM), ("emitter", emitter, METAL2_MA_PER_UM)):
-        if current_ma > limit * width * tech.DBU:
-            raise ValueError(f"{current_ma:g} mA: the {name} strap of npn13G2 Nx = {nx} is {width * tech.DBU:g} um "
-                             f"wide and carries at most {limit * width * tech.DBU:g} mA")
-    rules = tech.via_rules("Via1")
-    cuts = max(1, math.ceil(current_ma / VIA1_MA - 1e-9))
-    columns = via_count(collector, "Via1")
-    rows = math.ceil(cuts / columns)
-    end = max(rules["below"][1], rules["above"][1])
-    pad = rows * rules["size"] + (rows - 1) * rules["space"] + 2 * end
-    step = 2 * tech.RESOLUTION
-    return {"cuts": cuts, "columns": columns, "rows": rows,
-            "pad": max(PAD_LEAST, int(math.ceil((pad + step) / step)) * step)}
+    params = devices.npn13g2_params(nx)
+    current_ma = parse_current(current_ma)
+    pieces = device_pieces(nx, current_ma, "a cascode")
+    landing = collector_landing(nx, current_ma, "a cascode")
+    e_x0, _, e_x1, _ = devices.measure("npn13G2", params)["pins"]["E"][1]
+    pieces += [*landing.pieces, Piece("a cascode's emitter strap", "Metal2", e_x1 - e_x0, current_ma)]
+    check_path(pieces)
+    return {"landing": landing, "pieces": pieces}
 
 
-def cascode_pair(name: str, nx: int = 4, current_ma: float = 5.0, nets: dict[str, str] | None = None) -> Design:
+def cascode_pair(name: str, current_ma: float, nx: int = 4, nets: dict[str, str] | None = None) -> Design:
     """Two npn13G2 devices of Nx emitters side by side, with one base strap and a closed substrate ring.
 
-    The pair is mirror-symmetric about the line where the two devices abut. Each collector rises on
-    Metal1 as wide as its C pin to a Via1 array and a Metal2 pad above the row, each emitter falls on
-    Metal2 as wide as its E pin to a pad below the row, and both bases fall on Metal1 to one bus
-    between the row and the emitter pads. The emitter straps cross the base bus on Metal2, so the
-    two sides have equal lengths and via counts on every layer. current_ma is the largest
-    continuous current of one collector or emitter in mA. The ring's Activ, pSD and Metal1 are
-    drawn as rectangles on no grid, because laygo2 has no ring, and its hole keeps a pair's clearance.
+    The pair is mirror-symmetric about the line where the two devices abut. Each collector leaves
+    Metal1 on its own bar, through rows of Via1 cuts, and rises on Metal2 as wide as its C pin to a
+    pad above the row. Each emitter falls on Metal2 as wide as its E pin to a pad below the row,
+    and both bases fall on Metal1 to one bus between the row and the emitter pads. The emitter
+    straps cross the base bus on Metal2, so the two sides have equal lengths and via counts on
+    every layer. current_ma is the largest continuous current of one collector or emitter in mA,
+    and sizing checks every piece of the paths against it. The ring's Activ, pSD and Metal1 are
+    drawn as rectangles on no grid, because laygo2 has no ring, and its hole keeps a pair's
+    clearance.
 
     nets maps each terminal (c_p, c_n, b, e_p, e_n, sub) to the caller's net name. Every coordinate
     of the returned design is in database units of 1 nm.
     """
     parse_whole("nx", nx)
     params = devices.npn13g2_params(nx)
-    current_ma = parse_current(current_ma)
     nets = parse_nets(nets, TERMINALS)
-    size = sizing(nx, current_ma)
+    landing = sizing(nx, current_ma)["landing"]
 
     design = Design(name=name, libname="gaunt")
     npn = devices.template("npn13G2")
@@ -99,9 +92,9 @@ def cascode_pair(name: str, nx: int = 4, current_ma: float = 5.0, nets: dict[str
     grid = tech.placement_grid()
 
     collector_bottom = height + GAP
-    collector_top = collector_bottom + size["pad"]
+    collector_top = collector_bottom + PAD_LEAST
     base_bottom = -GAP - BASE_BUS
-    emitter_bottom = base_bottom - GAP - size["pad"]
+    emitter_bottom = base_bottom - GAP - PAD_LEAST
 
     # DEVICES AND STRAPS
     for index, side in enumerate(("p", "n")):
@@ -112,16 +105,16 @@ def cascode_pair(name: str, nx: int = 4, current_ma: float = 5.0, nets: dict[str
         label(design, inst.name, centre, (int(emitter[0][1]) + int(emitter[1][1])) // 2)
 
         cx0, cx1 = int(collector[0][0]), int(collector[1][0])
-        box(design, "Metal1", cx0, int(collector[0][1]), cx1, collector_top)
-        via(design, "Via1", centre, (collector_bottom + collector_top) // 2, size["columns"], size["rows"])
-        box(design, "Metal2", cx0, collector_bottom, cx1, collector_top)
+        box(design, "Metal1", cx0, int(collector[0][1]), cx1, landing.metal1_top)
+        via(design, "Via1", centre, landing.y, landing.columns, landing.rows)
+        box(design, "Metal2", cx0, landing.metal2_bottom, cx1, collector_top)
         pin(design, "Metal2", nets[f"c_{side}"], cx0, collector_bottom, cx1, collector_top)
 
         box(design, "Metal1", centre - BASE_STRAP // 2, base_bottom, centre + BASE_STRAP // 2, int(base[1][1]))
 
         ex0, ex1 = int(emitter[0][0]), int(emitter[1][0])
         box(design, "Metal2", ex0, emitter_bottom, ex1, int(emitter[1][1]))
-        pin(design, "Metal2", nets[f"e_{side}"], ex0, emitter_bottom, ex1, emitter_bottom + size["pad"])
+        pin(design, "Metal2", nets[f"e_{side}"], ex0, emitter_bottom, ex1, emitter_bottom + PAD_LEAST)
 
     # BASE BUS
     box(design, "Metal1", width // 2 - BASE_STRAP // 2, base_bottom, width + width // 2 + BASE_STRAP // 2,

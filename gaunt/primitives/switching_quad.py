@@ -3,7 +3,10 @@
 from laygo2.object.database import Design
 
 from gaunt import devices, tech
-from gaunt.primitives.common import label, pin, via, via_count, wire
+from gaunt.primitives.common import box, label, pin, via, via_count, wire
+from gaunt.primitives.current_paths import (VIA_ROWS, Piece, array, bus_width, check_path, collector_landing,
+                                            device_pieces)
+from gaunt.primitives.load_array import parse_current
 from gaunt.primitives.substrate_ring import group_ring
 
 TERMINALS = ("e_p", "e_n", "b_p_out", "b_p_dummy", "b_n_out", "b_n_dummy", "out_p", "out_n", "dummy_p", "dummy_n",
@@ -21,8 +24,8 @@ DEVICES = (("Qp_dummy", "b_p_dummy", "dummy_n", "e_p"),
            ("Qn_dummy", "b_n_dummy", "dummy_p", "e_n"))
 
 # PARAMETER FILE
-KEYS = {"nx", "nets", "checks"}  # checks is read by gaunt.checks
-REQUIRED = {"nets"}
+KEYS = {"nx", "current_ma", "nets", "checks"}  # checks is read by gaunt.checks
+REQUIRED = {"current_ma", "nets"}
 BENCH = {"template": "quad_steer.sp.j2", "title": "steering",
          "levels": {"tail_ma": 5, "step_ma": 1, "collector_v": -1.25, "clock_cm_v": -1.35, "clock_v": 0.13}}
 
@@ -81,12 +84,14 @@ def base_nets(nets: dict[str, str]) -> list[str]:
 
 def parse(data: dict) -> dict:
     data["nx"] = check_nx(data.get("nx", 4))
+    data["current_ma"] = parse_current(data["current_ma"])
     data["nets"] = check_nets(data["nets"])
+    sizing(data["nx"], data["current_ma"])
     return data
 
 
 def layout(data: dict) -> Design:
-    return switching_quad(data["cell"], data["nets"], nx=data["nx"])
+    return switching_quad(data["cell"], data["nets"], data["current_ma"], nx=data["nx"])
 
 
 def schematic(data: dict) -> tuple[str, dict]:
@@ -122,20 +127,48 @@ def bench(data: dict) -> tuple[str, dict]:
 
 # Wire widths and gaps, database units
 BASE_STRAP = 1000
-COLLECTOR_BUS = 3000
 BASE_BUS = 600
-EMITTER_BUS = 3000
+COLLECTOR_BUS = 3000  # least; sizing widens it for the current
+EMITTER_BUS = 3000  # least; sizing widens it for the current
 ROW_GAP = 600
 BUS_GAP = 400
 EMITTER_GAP = 1200
 GRID_PITCH = 5
 
-# Via arrays keep to 3 rows, because the kit's maximal deck asks for 0.29 um between cuts in
-# arrays of more than 3 x 3 (V1.b1, Vn.b1).
-VIA_ROWS = 3
+
+def sizing(nx: int, current_ma: float) -> dict:
+    """Sizes one device's collector and emitter paths for current_ma and checks every piece of them.
+
+    current_ma is the largest continuous current of one collector or emitter. Every piece carries
+    all of it, the buses included, because one device of a pair can take its whole tail. Raises
+    ValueError naming the first piece that cannot carry it.
+    """
+    check_nx(nx)
+    current_ma = parse_current(current_ma)
+    pieces = device_pieces(nx, current_ma, "a switch")
+    landing = collector_landing(nx, current_ma, "a switch")
+    e_x0, e_y0, e_x1, e_y1 = devices.measure("npn13G2", devices.npn13g2_params(nx))["pins"]["E"][1]
+    c_width, e_width = landing.x1 - landing.x0, e_x1 - e_x0
+
+    collector_bus = bus_width("Metal3", current_ma, COLLECTOR_BUS)
+    emitter_bus = bus_width("Metal4", current_ma, EMITTER_BUS)
+    vias = {"collector_bus": array(c_width, "Via2", collector_bus),
+            "emitter_pad": array(e_width, "Via2", e_y1 - e_y0),
+            "emitter_bus": array(e_width, "Via3", emitter_bus)}
+    cuts = {key: columns * rows for key, (columns, rows) in vias.items()}
+    pieces += [*landing.pieces,
+               Piece("a switch's collector bus via", "Via2", cuts["collector_bus"], current_ma),
+               Piece("a collector bus", "Metal3", collector_bus, current_ma),
+               Piece("a switch's emitter pad via", "Via2", cuts["emitter_pad"], current_ma),
+               Piece("a switch's emitter strap", "Metal3", e_width, current_ma),
+               Piece("a switch's emitter bus via", "Via3", cuts["emitter_bus"], current_ma),
+               Piece("an emitter bus", "Metal4", emitter_bus, current_ma)]
+    check_path(pieces)
+    return {"landing": landing, "collector_bus": collector_bus, "emitter_bus": emitter_bus, "vias": vias,
+            "pieces": pieces}
 
 
-def switching_quad(name: str, nets: dict[str, str], nx: int = 4) -> Design:
+def switching_quad(name: str, nets: dict[str, str], current_ma: float, nx: int = 4) -> Design:
     """Two npn13G2 current-switch pairs with crossed collectors in one row and a closed substrate ring.
 
     The p pair (emitters on e_p) sends its out device's collector to out_n and its dummy's to
@@ -146,26 +179,30 @@ def switching_quad(name: str, nets: dict[str, str], nx: int = 4) -> Design:
     nets maps every terminal (e_p, e_n, b_p_out, b_p_dummy, b_n_out, b_n_dummy, out_p, out_n,
     dummy_p, dummy_n, sub) to the caller's net. Base terminals that share a net share one base
     bus and one pin, so a pair can be given its clock either way round. Collector, emitter and
-    substrate nets must be distinct.
+    substrate nets must be distinct. current_ma is the largest continuous current of one
+    collector or emitter in mA, and sizing checks every piece of the paths against it.
 
-    Collectors come out on Metal1 straps to Metal2 buses above the row, bases on Metal1 straps to
-    Metal2 buses below it, and emitters on Metal3 straps to Metal4 buses below the bases. Every
-    bus spans the row, and every strap of a kind runs to the outermost bus of its kind, so each
-    pair of nets (out_p and out_n, dummy_p and dummy_n, e_p and e_n) has equal lengths and via
-    counts on every layer. Strap centres of an even nx fall on 5 nm, so the routing grids here
-    have a 5 nm pitch. The ring is a quad group's ring from group_ring, whose Activ, pSD and Metal1
-    are rectangles on no grid, because laygo2 has no ring. Every coordinate of the returned design
+    Each collector leaves Metal1 on its own bar, through rows of Via1 cuts, and rises on a Metal2
+    strap to Metal3 buses above the row. Bases come out on Metal1 straps to Metal2 buses below
+    the row, and emitters on Metal3 straps to Metal4 buses below the bases. Every bus spans the
+    row, and every strap of a kind runs to the outermost bus of its kind, so each pair of nets
+    (out_p and out_n, dummy_p and dummy_n, e_p and e_n) has equal lengths and via counts on
+    every layer. Strap centres of an even nx fall on 5 nm, so the routing grids here have a 5 nm
+    pitch. The ring is a quad group's ring from group_ring, whose Activ, pSD and Metal1 are
+    rectangles on no grid, because laygo2 has no ring. Every coordinate of the returned design
     is in database units of 1 nm.
     """
     check_nx(nx)
     nets = check_nets(nets)
     bases = base_nets(nets)
+    size = sizing(nx, current_ma)
+    landing = size["landing"]
+    collector_bus, emitter_bus = size["collector_bus"], size["emitter_bus"]
 
     design = Design(name=name, libname="gaunt")
     npn = devices.template("npn13G2")
     params = {"Nx": nx}
-    size = npn.size(params)
-    pitch, row_top = int(size[0]), int(size[1])
+    pitch, row_top = (int(value) for value in npn.size(params))
     grid = tech.placement_grid()
 
     # DEVICE ROW
@@ -177,29 +214,30 @@ def switching_quad(name: str, nets: dict[str, str], nx: int = 4) -> Design:
     row_right = len(DEVICES) * pitch
 
     # BUS POSITIONS (lower edges)
-    c_bus = {terminal: row_top + ROW_GAP + k * (COLLECTOR_BUS + BUS_GAP) for k, terminal in enumerate(COLLECTORS)}
+    c_bus = {terminal: row_top + ROW_GAP + k * (collector_bus + BUS_GAP) for k, terminal in enumerate(COLLECTORS)}
     b_bus = {net: -ROW_GAP - (k + 1) * BASE_BUS - k * BUS_GAP for k, net in enumerate(bases)}
     b_bottom = min(b_bus.values())
-    e_bus = {terminal: b_bottom - EMITTER_GAP - (k + 1) * EMITTER_BUS - k * BUS_GAP
+    e_bus = {terminal: b_bottom - EMITTER_GAP - (k + 1) * emitter_bus - k * BUS_GAP
              for k, terminal in enumerate(EMITTERS)}
-    c_top = c_bus[COLLECTORS[-1]] + COLLECTOR_BUS
+    c_top = c_bus[COLLECTORS[-1]] + collector_bus
     e_bottom = e_bus[EMITTERS[-1]]
 
     sample = row[0][0]
-    c_width = int(sample.pins["C"].xy[1][0]) - int(sample.pins["C"].xy[0][0])
+    c_width = landing.x1 - landing.x0
     e_width = int(sample.pins["E"].xy[1][0]) - int(sample.pins["E"].xy[0][0])
-    collector_grid = tech.routing_grid("Metal1", "Metal2", c_width, COLLECTOR_BUS, "Via1", pitch=GRID_PITCH)
+    collector_grid = tech.routing_grid("Metal2", "Metal3", c_width, collector_bus, "Via2", pitch=GRID_PITCH)
     base_grid = tech.routing_grid("Metal1", "Metal2", BASE_STRAP, BASE_BUS, "Via1", pitch=GRID_PITCH)
-    emitter_grid = tech.routing_grid("Metal3", "Metal4", e_width, EMITTER_BUS, "Via3", pitch=GRID_PITCH)
+    emitter_grid = tech.routing_grid("Metal3", "Metal4", e_width, emitter_bus, "Via3", pitch=GRID_PITCH)
 
     # STRAPS
     for inst, base, collector, emitter in row:
         c_pin, b_pin, e_pin = (inst.pins[key].xy for key in ("C", "B", "E"))
         x = (int(c_pin[0][0]) + int(c_pin[1][0])) // 2
 
-        wire(design, collector_grid, (x, int(c_pin[0][1])), (x, c_top))
-        via(design, "Via1", x, c_bus[collector] + COLLECTOR_BUS // 2, via_count(c_width, "Via1"),
-            min(VIA_ROWS, via_count(COLLECTOR_BUS, "Via1")))
+        box(design, "Metal1", int(c_pin[0][0]), int(c_pin[0][1]), int(c_pin[1][0]), landing.metal1_top)
+        via(design, "Via1", x, landing.y, landing.columns, landing.rows)
+        wire(design, collector_grid, (x, landing.metal2_bottom), (x, c_top))
+        via(design, "Via2", x, c_bus[collector] + collector_bus // 2, *size["vias"]["collector_bus"])
 
         wire(design, base_grid, (x, b_bottom), (x, int(b_pin[1][1])))
         via(design, "Via1", x, b_bus[nets[base]] + BASE_BUS // 2, via_count(BASE_STRAP, "Via1"),
@@ -207,21 +245,19 @@ def switching_quad(name: str, nets: dict[str, str], nx: int = 4) -> Design:
 
         pad_bottom, pad_top = int(e_pin[0][1]), int(e_pin[1][1])
         wire(design, emitter_grid, (x, e_bottom), (x, pad_top))
-        via(design, "Via2", x, (pad_bottom + pad_top) // 2, via_count(e_width),
-            min(VIA_ROWS, via_count(pad_top - pad_bottom)))
-        via(design, "Via3", x, e_bus[emitter] + EMITTER_BUS // 2, via_count(e_width, "Via3"),
-            min(VIA_ROWS, via_count(EMITTER_BUS, "Via3")))
+        via(design, "Via2", x, (pad_bottom + pad_top) // 2, *size["vias"]["emitter_pad"])
+        via(design, "Via3", x, e_bus[emitter] + emitter_bus // 2, *size["vias"]["emitter_bus"])
         label(design, inst.name, x, (pad_bottom + pad_top) // 2)
 
     # BUSES AND PINS
     for terminal in COLLECTORS:
-        y = c_bus[terminal] + COLLECTOR_BUS // 2
+        y = c_bus[terminal] + collector_bus // 2
         wire(design, collector_grid, (0, y), (row_right, y))
     for net in bases:
         y = b_bus[net] + BASE_BUS // 2
         wire(design, base_grid, (0, y), (row_right, y))
     for terminal in EMITTERS:
-        y = e_bus[terminal] + EMITTER_BUS // 2
+        y = e_bus[terminal] + emitter_bus // 2
         wire(design, emitter_grid, (0, y), (row_right, y))
 
     # Pins in port order, each net once. The substrate is the last port, on the ring.
@@ -229,10 +265,10 @@ def switching_quad(name: str, nets: dict[str, str], nx: int = 4) -> Design:
         terminal = next(t for t in TERMINALS if nets[t] == net)
         if terminal in COLLECTORS:
             y = c_bus[terminal]
-            pin(design, "Metal2", net, 0, y, COLLECTOR_BUS, y + COLLECTOR_BUS)
+            pin(design, "Metal3", net, 0, y, collector_bus, y + collector_bus)
         elif terminal in EMITTERS:
             y = e_bus[terminal]
-            pin(design, "Metal4", net, 0, y, EMITTER_BUS, y + EMITTER_BUS)
+            pin(design, "Metal4", net, 0, y, emitter_bus, y + emitter_bus)
         else:
             y = b_bus[net]
             pin(design, "Metal2", net, 0, y, BASE_BUS, y + BASE_BUS)

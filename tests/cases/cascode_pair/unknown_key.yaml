@@ -1,3 +1,4 @@
 cell: cascode_bad
 primitive: cascode_pair
+current_ma: 9.8
 units: 4

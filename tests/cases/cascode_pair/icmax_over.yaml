@@ -1,0 +1,4 @@
+cell: cascode_bad
+primitive: cascode_pair
+nx: 4
+current_ma: 14.01

@@ -1,0 +1,3 @@
+cell: cascode_bad
+primitive: cascode_pair
+nx: 4
