@@ -1,3 +1,8 @@
+import math
+import re
+import subprocess
+import sys
+from dataclasses import replace
 from pathlib import Path
 
 import klayout.db as db
@@ -5,8 +10,10 @@ import pytest
 import yaml
 
 from gaunt import build, params, tech
+from gaunt.primitives import cascode_pair
 from gaunt.primitives.cascode_pair import TERMINALS
-from gaunt.primitives.load_array import VIA1_MA
+from gaunt.primitives.current_paths import VIA_ROWS, check_path
+from gaunt.tech import current
 
 DESIGN = "designs/primitives/cascode.yaml"
 CASES = Path("tests/cases/cascode_pair")
@@ -15,9 +22,17 @@ BAD_PARAMETERS = {
     "zero_nx.yaml": "nx = 0; it must be a whole number, at least 1",
     "eleven_nx.yaml": "npn13G2 Nx = 11 is outside the kit's range 1 to 10",
     "negative_current.yaml": "current_ma = -5; it must be a positive current in mA",
-    "overloaded_collector.yaml": "the collector strap of npn13G2 Nx = 1 is 1.85 um wide and carries at most 1.85 mA",
+    "overloaded_collector.yaml": "5 mA: a cascode (npn13G2 Nx = 1) has 1 emitter",
     "shared_net.yaml": "one net for two terminals",
     "unknown_key.yaml": "unknown key units",
+    "no_current.yaml": "missing key current_ma",
+    "current_text.yaml": "current_ma = '9.8 mA'; it must be a positive current in mA",
+    "zero_current.yaml": "current_ma = 0; it must be a positive current in mA",
+    "icmax_over.yaml": "14.01 mA: a cascode (npn13G2 Nx = 4) has 4 emitters of at most 3.5 mA each",
+    "emitter_vias_over.yaml": "12.81 mA: a cascode's emitter stack in the PCell has 32 Via1 cuts and carries at most "
+                              "12.8 mA",
+    "emitter_strap_over.yaml": "3.011 mA: a cascode's emitter strap on Metal2 is 1.49 um wide and carries at most "
+                               "2.98 mA",
 }
 LAYERS = ("Metal1", "Via1", "Metal2", "Via2", "Metal3")
 
@@ -131,11 +146,53 @@ def test_both_bases_hang_on_one_strap(parameters, tmp_path):
         assert base.interacting(db.Region(db.Box(point, point).enlarged(1, 1))).count() == 1
 
 
-def test_collector_vias_carry_the_given_current(tmp_path):
-    data, layout = written(DESIGN, tmp_path)
-    cuts = nets(layout)[data["nets"]["c_p"]]["Via1"]
+# CURRENT GUARD
+@pytest.mark.parametrize("nx, most, piece", [(4, 12.8, "a cascode's emitter stack in the PCell has 32 Via1 cuts"),
+                                             (1, 2.98, "a cascode's emitter strap on Metal2 is 1.49 um wide")])
+def test_guard_takes_each_size_up_to_its_limit(nx, most, piece):
+    cascode_pair.sizing(nx, most)
 
-    assert cuts.count() * VIA1_MA >= data["current_ma"]
+    with pytest.raises(ValueError, match=re.escape(piece)):
+        cascode_pair.sizing(nx, most + 0.01)
+
+
+def test_every_piece_is_refused_just_past_its_limit():
+    pieces = cascode_pair.sizing(4, 9.8)["pieces"]
+
+    assert {piece.layer for piece in pieces} == {"Via1", "Metal1", "Metal2"}
+    for piece in pieces:
+        if piece.layer in current.CUT_MA:
+            least = current.cuts_for(piece.layer, piece.current_ma)
+            check_path([replace(piece, size=least)])
+            with pytest.raises(ValueError, match=f"{re.escape(piece.what)} has {least - 1} {piece.layer} cuts"):
+                check_path([replace(piece, size=least - 1)])
+        else:
+            least = math.ceil(piece.current_ma / current.METAL_MA_PER_UM[piece.layer] / tech.DBU - 1e-9)
+            check_path([replace(piece, size=least)])
+            with pytest.raises(ValueError, match=f"{re.escape(piece.what)} on {piece.layer}"):
+                check_path([replace(piece, size=math.floor(least * 0.99))])
+
+
+def test_cell_carries_the_core_current():
+    data = params.load(Path(DESIGN))
+
+    assert (data["nx"], data["current_ma"]) == (4, 9.8)
+
+
+@pytest.mark.parametrize("parameters", [DESIGN, CASES / "two_emitters.yaml"])
+def test_via_counts_on_the_gds_carry_the_current(parameters, tmp_path):
+    data, layout = written(parameters, tmp_path)
+    traced = nets(layout)
+    names = data["nets"]
+    needed = current.cuts_for("Via1", data["current_ma"])
+
+    # The collector's Via1 cuts are the landing, and the emitter's are the PCell's own.
+    for side in ("p", "n"):
+        landing = traced[names[f"c_{side}"]]["Via1"]
+        assert landing.count() >= needed
+        assert len({box.bbox().bottom for box in landing.each()}) <= VIA_ROWS
+        assert traced[names[f"e_{side}"]]["Via1"].count() >= needed
+        assert traced[names[f"c_{side}"]]["Via2"].is_empty() and traced[names[f"e_{side}"]]["Via2"].is_empty()
 
 
 # COMMITTED VIEWS
@@ -145,3 +202,14 @@ def test_committed_schematic_is_current(tmp_path):
     assert build.main(["schematic", DESIGN, str(out)]) == 0
 
     assert out.read_text() == Path("cells/cascode.spice").read_text()
+
+
+def test_rebuild_in_new_process_is_byte_identical(tmp_path):
+    here, fresh = tmp_path / "here.gds", tmp_path / "fresh.gds"
+    assert build.main(["layout", DESIGN, str(here)]) == 0
+
+    result = subprocess.run([sys.executable, "-m", "gaunt.build", "layout", DESIGN, str(fresh)],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+
+    assert here.read_bytes() == fresh.read_bytes()

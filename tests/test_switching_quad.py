@@ -1,5 +1,8 @@
+import math
+import re
 import subprocess
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import klayout.db as db
@@ -8,6 +11,8 @@ import yaml
 
 from gaunt import build, checks, devices, params, tech
 from gaunt.primitives import switching_quad as quad
+from gaunt.primitives.current_paths import VIA_ROWS, check_path
+from gaunt.tech import current
 
 QUAD = "designs/primitives/quad.yaml"
 REVERSED = "designs/primitives/quad_reversed.yaml"
@@ -243,6 +248,14 @@ BAD_PARAMETERS = {
     "base_on_collector.yaml": "base net x_p of b_n_out is also the net of out_p",
     "unknown_terminal.yaml": "(b_p unknown)",
     "spaced_net.yaml": "net name 'x p' of out_p is not a plain name",
+    "no_current.yaml": "missing key current_ma",
+    "current_text.yaml": "current_ma = '9.8 mA'; it must be a positive current in mA",
+    "zero_current.yaml": "current_ma = 0; it must be a positive current in mA",
+    "icmax_over.yaml": "14.01 mA: a switch (npn13G2 Nx = 4) has 4 emitters of at most 3.5 mA each",
+    "emitter_vias_over.yaml": "12.81 mA: a switch's emitter stack in the PCell has 32 Via1 cuts and carries at most "
+                              "12.8 mA",
+    "emitter_strap_over.yaml": "3.011 mA: a switch's emitter strap on Metal3 is 1.49 um wide and carries at most "
+                               "2.98 mA",
 }
 BAD_FOR_BENCH = {
     "distinct_bases.yaml": "base net sel_c, sel_d is neither",
@@ -268,7 +281,63 @@ def test_generator_refuses_bad_nx(nx):
     nets = yaml.safe_load(Path(QUAD).read_text())["nets"]
 
     with pytest.raises(ValueError, match="nx = "):
-        quad.switching_quad("quad", nets, nx=nx)
+        quad.switching_quad("quad", nets, 9.8, nx=nx)
+
+
+# CURRENT GUARD
+@pytest.mark.parametrize("nx, most, piece", [(4, 12.8, "a switch's emitter stack in the PCell has 32 Via1 cuts"),
+                                             (1, 2.98, "a switch's emitter strap on Metal3 is 1.49 um wide")])
+def test_guard_takes_each_size_up_to_its_limit(nx, most, piece):
+    quad.sizing(nx, most)
+
+    with pytest.raises(ValueError, match=re.escape(piece)):
+        quad.sizing(nx, most + 0.01)
+
+
+def test_every_piece_is_refused_just_past_its_limit():
+    pieces = quad.sizing(4, 9.8)["pieces"]
+
+    assert {piece.layer for piece in pieces} == {"Via1", "Via2", "Via3", "Metal1", "Metal2", "Metal3", "Metal4"}
+    for piece in pieces:
+        if piece.layer in current.CUT_MA:
+            least = current.cuts_for(piece.layer, piece.current_ma)
+            check_path([replace(piece, size=least)])
+            with pytest.raises(ValueError, match=f"{re.escape(piece.what)} has {least - 1} {piece.layer} cuts"):
+                check_path([replace(piece, size=least - 1)])
+        else:
+            least = math.ceil(piece.current_ma / current.METAL_MA_PER_UM[piece.layer] / tech.DBU - 1e-9)
+            check_path([replace(piece, size=least)])
+            with pytest.raises(ValueError, match=f"{re.escape(piece.what)} on {piece.layer}"):
+                check_path([replace(piece, size=math.floor(least * 0.99))])
+
+
+def test_cells_carry_the_core_current():
+    for parameters in (QUAD, REVERSED):
+        data = params.load(Path(parameters))
+        assert data["current_ma"] == 9.8
+        assert data["nx"] == 4
+
+
+@pytest.mark.parametrize("parameters", [QUAD, DISTINCT])
+def test_via_counts_on_the_gds_carry_the_current(parameters, tmp_path):
+    _, layout = built(parameters, tmp_path)
+    traced = Traced(layout)
+    data = params.load(Path(parameters))
+    nets, amps = data["nets"], data["current_ma"]
+    pitch = devices.measure("npn13G2", {"Nx": data["nx"]})["size"][0]
+    height = traced.top.bbox().height()
+    by_name = {device[0]: device for device in quad.DEVICES}
+
+    for name, position in traced.devices.items():
+        _, _, collector, emitter = by_name[name]
+        column = db.Region(db.Box(position.x - pitch // 2, -height, position.x + pitch // 2, height))
+        # The emitter's Via1 cuts are the PCell's own, four rows to an emitter.
+        for terminal, cut, drawn in ((collector, "Via1", True), (collector, "Via2", True), (emitter, "Via1", False),
+                                     (emitter, "Via2", True), (emitter, "Via3", True)):
+            shapes = traced.l2n.shapes_of_net(traced.net(nets[terminal]), traced.cuts[cut], True).merged() & column
+            assert shapes.count() >= current.cuts_for(cut, amps), (name, terminal, cut)
+            if drawn:
+                assert len({box.bbox().bottom for box in shapes.each()}) <= VIA_ROWS, (name, terminal, cut)
 
 
 # TESTBENCH
@@ -299,11 +368,12 @@ def test_committed_view_is_current(cell, view, folder, suffix, tmp_path):
     assert out.read_text() == Path(f"{folder}/{cell}.{suffix}").read_text()
 
 
-def test_rebuild_in_new_process_is_byte_identical(tmp_path):
+@pytest.mark.parametrize("parameters", [QUAD, REVERSED])
+def test_rebuild_in_new_process_is_byte_identical(parameters, tmp_path):
     here, fresh = tmp_path / "here.gds", tmp_path / "fresh.gds"
-    assert build.main(["layout", REVERSED, str(here)]) == 0
+    assert build.main(["layout", parameters, str(here)]) == 0
 
-    result = subprocess.run([sys.executable, "-m", "gaunt.build", "layout", REVERSED, str(fresh)],
+    result = subprocess.run([sys.executable, "-m", "gaunt.build", "layout", parameters, str(fresh)],
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
 
