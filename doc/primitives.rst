@@ -23,10 +23,12 @@ GDS. Device names are written on the TEXT layer at each npn13G2's centre for the
    * - ``switching_quad``
      - quad, quad_reversed
      - two switch pairs (Nx = 4) with crossed collectors, so the p pair's out device reaches the n
-       output; the base net of every device is the caller's, and quad_reversed swaps one pair's
+       output; the base net of every device is the caller's, and quad_reversed swaps one pair's;
+       collector and emitter paths sized for the caller's current, 9.8 mA in both cells
    * - ``cascode_pair``
      - cascode
-     - two npn13G2 (Nx = 4) on one base strap
+     - two npn13G2 (Nx = 4) on one base strap, collector and emitter paths sized for the caller's
+       current, 9.8 mA in the cell
    * - ``load_array``
      - load_rppd, load_rsil
      - series and parallel units of one rppd or rsil unit with a dummy at each end, tied to the ring,
@@ -38,6 +40,97 @@ GDS. Device names are written on the TEXT layer at each npn13G2's centre for the
    * - ``substrate_ring``
      - ring_bias
      - the closed ptap ring that every other primitive uses, here around a diode-connected bias device
+
+Current paths of switches and cascodes
+--------------------------------------
+
+The switching quad and the cascode pair take the largest continuous current of one collector or
+emitter from the parameter file (``current_ma``). Both cells are drawn for 9.8 mA, the current of
+the selected switch and its cascode with the input held at 600 mV and the clock static at the fast
+corner. Every piece of a device's collector and emitter path must carry all of it, the quad's buses
+too, because one device of a pair can take its whole tail.
+
+Each collector leaves Metal1 on its own bar. Rows of Via1 cuts span the bar, the first on the bar
+itself and the others on a Metal1 pad drawn over it, and a Metal2 strap as wide as the bar carries
+the current on. The Metal1 between the bar and the upper rows carries their share across the bar's
+width, so it is checked as a piece of its own. Where the strap's Metal2 would come closer to the
+device's emitter Metal2 than Mn.e (Mn.f past 10 um), the rows move up. This happens at Nx = 1 and
+from Nx = 6, and a first row that leaves the bar puts the whole current on the pad.
+
+The quad's collector straps reach Metal3 buses over Via2, and its emitters go up from the E pin over
+Via2 to Metal3 straps and over Via3 to Metal4 buses. The cascode's emitter runs on Metal2 from its E
+pin to its pad. A bus is widened for the current from its least width of 3 um, in steps of 0.1 um.
+
+The guard runs when a parameter file is read. It checks each emitter against ICMAX and every piece
+against its limit, in the order of the table below, and the build stops with the name of the first
+piece that cannot carry the current. The table gives the pieces of an Nx = 4 device at 9.8 mA.
+
+.. list-table:: Current path of one npn13G2 (Nx = 4) at 9.8 mA
+   :header-rows: 1
+
+   * - piece
+     - layer
+     - size
+     - carries at most (mA)
+   * - emitters, ICMAX 3.5 mA each
+     -
+     - 4 emitters
+     - 14.0
+   * - emitter stack in the PCell
+     - Via1
+     - 32 cuts
+     - 12.8
+   * - collector landing
+     - Via1
+     - 36 cuts, 2 rows of 18
+     - 14.4
+   * - landing above its first row (4.9 mA)
+     - Metal1
+     - 7.4 um
+     - 7.4
+   * - collector strap
+     - Metal2
+     - 7.4 um
+     - 14.8
+   * - collector bus via (quad)
+     - Via2
+     - 54 cuts, 3 rows of 18
+     - 21.6
+   * - collector bus (quad)
+     - Metal3
+     - 4.9 um
+     - 9.8
+   * - emitter pad via (quad)
+     - Via2
+     - 51 cuts, 3 rows of 17
+     - 20.4
+   * - emitter strap (quad)
+     - Metal3
+     - 7.04 um
+     - 14.08
+   * - emitter bus via (quad)
+     - Via3
+     - 51 cuts, 3 rows of 17
+     - 20.4
+   * - emitter bus (quad)
+     - Metal4
+     - 4.9 um
+     - 9.8
+   * - emitter strap (cascode)
+     - Metal2
+     - 7.04 um
+     - 14.08
+
+Notes on the current paths:
+
+- The npn13G2 PCell puts eight Via1 cuts on each emitter, good for 3.2 mA at 0.4 mA a cut, so the
+  PCell's own vias and not ICMAX limit a device. At 9.8 mA each emitter carries 2.45 mA.
+- No array drawn here has more than three rows, so its cuts keep the 0.22 um space of V1.b and
+  Vn.b. The 0.29 um of V1.b1 and Vn.b1 applies to arrays of more than three rows and more than three
+  columns.
+- The base straps carry the collector current over beta and are not checked.
+- The limits are those of the SG13G2 Process Specification, section 2.15 for wires and cuts and
+  section 3.1 for ICMAX.
 
 Results
 -------
@@ -73,7 +166,7 @@ extracted netlist. The table gives the figures of ``signoff run signoff/primitiv
      - share of both tails at the outputs (%), hand 50 alpha
      - 49.91
      - 49.74
-     - 49.98
+     - 49.97
    * - quad_reversed
      - reversed pair's step at its crossed output (%)
      - 0.05
@@ -104,6 +197,11 @@ extracted netlist. The table gives the figures of ``signoff run signoff/primitiv
      - 854.3
      - 785.9
      - 896.6
+
+The rows of quad, quad_reversed and cascode are from the same command at commit 361933e, with the
+cells drawn for 9.8 mA. Their testbenches keep 5 mA tails and emitters, and the extracted netlists
+carry no wire resistance, so these figures did not move with the wider paths. The quad grew from
+1857 um2 to 2464 um2, and the cascode pair kept its 451 um2.
 
 Notes
 -----
