@@ -40,3 +40,8 @@ def test_emitter_current_just_over_icmax():
 def test_unknown_layer_fails(name):
     with pytest.raises(ValueError, match=f"no current limit for {name}"):
         current.wire_ma(name, 1000)
+
+
+def test_one_emitter_just_over_icmax():
+    with pytest.raises(ValueError, match="has one emitter of at most 3.5 mA"):
+        current.check_emitters("Qg", 1, 3.51)

@@ -53,4 +53,5 @@ def check_cuts(what: str, cut: str, count: int, current_ma: float) -> None:
 def check_emitters(what: str, nx: int, current_ma: float) -> None:
     """Each of an npn13G2's nx emitters stays under ICMAX."""
     if current_ma > nx * ICMAX_MA + 1e-9:
-        raise ValueError(f"{current_ma:g} mA: {what} has {nx} emitters of at most {ICMAX_MA:g} mA each")
+        emitters = "one emitter" if nx == 1 else f"{nx} emitters"
+        raise ValueError(f"{current_ma:g} mA: {what} has {emitters} of at most {ICMAX_MA:g} mA each")
