@@ -1,0 +1,6 @@
+cell: degpair_wide
+primitive: degenerated_pair
+units: 4
+re_p: {w: 4.5, l: 0.55}
+re_n: {w: 5.7, l: 0.55}
+re_ma: 3.0
