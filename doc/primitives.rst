@@ -17,9 +17,10 @@ GDS. Device names are written on the TEXT layer at each npn13G2's centre for the
      - cells
      - contents
    * - ``degenerated_pair``
-     - degpair_eq, degpair_uneq
+     - degpair_eq, degpair_uneq, degpair_core
      - two npn13G2 devices of parallel Nx = 1 instances in ABBA order, RE from each emitter to the
-       midpoint as an rppd array given per side, emitters out for split tails
+       midpoint as an rppd array given per side, emitters out for split tails, every piece checked
+       against the caller's currents and the emitter path against 3 ohm a side
    * - ``switching_quad``
      - quad, quad_reversed
      - two switch pairs (Nx = 4) with crossed collectors, so the p pair's out device reaches the n
@@ -44,7 +45,8 @@ Results
 
 Each cell is DRC-clean on the kit's deck and LVS-clean, and its testbench is judged on Magic's
 extracted netlist. The table gives the figures of ``signoff run signoff/primitives.toml`` at commit
-124f4ea, against windows set from hand values in ``signoff/primitives.limits.toml``.
+124f4ea, against windows set from hand values in ``signoff/primitives.limits.toml``. The degpair_core
+row is from the same command at commit 5689a6f, which gives the other rows to within 0.01.
 
 .. list-table:: Primitive figures on the extracted netlists
    :header-rows: 1
@@ -64,6 +66,11 @@ extracted netlist. The table gives the figures of ``signoff run signoff/primitiv
      - 12.01
      - 10.99
      - 13.10
+   * - degpair_core
+     - differential transconductance (mS), hand 12.5
+     - 11.45
+     - 10.07
+     - 12.99
    * - quad
      - share of both tails at the outputs (%), hand 100 alpha
      - 99.81
@@ -117,3 +124,164 @@ Notes
   which states them for 105 C.
 - The transconductance of the degenerated pair is 7 % under its hand value at the typical corner,
   because the hand value leaves out the devices' own emitter and base resistance.
+
+Degenerated pair at the core's currents
+---------------------------------------
+
+The core's transconductor is ``degpair_core``: four Nx = 1 instances a side and RE of three rppd
+units of 3.6 um by 2.85 um in parallel a side (75 ohm). Its design currents are those of the held
+600 mV input with the clock static at the fast corner, 2.45 mA in each instance (``current_ma``) and
+3.85 mA in RE (``re_ma``). Both keys default to these values, so ``degpair_eq`` and ``degpair_uneq``
+are built to the same currents.
+
+Each collector rises on a 3.6 um Metal1 strap to a Metal2 bus above the row. Each base leaves its bar
+sideways and falls on Metal1 beside the emitter strap, then steps up to a Metal3 bus below the row.
+Each emitter falls from the device's own Metal2 pad on a 1.85 um Metal2 strap to a Metal3 bus under
+the base buses. The RE units sit below the emitter buses, each in the gap between two devices of
+its own half of the row, and RE_n mirrors RE_p about the row's centre. Series units of one side are
+stacked below each other and joined on Metal1. Every start head and end head carries two full rows
+of Via1 under Metal2. A Metal2 riser as wide as the head (at most 4.05 um, to clear the emitter
+straps) climbs from each start head to its emitter bus, and one Metal2 bar under both arrays joins
+all end heads as the midpoint. Every via array has at most three rows, so the wider cut spacing of
+rules V1.b1 and Vn.b1, which applies to arrays of more than three rows and more than three columns,
+never applies. Every strap and riser runs to the far edge of the bus farthest from where it starts,
+and both buses of a pair are drawn alike, so both sides have equal lengths on every metal and equal
+via counts.
+
+.. list-table:: Current guard of degpair_core
+   :header-rows: 1
+
+   * - piece
+     - size
+     - carries
+     - current
+   * - each instance's emitter
+     - npn13G2, Nx = 1
+     - ICMAX 3.5 mA
+     - 2.45 mA
+   * - collector strap
+     - Metal1, 3.6 um
+     - 3.6 mA
+     - 2.45 mA
+   * - collector strap at its bus
+     - 27 Via1 cuts
+     - 10.8 mA
+     - 2.45 mA
+   * - collector bus
+     - Metal2, 4.9 um
+     - 9.8 mA
+     - 9.8 mA (four instances)
+   * - emitter strap
+     - Metal2, 1.85 um
+     - 3.7 mA
+     - 2.45 mA
+   * - emitter strap at its bus
+     - 12 Via2 cuts
+     - 4.8 mA
+     - 2.45 mA
+   * - emitter bus
+     - Metal3, 6.0 um
+     - 12 mA
+     - 9.8 mA (four instances)
+   * - RE unit
+     - rppd 3.6 um, heads of 10 contacts
+     - 3.0 mA (contacts)
+     - 1.28 mA
+   * - riser
+     - Metal2, 3.56 um, 24 Via2 cuts at its bus
+     - 7.1 mA, 9.6 mA
+     - 1.28 mA
+   * - start or end head
+     - 16 Via1 cuts
+     - 6.4 mA
+     - 1.28 mA
+   * - midpoint bar
+     - Metal2, 5.0 um
+     - 10 mA
+     - 3.85 mA
+
+The buses and the midpoint bar are sized from the currents, so they grow where the caller asks for
+more. The RE unit is checked by the load array's own sizing (body, head contacts, head Metal1 and
+one Via1 row). The first limits that a larger current meets are ICMAX at 3.5 mA for ``current_ma``
+and the head contacts at 9.0 mA for ``re_ma``. The base pieces carry the base current, under 1 % of
+``current_ma`` at the devices' beta, and are not checked. A build that any piece cannot carry is
+refused with the piece, its size and its limit in the message.
+
+Emitter path
+~~~~~~~~~~~~
+
+Magic ties every npn13G2 emitter of a net to the port node and gives no resistance between them, so
+signoff cannot see the wiring from the Gm emitters to RE. We hold it to at most 3 ohm a side, equal
+on both sides, with at least 12 cuts on every via level, by a hand sum that ``plan()`` in
+``gaunt/primitives/degenerated_pair.py`` runs (``path_resistance()`` gives it). The sum reads the
+same sizes that the layout is drawn from, and every build refuses a pair that fails it. The gain falls by 0.08 dB an ohm, so 2.11 ohm costs at
+most 0.17 dB, where the pair drawn before had about 11.5 ohm.
+
+Each metal piece is its squares times the sheet resistance, divided by the number of like pieces in
+parallel, and each via level is 9 ohm a cut over its cuts in parallel. Every strap, riser and bus
+counts at its whole drawn length with the whole current of its side, and the midpoint bar counts
+from the outermost unit to the centre. This overstates the path, but it reads the same on both
+sides, although the ABBA row puts the two sides' devices in different places. The devices' own metal
+and vias and the resistor heads' contacts are left out, because the npn13G2 and rppd models hold
+them.
+
+.. list-table:: Hand sum of the emitter path of degpair_core, one side
+   :header-rows: 1
+
+   * - piece
+     - geometry
+     - ohm
+   * - emitter straps
+     - Metal2, 19.90 um by 1.85 um (10.76 squares), 4 in parallel
+     - 0.237
+   * - straps to the emitter bus
+     - Via2, 4 x 12 = 48 cuts
+     - 0.188
+   * - emitter bus
+     - Metal3, 48.75 um by 6.00 um (8.13 squares)
+     - 0.715
+   * - emitter bus to the risers
+     - Via2, 3 x 24 = 72 cuts
+     - 0.125
+   * - risers
+     - Metal2, 14.08 um by 3.56 um (3.96 squares), 3 in parallel
+     - 0.116
+   * - start heads
+     - Via1, 3 x 16 = 48 cuts
+     - 0.188
+   * - end heads
+     - Via1, 3 x 16 = 48 cuts
+     - 0.188
+   * - midpoint bar
+     - Metal2, 20.10 um by 5.00 um (4.02 squares)
+     - 0.354
+   * - sum
+     -
+     - 2.11
+
+The same sum gives 2.76 ohm a side for ``degpair_eq`` and 2.76 and 2.81 ohm for ``degpair_uneq``,
+whose n side drops one series row further to the midpoint bar.
+
+The sheet resistances (Metal1 0.110 ohm, Metal2 to Metal5 0.088 ohm, TopMetal1 0.018 ohm and TopMetal2
+0.011 ohm a square) and the cut resistances (Via1 to Via4 9 ohm, TopVia1 2.2 ohm, TopVia2 1.1 ohm)
+are those of the typical variant of the extraction section of the kit's Magic technology file. The
+kit's interconnect technology file for the typical corner gives the same values, and the kit's
+KLayout LVS deck the same sheet resistances for its metal resistors. ``gaunt/tech/resistance.py``
+holds them, and a test compares them with the first two files.
+
+We compared the sum with Magic's resistance extraction once. ``signoff extract`` was run on
+``degpair_core`` with ``parasitics = "rc"`` from a configuration kept outside the repository, at
+commit 5689a6f. The midpoint net touches no npn13G2, so Magic extracts it in full:
+
+- 13.4 um of the 5 um midpoint bar between the innermost units of the two sides reads 0.2363 ohm,
+  and 6.7 um between two units of one side 0.1184 ohm. Squares times 0.088 ohm give 0.2358 and
+  0.1179 ohm.
+- Each end head reads 2.069 ohm from the resistor to the bar. Of this, 0.5625 ohm is its 16 Via1
+  cuts at 9 ohm, as in the sum, 1.5 ohm is the head's ten poly contacts at 15 ohm, which the sum
+  leaves to the rppd card's head term, and 7 mohm is the head's metal.
+
+On ``e_p`` and ``e_n`` Magic puts every npn13G2 emitter on the port node, which lies at the pin at
+the left end of the buses. From there it reads 0.98 ohm to the three RE_p heads and 1.31 ohm to the
+three RE_n heads, of which about 0.5 ohm is the heads' poly contacts. The two differ because RE_n
+lies farther from the pin. Neither figure holds the emitter straps or the bus between the devices
+and the risers, which is what the hand sum stands in for.
