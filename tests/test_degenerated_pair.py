@@ -108,18 +108,18 @@ def test_core_path_is_under_three_ohm_and_equal_on_both_sides(core_plan):
     assert ohms["p"] == ohms["n"]
     assert ohms["p"] <= pair.PATH_OHM
     # The hand sum in doc/primitives.rst.
-    assert round(ohms["p"], 2) == 2.11
+    assert round(ohms["p"], 2) == 2.06
 
 
 def test_core_path_pieces_match_the_hand_sum(core_plan):
     pieces = {piece.what: piece for piece in pair.emitter_path(core_plan)["p"]}
 
     assert {what: round(piece.ohm, 3) for what, piece in pieces.items()} == {
-        "emitter straps": 0.237, "emitter straps at the bus": 0.188, "emitter bus": 0.715,
+        "emitter straps": 0.225, "emitter straps at the bus": 0.15, "emitter bus": 0.716,
         "risers at the bus": 0.125, "risers": 0.116, "start heads": 0.188, "end heads": 0.188,
         "midpoint bar": 0.354}
     assert [pieces[what].count for what in ("emitter straps at the bus", "risers at the bus", "start heads",
-                                            "end heads")] == [48, 72, 48, 48]
+                                            "end heads")] == [60, 72, 48, 48]
 
 
 def test_uneven_pair_may_differ_between_sides():
@@ -132,11 +132,11 @@ def test_uneven_pair_may_differ_between_sides():
 
 def test_path_just_over_three_ohm_is_refused(core_plan):
     # The midpoint bar's width changes its own squares and nothing else.
-    fits, over = (dataclasses.replace(core_plan, midpoint_bar=width) for width in (1430, 1420))
+    fits, over = (dataclasses.replace(core_plan, midpoint_bar=width) for width in (1370, 1360))
     pair.check_path(fits)
-    assert pair.path_resistance(fits)["p"] == pytest.approx(2.992, abs=1e-3)
+    assert pair.path_resistance(fits)["p"] == pytest.approx(2.998, abs=1e-3)
 
-    with pytest.raises(ValueError, match=r"emitter path p: 3\.001 ohm of wiring, over 3 ohm"):
+    with pytest.raises(ValueError, match=r"emitter path p: 3\.008 ohm of wiring, over 3 ohm"):
         pair.check_path(over)
 
 

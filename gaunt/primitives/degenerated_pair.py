@@ -62,7 +62,7 @@ def _milliamps(key: str, value) -> float:
 
 # Wire widths and gaps, database units
 COLLECTOR_STRAP = 3600  # Metal1, wider than ICMAX needs
-EMITTER_STRAP = 1850  # Metal2, as wide as the device's own emitter pad
+EMITTER_STRAP = 1950  # Metal2, for the 3.9 mA of the emitter path
 BASE_STRAP = 600
 BASE_OFFSET = 1600  # base strap from the device's centre, away from the axis
 BASE_BUS = 600
@@ -74,7 +74,7 @@ BUS_GAP = 600
 EMITTER_GAP = 800  # base buses to the emitter buses
 RESISTOR_GAP = 1000  # emitter buses to the top of the resistors
 ROW_GAP = 600  # between series rows of resistor units
-RISER_CLEARANCE = 400  # riser to an emitter strap
+RISER_CLEARANCE = 350  # riser to an emitter strap
 RING_MARGIN = 1000
 
 # EMITTER PATH
