@@ -46,7 +46,7 @@ Results
 Each cell is DRC-clean on the kit's deck and LVS-clean, and its testbench is judged on Magic's
 extracted netlist. The table gives the figures of ``signoff run signoff/primitives.toml`` at commit
 124f4ea, against windows set from hand values in ``signoff/primitives.limits.toml``. The degpair_core
-row is from the same command at commit 5689a6f, which gives the other rows to within 0.01.
+row is from the same command at commit f83c746, which gives the other rows to within 0.01.
 
 .. list-table:: Primitive figures on the extracted netlists
    :header-rows: 1
@@ -136,7 +136,7 @@ are built to the same currents.
 
 Each collector rises on a 3.6 um Metal1 strap to a Metal2 bus above the row. Each base leaves its bar
 sideways and falls on Metal1 beside the emitter strap, then steps up to a Metal3 bus below the row.
-Each emitter falls from the device's own Metal2 pad on a 1.85 um Metal2 strap to a Metal3 bus under
+Each emitter falls from the device's own Metal2 pad on a 1.95 um Metal2 strap to a Metal3 bus under
 the base buses. The RE units sit below the emitter buses, each in the gap between two devices of
 its own half of the row, and RE_n mirrors RE_p about the row's centre. Series units of one side are
 stacked below each other and joined on Metal1. Every start head and end head carries two full rows
@@ -172,12 +172,12 @@ via counts.
      - 9.8 mA
      - 9.8 mA (four instances)
    * - emitter strap
-     - Metal2, 1.85 um
-     - 3.7 mA
+     - Metal2, 1.95 um
+     - 3.9 mA
      - 2.45 mA
    * - emitter strap at its bus
-     - 12 Via2 cuts
-     - 4.8 mA
+     - 15 Via2 cuts
+     - 6.0 mA
      - 2.45 mA
    * - emitter bus
      - Metal3, 6.0 um
@@ -214,8 +214,9 @@ Magic ties every npn13G2 emitter of a net to the port node and gives no resistan
 signoff cannot see the wiring from the Gm emitters to RE. We hold it to at most 3 ohm a side, equal
 on both sides, with at least 12 cuts on every via level, by a hand sum that ``plan()`` in
 ``gaunt/primitives/degenerated_pair.py`` runs (``path_resistance()`` gives it). The sum reads the
-same sizes that the layout is drawn from, and every build refuses a pair that fails it. The gain falls by 0.08 dB an ohm, so 2.11 ohm costs at
-most 0.17 dB, where the pair drawn before had about 11.5 ohm.
+same sizes that the layout is drawn from, and every build refuses a pair that fails it. The gain
+falls by 0.08 dB an ohm, so 2.06 ohm costs at most 0.16 dB, where the pair drawn before had about
+11.5 ohm.
 
 Each metal piece is its squares times the sheet resistance, divided by the number of like pieces in
 parallel, and each via level is 9 ohm a cut over its cuts in parallel. Every strap, riser and bus
@@ -232,14 +233,14 @@ them.
      - geometry
      - ohm
    * - emitter straps
-     - Metal2, 19.90 um by 1.85 um (10.76 squares), 4 in parallel
-     - 0.237
+     - Metal2, 19.90 um by 1.95 um (10.21 squares), 4 in parallel
+     - 0.225
    * - straps to the emitter bus
-     - Via2, 4 x 12 = 48 cuts
-     - 0.188
+     - Via2, 4 x 15 = 60 cuts
+     - 0.150
    * - emitter bus
-     - Metal3, 48.75 um by 6.00 um (8.13 squares)
-     - 0.715
+     - Metal3, 48.85 um by 6.00 um (8.14 squares)
+     - 0.716
    * - emitter bus to the risers
      - Via2, 3 x 24 = 72 cuts
      - 0.125
@@ -257,9 +258,9 @@ them.
      - 0.354
    * - sum
      -
-     - 2.11
+     - 2.06
 
-The same sum gives 2.76 ohm a side for ``degpair_eq`` and 2.76 and 2.81 ohm for ``degpair_uneq``,
+The same sum gives 2.72 ohm a side for ``degpair_eq`` and 2.72 and 2.76 ohm for ``degpair_uneq``,
 whose n side drops one series row further to the midpoint bar.
 
 The sheet resistances (Metal1 0.110 ohm, Metal2 to Metal5 0.088 ohm, TopMetal1 0.018 ohm and TopMetal2
@@ -271,7 +272,7 @@ holds them, and a test compares them with the first two files.
 
 We compared the sum with Magic's resistance extraction once. ``signoff extract`` was run on
 ``degpair_core`` with ``parasitics = "rc"`` from a configuration kept outside the repository, at
-commit 5689a6f. The midpoint net touches no npn13G2, so Magic extracts it in full:
+commit f83c746. The midpoint net touches no npn13G2, so Magic extracts it in full:
 
 - 13.4 um of the 5 um midpoint bar between the innermost units of the two sides reads 0.2363 ohm,
   and 6.7 um between two units of one side 0.1184 ohm. Squares times 0.088 ohm give 0.2358 and
