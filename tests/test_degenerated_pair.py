@@ -130,6 +130,19 @@ def test_uneven_pair_may_differ_between_sides():
     assert max(ohms.values()) <= pair.PATH_OHM
 
 
+@pytest.mark.parametrize("deeper", ["p", "n"])
+def test_shallower_side_drops_to_the_midpoint_bar(deeper):
+    two, one = ResistorArray(4.5, 0.55, series=2), ResistorArray(4.5, 0.55, series=1)
+    plan = pair.plan(4, two, one) if deeper == "p" else pair.plan(4, one, two)
+    paths = pair.emitter_path(plan)
+    shallower = "n" if deeper == "p" else "p"
+
+    assert plan.midpoint_top == plan.sides[deeper].end_top < plan.sides[shallower].end_top
+    assert [piece.what for piece in paths[shallower]][-2] == "drop to the midpoint bar"
+    assert "drop to the midpoint bar" not in [piece.what for piece in paths[deeper]]
+    assert pair.path_resistance(plan)[shallower] == pytest.approx(2.762, abs=1e-3)
+
+
 def test_path_just_over_three_ohm_is_refused(core_plan):
     # The midpoint bar's width changes its own squares and nothing else.
     fits, over = (dataclasses.replace(core_plan, midpoint_bar=width) for width in (1370, 1360))
@@ -223,7 +236,7 @@ def core_layout(tmp_path_factory) -> db.Layout:
     return layout
 
 
-def test_drawn_emitter_vias_are_those_of_the_sum(core_layout, core_plan):
+def test_drawn_emitter_nets_have_the_vias_and_bus_of_the_sum(core_layout, core_plan):
     top = core_layout.top_cell()
     nets = Nets(top)
     device = core_layout.cell("npn13G2")
@@ -236,6 +249,10 @@ def test_drawn_emitter_vias_are_those_of_the_sum(core_layout, core_plan):
         cuts = nets.route(name, net).cuts
         assert cuts["Via2"] == 4 * core_plan.emitter_vias.cuts + 3 * side.riser_vias.cuts
         assert cuts["Via1"] == 4 * own + 3 * side.head_vias.cuts
+        bus = nets.extractor.shapes_of_net(net, nets.layers["Metal3"], True).merged()
+        left, right = core_plan.span(core_plan.emitter_strap)
+        assert [(shape.bbox().width(), shape.bbox().height(), shape.is_box()) for shape in bus.each()] == [
+            (right - left, core_plan.emitter_bus, True)]
 
 
 def test_resistor_units_mirror_about_the_axis(core_layout, core_plan):
