@@ -208,7 +208,7 @@ def plan(units: int, re_p: ResistorArray, re_n: ResistorArray, current_ma: float
     axis = units * pitch
     room = pitch - EMITTER_STRAP - 2 * RISER_CLEARANCE
     sides = {}
-    for name, array, step in (("p", re_p, -1), ("n", re_n, 1)):
+    for name, array, mirrored in (("p", re_p, False), ("n", re_n, True)):
         if array.parallel > units - 1:
             raise ValueError(f"re_{name}: {array.parallel} parallel units need {array.parallel} gaps between "
                              f"the devices of one half of the row, and units = {units} leaves {units - 1}")
@@ -221,7 +221,7 @@ def plan(units: int, re_p: ResistorArray, re_n: ResistorArray, current_ma: float
         lefts = []
         for unit in range(1, array.parallel + 1):
             left = snap(axis - unit * pitch - width // 2, 2 * tech.RESOLUTION)
-            lefts.append(left if step < 0 else 2 * axis - left - width)
+            lefts.append(2 * axis - left - width if mirrored else left)
         rows = tuple(resistor_top - unit_height - row * (unit_height + ROW_GAP) for row in range(array.series))
         head_width = heads["2"][2] - heads["2"][0]
         riser = min(head_width, room // (2 * tech.RESOLUTION) * 2 * tech.RESOLUTION)
