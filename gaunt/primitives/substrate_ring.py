@@ -5,6 +5,7 @@ from dataclasses import dataclass
 from laygo2.object.database import Design
 
 from gaunt import devices, tech
+from gaunt.tech import current
 from gaunt.primitives.common import (ResistorArray, box, label, parse_nets, parse_resistor, pin, via, via_count,
                                      via_stack, wire)
 
@@ -50,9 +51,12 @@ def substrate_ring(design, inner: tuple[int, int, int, int], net: str, width: in
     pitch = size + space
     middle = width // 2 - size // 2
 
+    # The row's start is rounded down to the manufacturing grid, because half the slack of a side is
+    # not always a whole number of grid steps.
     def row(start: int, stop: int) -> list[int]:
         count = (stop - start - size) // pitch + 1
-        first = start + (stop - start - (count - 1) * pitch - size) // 2
+        slack = (stop - start - (count - 1) * pitch - size) // 2
+        first = start + slack - slack % tech.RESOLUTION
         return [first + k * pitch for k in range(count)]
 
     for x in row(outer[0] + middle, outer[2] - middle):
@@ -139,35 +143,38 @@ def layout(data: dict) -> Design:
 
 def schematic(data: dict) -> tuple[str, dict]:
     nets = data["nets"]
-    return "bias_group.spice.j2", {"cell": data["cell"], "ports": [nets[t] for t in TERMINALS], "nets": nets,
-                                   "resistor": data["resistor"]}
+    return "substrate_ring.spice.j2", {"cell": data["cell"], "ports": [nets[t] for t in TERMINALS], "nets": nets,
+                                       "resistor": data["resistor"]}
 
 
 def bench(data: dict) -> tuple[str, dict]:
     return BENCH["template"], {"cell": data["cell"], **BENCH["levels"]}
 
 
-def bias_group(name: str, resistor: ResistorArray, nets: dict[str, str] | None = None, clearance: int | None = None,
-               width: int = RING_WIDTH) -> tuple[Design, Ring]:
-    """One diode-connected npn13G2 (Nx = 1) with a resistor unit from its emitter to the ring.
+@dataclass(frozen=True)
+class Diode:
+    """A drawn diode-connected device over its emitter resistor, in database units."""
 
-    Collector and base are joined by a Metal1 loop around the left of the device, which carries the
-    ref pin. The emitter comes down on Metal3 to the resistor's upper contact, and the lower
-    contact is strapped on Metal1 into the ring, so the resistor returns to sub. The ring is drawn
-    by group_ring as a bias group. Lengths are in database units.
+    x: int  # centre line of the collector strap, the emitter strap and the resistor
+    outline: tuple[int, int, int, int]  # loop, device and resistor
+    corner: tuple[int, int, int, int]  # lower-left corner of the loop
+    collector_top: int  # upper edge of the collector strap and the loop
+    resistor: tuple[int, int, int, int]  # the resistor's outline
+    lower: tuple[int, int, int, int]  # the resistor's lower head
+
+
+def diode(design, resistor: ResistorArray, device_name: str = "Q0", resistor_name: str = "R0") -> Diode:
+    """One diode-connected npn13G2 (Nx = 1) with a resistor unit below it, placed at the origin.
+
+    Collector and base are joined by a Metal1 loop around the left of the device. The emitter comes
+    down on Metal3 to the resistor's upper head. The resistor's lower head is left for the caller
+    to tie to the ring. The device's label is device_name. Lengths are in database units.
     """
-    if not isinstance(resistor, ResistorArray) or (resistor.series, resistor.parallel) != (1, 1):
-        raise ValueError("the bias group takes one resistor unit (a ResistorArray of series 1, parallel 1)")
-    nets = dict(nets or {terminal: terminal for terminal in TERMINALS})
-    if set(nets) != set(TERMINALS):
-        raise ValueError(f"nets must name exactly {', '.join(TERMINALS)}; got {sorted(nets)}")
-
-    design = Design(name=name, libname="gaunt")
     grid = tech.placement_grid()
 
     # DEVICE
     npn = devices.template("npn13G2")
-    device = npn.generate(name="Q0", params={"Nx": 1})
+    device = npn.generate(name=device_name, params={"Nx": 1})
     design.place(device, grid, [0, 0])
     right, top = (int(value) for value in npn.size({"Nx": 1}))
     collector = device.pins["C"].xy
@@ -186,7 +193,6 @@ def bias_group(name: str, resistor: ResistorArray, nets: dict[str, str] | None =
     box(design, "Metal1", loop_left, loop_top, x + DIODE_STRAP // 2, loop_top + LOOP)
     box(design, "Metal1", loop_left, loop_bottom, x + BASE_STRAP // 2, loop_bottom + LOOP)
     box(design, "Metal1", loop_left, loop_bottom, loop_left + LOOP, loop_top + LOOP)
-    pin(design, "Metal1", nets["ref"], loop_left, loop_bottom, loop_left + LOOP, loop_bottom + LOOP)
 
     # EMITTER RESISTOR
     template = devices.template(resistor.kind)
@@ -194,7 +200,7 @@ def bias_group(name: str, resistor: ResistorArray, nets: dict[str, str] | None =
     resistor_width, resistor_height = (int(value) for value in template.size(params))
     resistor_left = x - resistor_width // 2
     resistor_bottom = loop_bottom - RESISTOR_GAP - resistor_height
-    unit = template.generate(name="R0", params=params)
+    unit = template.generate(name=resistor_name, params=params)
     design.place(unit, grid, [resistor_left // tech.PLACEMENT_PITCH, resistor_bottom // tech.PLACEMENT_PITCH])
     upper = [int(value) for value in unit.pins["2"].xy.flatten()]
     lower = [int(value) for value in unit.pins["1"].xy.flatten()]
@@ -205,8 +211,47 @@ def bias_group(name: str, resistor: ResistorArray, nets: dict[str, str] | None =
     wire(design, strap_grid, (x, upper[1]), (x, emitter_top))
     via_stack(design, "Metal1", "Metal3", x, (upper[1] + upper[3]) // 2, count, 1)
 
-    # RING
-    group = (loop_left, resistor_bottom, max(right, resistor_left + resistor_width), loop_top + LOOP)
-    ring = group_ring(design, group, nets["sub"], "bias", clearance, width)
-    box(design, "Metal1", x - DIODE_STRAP // 2, ring.hole[1] - width // 2, x + DIODE_STRAP // 2, lower[3])
+    return Diode(x=x, outline=(loop_left, resistor_bottom, max(right, resistor_left + resistor_width), loop_top + LOOP),
+                 corner=(loop_left, loop_bottom, loop_left + LOOP, loop_bottom + LOOP), collector_top=loop_top + LOOP,
+                 resistor=(resistor_left, resistor_bottom, resistor_left + resistor_width,
+                           resistor_bottom + resistor_height),
+                 lower=tuple(lower))
+
+
+def diode_limits() -> list[tuple[str, float]]:
+    """The largest current in mA of each piece that diode() draws on the path from collector to resistor."""
+    emitter = devices.measure("npn13G2", devices.npn13g2_params(1))["pins"]["E"][1]
+    columns = via_count(DIODE_STRAP)
+    cuts = columns * via_count(emitter[3] - emitter[1])
+    return [(f"collector strap, Metal1 {DIODE_STRAP * tech.DBU:g} um wide", current.wire_ma("Metal1", DIODE_STRAP)),
+            (f"{cuts} Via2 cuts on the emitter", cuts * current.CUT_MA["Via2"]),
+            (f"emitter strap, Metal3 {DIODE_STRAP * tech.DBU:g} um wide", current.wire_ma("Metal3", DIODE_STRAP)),
+            (f"{columns} Via2 cuts at the resistor", columns * current.CUT_MA["Via2"]),
+            (f"{columns} Via1 cuts at the resistor", columns * current.CUT_MA["Via1"])]
+
+
+def tie_down(design, ring: Ring, x: int, strap: int, top: int) -> None:
+    """A Metal1 strap of the given width from height top down into the middle of the ring's lower side."""
+    width = ring.hole[1] - ring.outer[1]
+    box(design, "Metal1", x - strap // 2, ring.hole[1] - width // 2, x + strap // 2, top)
+
+
+def bias_group(name: str, resistor: ResistorArray, nets: dict[str, str] | None = None, clearance: int | None = None,
+               width: int = RING_WIDTH) -> tuple[Design, Ring]:
+    """The diode and its emitter resistor in a ring of their own, the resistor returning to sub.
+
+    The loop's lower-left corner carries the ref pin. The ring is drawn by group_ring as a bias
+    group. Lengths are in database units.
+    """
+    if not isinstance(resistor, ResistorArray) or (resistor.series, resistor.parallel) != (1, 1):
+        raise ValueError("the bias group takes one resistor unit (a ResistorArray of series 1, parallel 1)")
+    nets = dict(nets or {terminal: terminal for terminal in TERMINALS})
+    if set(nets) != set(TERMINALS):
+        raise ValueError(f"nets must name exactly {', '.join(TERMINALS)}; got {sorted(nets)}")
+
+    design = Design(name=name, libname="gaunt")
+    drawn = diode(design, resistor)
+    pin(design, "Metal1", nets["ref"], *drawn.corner)
+    ring = group_ring(design, drawn.outline, nets["sub"], "bias", clearance, width)
+    tie_down(design, ring, drawn.x, DIODE_STRAP, drawn.lower[3])
     return design, ring
