@@ -25,6 +25,11 @@ class Writer:
         self.layout = db.Layout()
         self.layout.dbu = tech.DBU
         self.layout.technology_name = "sg13g2"
+        # Every layer of the kit is entered first, in GDS number order, because a PCell variant brings
+        # its layers in the order that the library met them in this process, and the writer follows
+        # that order.
+        for number, datatype in sorted(set(tech.layers().values())):
+            self.layout.layer(number, datatype)
         self.via_cells = {}
 
     def index(self, name: str, purpose: str) -> int:
