@@ -223,9 +223,9 @@ def diode_limits() -> list[tuple[str, float]]:
     emitter = devices.measure("npn13G2", devices.npn13g2_params(1))["pins"]["E"][1]
     columns = via_count(DIODE_STRAP)
     cuts = columns * via_count(emitter[3] - emitter[1])
-    return [(f"collector strap, Metal1 {DIODE_STRAP * tech.DBU:g} um wide", current.wire_ma("Metal1", DIODE_STRAP)),
+    return [(f"collector strap (Metal1, {DIODE_STRAP * tech.DBU:g} um wide)", current.wire_ma("Metal1", DIODE_STRAP)),
             (f"{cuts} Via2 cuts on the emitter", cuts * current.CUT_MA["Via2"]),
-            (f"emitter strap, Metal3 {DIODE_STRAP * tech.DBU:g} um wide", current.wire_ma("Metal3", DIODE_STRAP)),
+            (f"emitter strap (Metal3, {DIODE_STRAP * tech.DBU:g} um wide)", current.wire_ma("Metal3", DIODE_STRAP)),
             (f"{columns} Via2 cuts at the resistor", columns * current.CUT_MA["Via2"]),
             (f"{columns} Via1 cuts at the resistor", columns * current.CUT_MA["Via1"])]
 

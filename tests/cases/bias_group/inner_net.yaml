@@ -1,0 +1,11 @@
+cell: bias_group
+primitive: bias_group
+reference: {w: 1.0, l: 20.2}
+tail: {w: 2.0, l: 3.46}
+cascode_top: {w: 2.0, l: 2.425}
+cascode_bottom: {w: 2.0, l: 31.775}
+current_ma: {reference: 0.75, divider: 1.2}
+nets: {vcc: vcc, vbt: tref, vcas: vcas, vee: vee}
+checks:
+  rings:
+    - {kind: bias, devices: [Qref]}
