@@ -38,6 +38,11 @@ GDS. Device names are written on the TEXT layer at each npn13G2's centre for the
    * - ``substrate_ring``
      - ring_bias
      - the closed ptap ring that every other primitive uses, here around a diode-connected bias device
+   * - ``bias_group``
+     - bias_group
+     - the core's whole bias in one ring: Rref over the diode-connected reference device and its tail
+       unit, drawn as in ring_bias, and the cascode divider beside it; heads, straps, the VCC bar and
+       the ring are checked or sized against the reference and divider currents given by the caller
 
 Results
 -------
@@ -104,6 +109,28 @@ extracted netlist. The table gives the figures of ``signoff run signoff/primitiv
      - 854.3
      - 785.9
      - 896.6
+   * - bias_group
+     - reference current (mA), hand 0.635, 0.549 and 0.741
+     - 0.635
+     - 0.544
+     - 0.744
+   * - bias_group
+     - vbt (V), hand -3.361, -3.250 and -3.504
+     - -3.339
+     - -3.206
+     - -3.498
+   * - bias_group
+     - vcas (V), hand -0.349, -0.326 and -0.373
+     - -0.349
+     - -0.326
+     - -0.373
+   * - bias_group
+     - divider current (mA), hand 0.999, 0.848 and 1.174
+     - 1.002
+     - 0.851
+     - 1.177
+
+The bias_group rows come from ``signoff run signoff/primitives.toml`` at commit 8094af9.
 
 Notes
 -----
@@ -117,3 +144,10 @@ Notes
   which states them for 105 C.
 - The transconductance of the degenerated pair is 7 % under its hand value at the typical corner,
   because the hand value leaves out the devices' own emitter and base resistance.
+- The bias group is 17.4 um by 44.3 um. Its design currents are those of the core's fast corner
+  (0.745 mA in the reference and 1.19 mA in the divider, from an operating point of
+  ``cells/amux_core.spice``), rounded up to 0.75 mA and 1.2 mA. Both return through the ring to the
+  vee pin, so its ring is 1.95 um wide.
+- The bias group's testbench reads the reference current from a second copy of the cell whose vcas is
+  held at VCC by a source of its own. That copy's Rcas1 has no voltage across it, so its supply carries
+  the reference current alone, and the divider current is the first copy's supply less that.
