@@ -81,10 +81,11 @@ def sizing(resistors: dict[str, ResistorArray], currents: dict[str, float]) -> d
     Via1 row are judged as load_array judges them. Raises ValueError for the first piece that
     cannot carry its current.
     """
+    heads = {}
     for name, members in CURRENTS.items():
         for key in members:
             try:
-                load_array.sizing(resistors[key], currents[name])
+                heads[key] = load_array.sizing(resistors[key], currents[name])
             except ValueError as error:
                 raise ValueError(f"{key}: {error}") from None
     for what, most in diode_limits():
@@ -96,8 +97,7 @@ def sizing(resistors: dict[str, ResistorArray], currents: dict[str, float]) -> d
     bar = max(BAR_LEAST, math.ceil(total / current.METAL_MA_PER_UM["Metal2"] / tech.DBU / step - 1e-9) * step)
     ring = max(RING_WIDTH, least_width(),
                math.ceil(total / current.METAL_MA_PER_UM["Metal1"] / tech.DBU / step - 1e-9) * step)
-    return {"bar": bar, "ring": ring, "heads": {key: load_array.sizing(resistors[key], currents[name])
-                                                for name, members in CURRENTS.items() for key in members}}
+    return {"bar": bar, "ring": ring, "heads": heads}
 
 
 # LAYOUT
@@ -109,9 +109,10 @@ def bias_group(name: str, resistors: dict[str, ResistorArray], currents: dict[st
     substrate_ring.diode. The right column is the divider, cascode_top over cascode_bottom, with
     its upper head level with the reference resistor's. Both upper heads take a Via1 row to a
     Metal2 bar that carries vcc. The reference resistor's lower head comes down on Metal1 onto the
-    collector strap, and the divider's inner heads are joined on Metal1; vbt and vcas are Metal2
-    pins over a Via1 row on those heads. The tail unit and cascode_bottom return on Metal1 into the
-    ring, which is widened to carry both currents to the vee pin. Lengths are in database units.
+    collector strap, and the divider's inner heads are joined on Metal1. The vbt and vcas pins are
+    on Metal2 over a Via1 row on the upper of those heads. The tail unit and cascode_bottom return
+    on Metal1 into the ring, which is widened to carry both currents to the vee pin. Lengths are in
+    database units.
     """
     if set(resistors) != set(RESISTORS) or not all(isinstance(unit, ResistorArray) for unit in resistors.values()):
         raise ValueError(f"resistors must give a ResistorArray for each of {', '.join(RESISTORS)}")
@@ -136,7 +137,8 @@ def bias_group(name: str, resistors: dict[str, ResistorArray], currents: dict[st
     top_unit = resistors["cascode_top"]
     width = unit_size(top_unit)[0]
     column = right + width // 2
-    offset = devices.measure("rppd", devices.resistor_params(top_unit.kind, top_unit.w, top_unit.l))["pins"]["2"][1][1]
+    pcell = devices.resistor_params(top_unit.kind, top_unit.w, top_unit.l)
+    offset = devices.measure(top_unit.kind, pcell)["pins"]["2"][1][1]
     top = place(design, grid, "Rcas1", top_unit, column, reference["upper"][1] - offset)
     bottom_height = unit_size(resistors["cascode_bottom"])[1]
     bottom = place(design, grid, "Rcas2", resistors["cascode_bottom"], column,
@@ -150,7 +152,6 @@ def bias_group(name: str, resistors: dict[str, ResistorArray], currents: dict[st
     bar_top = bar_bottom + size["bar"]
     for key, head in (("reference", reference["upper"]), ("cascode_top", top["upper"])):
         via(design, "Via1", (head[0] + head[2]) // 2, (head[1] + head[3]) // 2, size["heads"][key]["cuts"], 1)
-    box(design, "Metal2", reference["upper"][0], bar_bottom, top["upper"][2], bar_top)
     pin(design, "Metal2", nets["vcc"], reference["upper"][0], bar_bottom, top["upper"][2], bar_top)
     for net, key, head in ((nets["vbt"], "reference", reference["lower"]), (nets["vcas"], "cascode_top", top["lower"])):
         via(design, "Via1", (head[0] + head[2]) // 2, (head[1] + head[3]) // 2, size["heads"][key]["cuts"], 1)

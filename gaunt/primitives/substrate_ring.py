@@ -5,9 +5,9 @@ from dataclasses import dataclass
 from laygo2.object.database import Design
 
 from gaunt import devices, tech
-from gaunt.tech import current
 from gaunt.primitives.common import (ResistorArray, box, label, parse_nets, parse_resistor, pin, via, via_count,
                                      via_stack, wire)
+from gaunt.tech import current
 
 RING_WIDTH = 1000
 PSD_ENCLOSURE = 100  # pSD around the ring's Activ
@@ -159,7 +159,6 @@ class Diode:
     outline: tuple[int, int, int, int]  # loop, device and resistor
     corner: tuple[int, int, int, int]  # lower-left corner of the loop
     collector_top: int  # upper edge of the collector strap and the loop
-    resistor: tuple[int, int, int, int]  # the resistor's outline
     lower: tuple[int, int, int, int]  # the resistor's lower head
 
 
@@ -213,8 +212,6 @@ def diode(design, resistor: ResistorArray, device_name: str = "Q0", resistor_nam
 
     return Diode(x=x, outline=(loop_left, resistor_bottom, max(right, resistor_left + resistor_width), loop_top + LOOP),
                  corner=(loop_left, loop_bottom, loop_left + LOOP, loop_bottom + LOOP), collector_top=loop_top + LOOP,
-                 resistor=(resistor_left, resistor_bottom, resistor_left + resistor_width,
-                           resistor_bottom + resistor_height),
                  lower=tuple(lower))
 
 
