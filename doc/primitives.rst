@@ -130,7 +130,7 @@ extracted netlist. The table gives the figures of ``signoff run signoff/primitiv
      - 0.851
      - 1.177
 
-The bias_group rows come from ``signoff run signoff/primitives.toml`` at commit 8094af9.
+The bias_group rows come from ``signoff run signoff/primitives.toml`` at commit adca766.
 
 Notes
 -----
