@@ -146,6 +146,12 @@ Notes on the current paths:
 - The limits are those of the SG13G2 Process Specification, section 2.15 for wires and cuts and
   section 3.1 for ICMAX.
 
+   * - ``bias_group``
+     - bias_group
+     - the core's whole bias in one ring: Rref over the diode-connected reference device and its tail
+       unit, drawn as in ring_bias, and the cascode divider beside it; heads, straps, the VCC bar and
+       the ring are checked or sized against the reference and divider currents given by the caller
+
 Results
 -------
 
@@ -239,6 +245,29 @@ The rows of quad, quad_reversed and cascode are from the same command at commit 
 cells drawn for 9.8 mA. Their testbenches keep 5 mA tails and emitters, and the extracted netlists
 carry no wire resistance, so these figures did not move with the wider paths. The quad grew from
 1857 um2 to 2464 um2, and the cascode pair kept its 451 um2.
+
+   * - bias_group
+     - reference current (mA), hand 0.635, 0.549 and 0.741
+     - 0.635
+     - 0.544
+     - 0.744
+   * - bias_group
+     - vbt (V), hand -3.361, -3.250 and -3.504
+     - -3.339
+     - -3.206
+     - -3.498
+   * - bias_group
+     - vcas (V), hand -0.349, -0.326 and -0.373
+     - -0.349
+     - -0.326
+     - -0.373
+   * - bias_group
+     - divider current (mA), hand 0.999, 0.848 and 1.174
+     - 1.002
+     - 0.851
+     - 1.177
+
+The bias_group rows come from ``signoff run signoff/primitives.toml`` at commit adca766.
 
 Notes
 -----
@@ -419,3 +448,11 @@ the left end of the buses. From there it reads 0.98 ohm to the three RE_p heads 
 three RE_n heads, of which about 0.5 ohm is the heads' poly contacts. The two differ because RE_n
 lies farther from the pin. Neither figure holds the emitter straps or the bus between the devices
 and the risers, which is what the hand sum stands in for.
+
+- The bias group is 17.4 um by 44.3 um. Its design currents are those of the core's fast corner
+  (0.745 mA in the reference and 1.19 mA in the divider, from an operating point of
+  ``cells/amux_core.spice``), rounded up to 0.75 mA and 1.2 mA. Both return through the ring to the
+  vee pin, so its ring is 1.95 um wide.
+- The bias group's testbench reads the reference current from a second copy of the cell whose vcas is
+  held at VCC by a source of its own. That copy's Rcas1 has no voltage across it, so its supply carries
+  the reference current alone, and the divider current is the first copy's supply less that.

@@ -22,7 +22,7 @@ BAD_PARAMETERS = {
     "zero_nx.yaml": "nx = 0; it must be a whole number, at least 1",
     "eleven_nx.yaml": "npn13G2 Nx = 11 is outside the kit's range 1 to 10",
     "negative_current.yaml": "current_ma = -5; it must be a positive current in mA",
-    "overloaded_collector.yaml": "5 mA: a cascode (npn13G2 Nx = 1) has 1 emitter",
+    "overloaded_collector.yaml": "5 mA: a cascode (npn13G2 Nx = 1) has one emitter",
     "shared_net.yaml": "one net for two terminals",
     "unknown_key.yaml": "unknown key units",
     "no_current.yaml": "missing key current_ma",

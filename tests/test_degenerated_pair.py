@@ -18,7 +18,7 @@ pair = importlib.import_module("gaunt.primitives.degenerated_pair")
 CORE = "designs/primitives/degpair_core.yaml"
 CASES = Path("tests/cases/degenerated_pair")
 BAD_PARAMETERS = {
-    "over_icmax.yaml": "3.51 mA: a Gm instance has 1 emitters of at most 3.5 mA each",
+    "over_icmax.yaml": "3.51 mA: a Gm instance has one emitter of at most 3.5 mA each",
     "over_head_contacts.yaml": "re_p: 9.01 mA over 3 parallel rppd units (3.00333 mA each): a head of 10 contacts "
                                "carries at most 3 mA",
     "negative_current.yaml": "current_ma = -2.45; it must be a positive current in mA",
