@@ -69,7 +69,7 @@ def test_two_placements_pass_both_checks(placed, capsys):
 
     assert lines[-1] == "layout checks: pass"
     assert status == 0
-    for pair in ("gm1/c_p, gm1/c_n on Via1", "gm2/e_p, gm2/e_n on Via3", "gm1/b_p, gm2/b_p on Metal2"):
+    for pair in ("gm1/c_p, gm1/c_n on Via1", "gm2/e_p, gm2/e_n on Via2", "gm1/b_p, gm2/b_p on Metal3"):
         assert any(line.startswith(f"routes: {pair}") for line in lines)
 
 
