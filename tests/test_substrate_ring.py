@@ -7,6 +7,7 @@ from laygo2.object.database import Design
 
 from gaunt import build, gds, tech
 from gaunt.primitives import substrate_ring as ring
+from gaunt.tech import current
 
 CELL = "designs/primitives/ring_bias.yaml"
 RENAMED = "tests/cases/substrate_ring/renamed.yaml"
@@ -153,3 +154,12 @@ def test_committed_schematic_is_current(tmp_path):
 @pytest.mark.parametrize("name, problem", BAD_PARAMETERS.items())
 def test_bad_parameter_file_is_refused(name, problem, view, cases, refused):
     assert problem in refused(view, cases / "substrate_ring" / name)
+
+
+def test_diode_loop_carries_the_reference_current():
+    # ring_bias feeds the collector through the loop from its ref pin
+    bench_ma = ring.BENCH["levels"]["current_ma"]
+    core_ma = yaml.safe_load(Path("designs/primitives/bias_group.yaml").read_text())["current_ma"]["reference"]
+
+    for amps in (bench_ma, core_ma):
+        current.check_wire("diode loop", "Metal1", ring.LOOP, amps)

@@ -102,7 +102,7 @@ INNER_NETS = ("e",)  # the emitter, above the resistor
 
 DIODE_STRAP = 1200  # collector strap and the emitter's Metal3 strap
 BASE_STRAP = 600
-LOOP = 600  # Metal1 loop that joins collector and base
+LOOP = 800  # Metal1 loop that joins collector and base, fed from the ref pin in ring_bias
 LOOP_GAP = 600  # from the device's outline to the loop
 RESISTOR_GAP = 1000  # from the loop to the resistor
 
