@@ -7,9 +7,10 @@ DR13 to DR15, and a random draw of faults into the core's schematic found three 
 This note gives, for every finding, the case that failed, its severity, the fix and the test or
 signoff run that holds it.
 
-Steps 1 to 3 of the order of work are built: the library's primitives, each signed off in
-``signoff/primitives.toml`` and checked by ``make check-layout``, and the core's schematic with every
-testbench, judged on the schematic at three corners in ``signoff/amux_core.toml``. The core has no
+Steps 1 to 3 of the order of work are built, with the primitives at the core's own sizes and
+currents from step 4: the library's primitives, each signed off in ``signoff/primitives.toml`` and
+checked by ``make check-layout``, and the core's schematic with every testbench, judged on the
+schematic at three corners in ``signoff/amux_core.toml``. The core has no
 layout yet, so that run ends in SIGNOFF OPEN. Coverage that belongs to a later step names that step
 and its key in ``signoff/pending``.
 
@@ -233,9 +234,16 @@ section 3.1, HBT parameters).
      - The design currents are those of the held 600 mV input with the clock static at the fast
        corner. A strap that carries a switch or cascode current leaves Metal1 at once over at least
        25 Via1 cuts, and every npn13G2 emitter stays under ICMAX = 3.5 mA.
-     - Not built yet: the level plan's current table and the primitives at the core's currents,
-       step 4 (``gaunt:levels:current_table``, ``gaunt:primitive:collector_straps``), and the
-       current-density check, step 5 (``gaunt:check:current_density``).
+     - Partly covered: the level plan's current table (``doc/level_plan.rst``, ``make levels``)
+       gives 2.45 mA in each Gm instance and 9.79 mA in the selected switch at the fast corner. The
+       quads and the cascode pair are drawn for 9.8 mA, with 36 Via1 cuts on each collector, and
+       the Gm collector straps of ``degpair_core`` are 3.6 um of Metal1 for 2.45 mA. Each
+       primitive's guard refuses a current that a piece cannot carry
+       (``tests/test_current_paths.py``, ``tests/test_switching_quad.py``,
+       ``tests/test_cascode_pair.py``, ``tests/test_degenerated_pair.py``), and every cell is
+       signed off in ``signoff run signoff/primitives.toml``. Not covered yet: the core's layout,
+       step 4 (``gaunt:layout:amux_core``), and the current-density check on the GDS, step 5
+       (``gaunt:check:current_density``).
    * - DR14
      - The degenerated pair as drawn has about 11.5 ohm of wiring a side between the Gm emitters and
        the RE midpoint. The gain falls by 0.08 dB an ohm and reaches -7.44 dB at the slow corner
@@ -244,10 +252,12 @@ section 3.1, HBT parameters).
      - high
      - The emitter-to-midpoint wiring is at most 3 ohm a side and equal on both sides, with RE heads
        on Metal2 over a full Via1 row, at least 12 cuts a via level and every piece sized for
-       3.9 mA. The core's note gives the hand sum of the path.
-     - Not built yet: the emitter path of the degenerated pair, step 4
-       (``gaunt:primitive:emitter_path``), and the path-resistance check that stands in for Magic,
-       step 5 (``gaunt:check:path_resistance``).
+       3.9 mA. The primitives' note gives the hand sum of the path.
+     - Partly covered: the emitter path of ``degpair_core`` sums to 2.06 ohm a side, piece by
+       piece in ``doc/primitives.rst``. Every build of the pair runs that sum and refuses a path
+       over 3 ohm or unequal sides (``tests/test_degenerated_pair.py``). Not covered yet: the path
+       in the core's layout, step 4 (``gaunt:layout:amux_core``), and the path-resistance check from
+       the GDS that stands in for Magic, step 5 (``gaunt:check:path_resistance``).
    * - DR15
      - The cascode divider resistors are 1 um wide. Rcas1 carries 1.19 mA and Rcas2 1.13 mA at the
        fast corner, while a head of three contacts carries 0.9 mA and its two Via1 cuts 0.8 mA, so
@@ -255,8 +265,12 @@ section 3.1, HBT parameters).
      - medium
      - The divider resistors are drawn 2 um wide at twice the length, which keeps the ratio, and the
        current-density check covers every resistor head, contact and via of the cell.
-     - Not built yet: the wider divider, step 4 (``gaunt:circuit:bias_resistor_width``), and the
-       current-density check, step 5 (``gaunt:check:current_density``).
+     - Covered in the circuit: Rcas1 and Rcas2 are 2 um wide and 2.425 um and 31.775 um long,
+       which keeps 349 ohm and 4153 ohm, and the schematic's gain did not move by 0.001 dB at any
+       corner. The ``bias_group`` cell's guard refuses a head current over its contacts or Via1
+       cuts (``tests/test_bias_group.py``), and the cell is signed off in ``signoff run
+       signoff/primitives.toml``. Not covered yet: the current-density check on the GDS, step 5
+       (``gaunt:check:current_density``).
 
 Random fault draw
 -----------------

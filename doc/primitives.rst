@@ -54,6 +54,11 @@ is named by its cell. Labels of the top cell keep their own names, so a flat cel
      - two split tails of npn13G2 (Nx = 1) interleaved ABBA in one row, each device over its own rppd
        emitter unit to the vee bus, all bases on one bus, and every piece sized or checked against
        the caller's tail current
+   * - ``bias_group``
+     - bias_group
+     - the core's whole bias in one ring: Rref over the diode-connected reference device and its tail
+       unit, drawn as in ring_bias, and the cascode divider beside it; heads, straps, the VCC bar and
+       the ring are checked or sized against the reference and divider currents given by the caller
 
 Current paths of switches and cascodes
 --------------------------------------
@@ -145,147 +150,6 @@ Notes on the current paths:
 - The base straps carry the collector current over beta and are not checked.
 - The limits are those of the SG13G2 Process Specification, section 2.15 for wires and cuts and
   section 3.1 for ICMAX.
-
-   * - ``bias_group``
-     - bias_group
-     - the core's whole bias in one ring: Rref over the diode-connected reference device and its tail
-       unit, drawn as in ring_bias, and the cascode divider beside it; heads, straps, the VCC bar and
-       the ring are checked or sized against the reference and divider currents given by the caller
-
-Results
--------
-
-Each cell is DRC-clean on the kit's deck and LVS-clean, and its testbench is judged on Magic's
-extracted netlist. The table gives the figures of ``signoff run signoff/primitives.toml`` at commit
-124f4ea, against windows set from hand values in ``signoff/primitives.limits.toml``. The degpair_core
-row is from the same command at commit f83c746, which gives the other rows to within 0.01.
-
-.. list-table:: Primitive figures on the extracted netlists
-   :header-rows: 1
-
-   * - cell
-     - figure
-     - tt
-     - slow
-     - fast
-   * - degpair_eq
-     - differential transconductance (mS), hand 10.0
-     - 9.33
-     - 8.59
-     - 10.10
-   * - degpair_uneq
-     - differential transconductance (mS), hand 13.1
-     - 12.01
-     - 10.99
-     - 13.10
-   * - degpair_core
-     - differential transconductance (mS), hand 12.5
-     - 11.45
-     - 10.07
-     - 12.99
-   * - quad
-     - share of both tails at the outputs (%), hand 100 alpha
-     - 99.81
-     - 99.24
-     - 99.95
-   * - quad_reversed
-     - share of both tails at the outputs (%), hand 50 alpha
-     - 49.91
-     - 49.74
-     - 49.97
-   * - quad_reversed
-     - reversed pair's step at its crossed output (%)
-     - 0.05
-     - 0.52
-     - 0.00
-   * - cascode
-     - collector over emitter current (%), hand beta/(beta + 1)
-     - 99.82
-     - 99.47
-     - 99.95
-   * - load_rppd
-     - resistance (ohm), hand 45.0, 49.7 and 40.8
-     - 44.92
-     - 49.59
-     - 40.71
-   * - load_rsil
-     - resistance (ohm), hand 18.4, 26.6 and 13.1
-     - 18.36
-     - 26.53
-     - 13.03
-   * - route_crossed
-     - capacitance mismatch of p against n (%)
-     - 0.34
-     - 0.34
-     - 0.34
-   * - ring_bias
-     - VBE at 0.625 mA (mV)
-     - 854.3
-     - 785.9
-     - 896.6
-   * - tail_array
-     - current of each tail (mA), hand 5.91 to 5.94
-     - 5.96
-     - 5.94
-     - 5.97
-   * - tail_array
-     - each tail's share of a step of Iref, hand 8 alpha
-     - 7.97
-     - 7.94
-     - 7.98
-   * - tail_array
-     - p tail against n tail (%), hand 0
-     - 0.00
-     - 0.00
-     - 0.00
-
-The tail_array rows come from ``signoff run signoff/primitives.toml`` at commit c520ca9.
-
-The rows of quad, quad_reversed and cascode are from the same command at commit 361933e, with the
-cells drawn for 9.8 mA. Their testbenches keep 5 mA tails and emitters, and the extracted netlists
-carry no wire resistance, so these figures did not move with the wider paths. The quad grew from
-1857 um2 to 2464 um2, and the cascode pair kept its 451 um2.
-
-   * - bias_group
-     - reference current (mA), hand 0.635, 0.549 and 0.741
-     - 0.635
-     - 0.544
-     - 0.744
-   * - bias_group
-     - vbt (V), hand -3.361, -3.250 and -3.504
-     - -3.339
-     - -3.206
-     - -3.498
-   * - bias_group
-     - vcas (V), hand -0.349, -0.326 and -0.373
-     - -0.349
-     - -0.326
-     - -0.373
-   * - bias_group
-     - divider current (mA), hand 0.999, 0.848 and 1.174
-     - 1.002
-     - 0.851
-     - 1.177
-
-The bias_group rows come from ``signoff run signoff/primitives.toml`` at commit adca766.
-
-Notes
------
-
-- signoff's LVS refuses a cell with wires only, so ``route_crossed`` carries an rppd unit from each
-  net to the ring at each end.
-- Via arrays are held to three rows, because arrays of more than three rows and more than three
-  columns fall under the wider cut spacing of rules V1.b1 and Vn.b1.
-- The current limits of the load arrays (Metal1 1 mA/um, Metal2 2 mA/um, Via1 0.4 mA a cut, contacts
-  0.3 mA each, rppd 1.2 mA/um) are those of the SG13G2 Process Specification, sections 2.8 and 2.15,
-  which states them for 105 C.
-- The transconductance of the degenerated pair is 7 % under its hand value at the typical corner,
-  because the hand value leaves out the devices' own emitter and base resistance.
-- The tail array at the core's size (8 devices a tail, 5.94 mA a tail) is 111.4 um by 30.3 um. Its
-  vee bus is sized for both tails and tied to the ring at its ends, and the caller connects vee to
-  that bus, because the ring's 1 um of Metal1 carries only a tap's current. The testbench drives the
-  bases from a diode-connected npn13G2 over one unit through a unity buffer, so each tail carries
-  N alpha Iref and the corners' spread of rppd and VBE cancels.
 
 Degenerated pair at the core's currents
 ---------------------------------------
@@ -456,3 +320,199 @@ and the risers, which is what the hand sum stands in for.
 - The bias group's testbench reads the reference current from a second copy of the cell whose vcas is
   held at VCC by a source of its own. That copy's Rcas1 has no voltage across it, so its supply carries
   the reference current alone, and the divider current is the first copy's supply less that.
+
+Results
+-------
+
+Each cell is DRC-clean on the kit's deck and LVS-clean, and its testbench is judged on Magic's
+extracted netlist. The table gives the figures of ``signoff run signoff/primitives.toml`` at commit
+3e5a171, against windows set from hand values in ``signoff/primitives.limits.toml``. The testbenches
+of the quads and the cascode keep 5 mA tails and emitters, and the extracted netlists carry no wire
+resistance, so their figures did not move when the cells were drawn for 9.8 mA.
+
+.. list-table:: Primitive figures on the extracted netlists
+   :header-rows: 1
+
+   * - cell
+     - figure
+     - tt
+     - slow
+     - fast
+   * - degpair_eq
+     - differential transconductance (mS), hand 10.0
+     - 9.33
+     - 8.59
+     - 10.10
+   * - degpair_uneq
+     - differential transconductance (mS), hand 13.1
+     - 12.01
+     - 10.98
+     - 13.10
+   * - degpair_core
+     - differential transconductance (mS), hand 12.5, 11.2 and 13.9
+     - 11.45
+     - 10.07
+     - 12.99
+   * - quad
+     - share of both tails at the outputs (%), hand 100 alpha
+     - 99.81
+     - 99.24
+     - 99.95
+   * - quad_reversed
+     - share of both tails at the outputs (%), hand 50 alpha
+     - 49.91
+     - 49.74
+     - 49.97
+   * - quad_reversed
+     - reversed pair's step at its crossed output (%)
+     - 0.05
+     - 0.52
+     - 0.00
+   * - cascode
+     - collector over emitter current (%), hand beta/(beta + 1)
+     - 99.82
+     - 99.47
+     - 99.95
+   * - load_rppd
+     - resistance (ohm), hand 45.0, 49.7 and 40.8
+     - 44.92
+     - 49.59
+     - 40.71
+   * - load_rsil
+     - resistance (ohm), hand 18.4, 26.6 and 13.1
+     - 18.36
+     - 26.53
+     - 13.03
+   * - route_crossed
+     - capacitance mismatch of p against n (%)
+     - 0.34
+     - 0.34
+     - 0.34
+   * - ring_bias
+     - VBE at 0.625 mA (mV)
+     - 854.3
+     - 785.9
+     - 896.6
+   * - bias_group
+     - reference current (mA), hand 0.635, 0.549 and 0.741
+     - 0.635
+     - 0.544
+     - 0.744
+   * - bias_group
+     - vbt (V), hand -3.361, -3.250 and -3.504
+     - -3.339
+     - -3.206
+     - -3.498
+   * - bias_group
+     - vcas (V), hand -0.349, -0.326 and -0.373
+     - -0.349
+     - -0.326
+     - -0.373
+   * - bias_group
+     - divider current (mA), hand 0.999, 0.848 and 1.174
+     - 1.002
+     - 0.851
+     - 1.177
+   * - tail_array
+     - current of each tail (mA), hand 5.91 to 5.94
+     - 5.96
+     - 5.94
+     - 5.97
+   * - tail_array
+     - each tail's share of a step of Iref, hand 8 alpha
+     - 7.97
+     - 7.94
+     - 7.98
+   * - tail_array
+     - p tail against n tail (%), hand 0
+     - 0.00
+     - 0.00
+     - 0.00
+
+The figure of degpair_core at the slow corner lies 0.7 % inside its window, which was set 20 % about
+the typical hand figure. Each pair reads 7 % to 10 % under its hand figure, for the reason given in
+the notes below.
+
+Pictures
+--------
+
+Each picture is made from the cell's GDS by ``make pictures`` (``gaunt/picture.py``), in the kit's
+layer colours, with the TEXT layer hidden.
+
+.. figure:: img/degpair_core.png
+   :width: 100%
+
+   degpair_core
+
+.. figure:: img/degpair_eq.png
+   :width: 100%
+
+   degpair_eq
+
+.. figure:: img/degpair_uneq.png
+   :width: 100%
+
+   degpair_uneq
+
+.. figure:: img/quad.png
+   :width: 100%
+
+   quad
+
+.. figure:: img/quad_reversed.png
+   :width: 100%
+
+   quad_reversed
+
+.. figure:: img/cascode.png
+   :width: 100%
+
+   cascode
+
+.. figure:: img/tail_array.png
+   :width: 100%
+
+   tail_array
+
+.. figure:: img/bias_group.png
+   :width: 100%
+
+   bias_group
+
+.. figure:: img/ring_bias.png
+   :width: 100%
+
+   ring_bias
+
+.. figure:: img/load_rppd.png
+   :width: 100%
+
+   load_rppd
+
+.. figure:: img/load_rsil.png
+   :width: 100%
+
+   load_rsil
+
+.. figure:: img/route_crossed.png
+   :width: 100%
+
+   route_crossed
+
+Notes
+-----
+
+- signoff's LVS refuses a cell with wires only, so ``route_crossed`` carries an rppd unit from each
+  net to the ring at each end.
+- Via arrays are held to three rows, because arrays of more than three rows and more than three
+  columns fall under the wider cut spacing of rules V1.b1 and Vn.b1.
+- The current limits of the load arrays (Metal1 1 mA/um, Metal2 2 mA/um, Via1 0.4 mA a cut, contacts
+  0.3 mA each, rppd 1.2 mA/um) are those of the SG13G2 Process Specification, sections 2.8 and 2.15,
+  which states them for 105 C.
+- The transconductance of a degenerated pair is 7 % to 10 % under its hand value, because the hand
+  value leaves out the devices' own emitter and base resistance.
+- The tail array at the core's size (8 devices a tail, 5.94 mA a tail) is 111.4 um by 30.3 um. Its
+  vee bus is sized for both tails and tied to the ring at its ends, and the caller connects vee to
+  that bus, because the ring's 1 um of Metal1 carries only a tap's current. The testbench drives the
+  bases from a diode-connected npn13G2 over one unit through a unity buffer, so each tail carries
+  N alpha Iref and the corners' spread of rppd and VBE cancels.

@@ -29,6 +29,7 @@ Other targets:
 | `make sim BENCH=ac CORNER=tt` | one testbench of the core on its schematic through spicelib, while designing; it judges nothing |
 | `make levels` | the core's level plan, `doc/level_plan.rst` |
 | `make results` | the result table `doc/schematic_results.rst` from the last `signoff run signoff/amux_core.toml` |
+| `make pictures` | a PNG of each cell's GDS under `doc/img/`, for the design notes |
 
 ## Tools
 
@@ -73,8 +74,11 @@ library imports psutil, so these are listed too.
 |---|---|---|
 | `degpair_eq` | degenerated pair, 4 npn13G2 (Nx = 1) a side in ABBA order, RE of two rppd units (4.5 um by 0.55 um) a side | `signoff/primitives.toml` |
 | `degpair_uneq` | the same pair with one rppd unit on the n side | `signoff/primitives.toml` |
-| `quad`, `quad_reversed` | switching quad with crossed collectors, and the same with one pair's bases swapped | `signoff/primitives.toml` |
-| `cascode` | cascode pair on one base strap | `signoff/primitives.toml` |
+| `degpair_core` | the core's transconductor: 4 instances a side, RE of three 3.6 um by 2.85 um rppd units in parallel a side, 2.45 mA an instance, emitter path of 2.06 ohm a side | `signoff/primitives.toml` |
+| `quad`, `quad_reversed` | switching quad with crossed collectors at 9.8 mA, and the same with one pair's bases swapped | `signoff/primitives.toml` |
+| `cascode` | cascode pair on one base strap, 9.8 mA | `signoff/primitives.toml` |
+| `tail_array` | two split tails of 8 npn13G2 (Nx = 1) interleaved ABBA, each over its own rppd unit, 5.94 mA a tail | `signoff/primitives.toml` |
+| `bias_group` | reference resistor, diode-connected reference device and cascode divider in one ring | `signoff/primitives.toml` |
 | `load_rppd`, `load_rsil` | load arrays with end dummies | `signoff/primitives.toml` |
 | `route_crossed` | symmetric differential route with one crossing | `signoff/primitives.toml` |
 | `ring_bias` | substrate ring around a bias device | `signoff/primitives.toml` |
