@@ -52,10 +52,10 @@ benches/primitives/%.sp: designs/primitives/%.yaml $(SOURCES) | $(VENV)/installe
 	$(BUILD) bench $< $@
 
 cells/amux_core.spice: $(CORE) $(SOURCES) | $(VENV)/installed
-	$(PYTHON) -m gaunt.core schematic $< $@
+	$(PYTHON) -m gaunt.blocks.amux_core schematic $< $@
 
 benches/%.sp: gaunt/templates/bench_%.sp.j2 $(CORE) $(SOURCES) | $(VENV)/installed
-	$(PYTHON) -m gaunt.core bench:$* $(CORE) $@
+	$(PYTHON) -m gaunt.blocks.amux_core bench:$* $(CORE) $@
 
 build/gds/%.gds: designs/primitives/%.yaml $(LAYOUT_SOURCES) | $(VENV)/installed
 	$(BUILD) layout $< $@

@@ -7,7 +7,8 @@ from pathlib import Path
 
 import sympy
 
-from gaunt import core, devices, sim
+from gaunt import devices, sim
+from gaunt.blocks import amux_core
 
 RL, RE, RE_SMALL, ALPHA_GM, ALPHA_SWITCH, ALPHA_CASCODE = sympy.symbols("R_L R_E r_e alpha_g alpha_s alpha_c",
                                                                         positive=True)
@@ -92,7 +93,7 @@ def main(argv=None) -> int:
     args = parser.parse_args(argv)
     status = 0
     try:
-        design = core.load(args.design)
+        design = amux_core.load(args.design)
         corner = sim.corners()[args.corner]
         values = sim.run(deck(design, args.netlist, corner), args.run / args.corner)
         hand = figures(design, values, corner["temp"])
@@ -108,7 +109,7 @@ def main(argv=None) -> int:
             except Disagreement as error:
                 print(f"gaunt.hand: {error}", file=sys.stderr)
                 status = 1
-    except (sim.SimulationError, core.ParameterError, Disagreement, KeyError) as error:
+    except (sim.SimulationError, amux_core.ParameterError, Disagreement, KeyError) as error:
         print(f"gaunt.hand: {error}", file=sys.stderr)
         return 1
     return status

@@ -5,7 +5,8 @@ import re
 import sys
 from pathlib import Path
 
-from gaunt import core, sim
+from gaunt import sim
+from gaunt.blocks import amux_core
 
 NODES = [("in1_p, in1_n", "in1_p"), ("Gm emitter e1p", "xdut.e1p"), ("Gm emitter e1n", "xdut.e1n"),
          ("Gm collector g1p", "xdut.g1p"), ("Gm collector g1n", "xdut.g1n"), ("switch collector x_p", "xdut.x_p"),
@@ -110,7 +111,7 @@ def largest(values: list[float]) -> int:
 
 
 def probe(node: str) -> str:
-    return f"v({node})" if node.startswith("xdut.") or node in core.PORTS else f"v(xdut.{node})"
+    return f"v({node})" if node.startswith("xdut.") or node in amux_core.PORTS else f"v(xdut.{node})"
 
 
 def deck(design: dict, netlist: Path, corner: dict, vin1: float, vin2: float, probes: list[str] = ()) -> str:
@@ -231,10 +232,10 @@ def main(argv=None) -> int:
     parser.add_argument("--runs", type=Path, default=Path("build/levels"))
     args = parser.parse_args(argv)
     try:
-        design = core.load(args.design)
+        design = amux_core.load(args.design)
         results, names = collect(design, args.netlist, args.runs)
         args.out.write_text(report(results, args.design.as_posix(), names))
-    except (sim.SimulationError, core.ParameterError, OSError) as error:
+    except (sim.SimulationError, amux_core.ParameterError, OSError) as error:
         print(f"gaunt.levels: {error}", file=sys.stderr)
         return 1
     return 0

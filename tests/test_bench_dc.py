@@ -17,7 +17,7 @@ def build(design: Path, folder: Path) -> tuple[Path, Path]:
     """Schematic and dc testbench of a design file, rendered as make views does."""
     schematic, bench = folder / "amux_core.spice", folder / "dc.sp"
     for view, out in (("schematic", schematic), ("bench:dc", bench)):
-        done = subprocess.run([sys.executable, "-m", "gaunt.core", view, str(design), str(out)], capture_output=True,
+        done = subprocess.run([sys.executable, "-m", "gaunt.blocks.amux_core", view, str(design), str(out)], capture_output=True,
                               text=True)
         assert done.returncode == 0, done.stderr
     return schematic, bench

@@ -7,7 +7,8 @@ import klayout.db as db
 import pytest
 import yaml
 
-from gaunt import build, core, params, tech
+from gaunt import build, params, tech
+from gaunt.blocks import amux_core
 from gaunt.primitives import bias_group, substrate_ring
 from gaunt.primitives.common import ResistorArray
 from gaunt.tech import current
@@ -93,7 +94,7 @@ def pin_labels(layout: db.Layout) -> set[str]:
 
 # SIZES
 def test_parameter_file_holds_the_core_sizes():
-    design = core.load(Path("designs/amux_core/design.yaml"))
+    design = amux_core.load(Path("designs/amux_core/design.yaml"))
     data = params.load(Path(DESIGN))
 
     for key in ("reference", "cascode_top", "cascode_bottom"):

@@ -6,7 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from gaunt import core, tech
+from gaunt import tech
+from gaunt.blocks import amux_core
 from gaunt.measure import clocked, large
 
 REPOSITORY = Path(__file__).resolve().parent.parent
@@ -20,7 +21,7 @@ TT_MODELS = [".lib cornerHBT.lib hbt_typ", ".lib cornerRES.lib res_typ", ".temp 
 
 @pytest.fixture
 def interface() -> dict:
-    return core.load(DESIGN)["interface"]
+    return amux_core.load(DESIGN)["interface"]
 
 
 def hand_levels(interface: dict, drift: float, skew: float) -> tuple[float, float]:
@@ -33,7 +34,7 @@ def signoff_deck(bench: str, folder: Path, parameters: dict[str, float]) -> Path
 
     Signoff writes a row's parameters both ahead of the deck body and after it.
     """
-    title, body = core.bench(core.load(DESIGN), DESIGN, bench, folder / f"{bench}.sp").read_text().split("\n", 1)
+    title, body = amux_core.bench(amux_core.load(DESIGN), DESIGN, bench, folder / f"{bench}.sp").read_text().split("\n", 1)
     netlist = body.split("\n.control\n")[0]
     assert ".param cm_drift=0 cm_skew=0" in netlist
     rows = [f".param {name}={value}" for name, value in parameters.items()]

@@ -1,7 +1,7 @@
 import pytest
 import yaml
 
-from gaunt import core
+from gaunt.blocks import amux_core
 from gaunt.params import ParameterError
 
 DESIGN = "designs/amux_core/design.yaml"
@@ -31,17 +31,17 @@ def edited(tmp_path, keys, value):
 
 
 def test_committed_design_is_accepted():
-    assert core.load(DESIGN)["cell"] == "amux_core"
+    assert amux_core.load(DESIGN)["cell"] == "amux_core"
 
 
 @pytest.mark.parametrize("keys, value, problem", BAD.values(), ids=BAD.keys())
 def test_bad_design_value_is_refused(tmp_path, capsys, keys, value, problem):
     path = edited(tmp_path, keys, value)
     with pytest.raises(ParameterError, match=None) as error:
-        core.load(path)
+        amux_core.load(path)
     assert problem in str(error.value)
 
     out = tmp_path / "amux_core.spice"
-    assert core.main(["schematic", str(path), str(out)]) != 0
+    assert amux_core.main(["schematic", str(path), str(out)]) != 0
     assert problem in capsys.readouterr().err
     assert not out.exists()

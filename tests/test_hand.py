@@ -3,14 +3,15 @@ from pathlib import Path
 
 import pytest
 
-from gaunt import core, hand
+from gaunt import hand
+from gaunt.blocks import amux_core
 
 DESIGN = "designs/amux_core/design.yaml"
 OPERATING_POINT = {"ic_gm": 5e-3, "beta_gm": 500.0, "beta_switch": 500.0, "beta_cascode": 500.0, "cout": 5e-15}
 
 
 def test_hand_gain_by_hand():
-    design = core.load(DESIGN)
+    design = amux_core.load(DESIGN)
     figures = hand.figures(design, OPERATING_POINT, 27.0)
     alpha = 500 / 501
     thermal = 8.617333262e-5 * 300.15
@@ -21,7 +22,7 @@ def test_hand_gain_by_hand():
 
 
 def test_resistors_follow_the_array_counts():
-    design = core.load(DESIGN)
+    design = amux_core.load(DESIGN)
     unit = hand.unit_ohm(design["units"]["signal"])
 
     assert hand.resistors(design)["rl"] == pytest.approx(unit / design["load"]["out_n"]["parallel"])
@@ -56,7 +57,7 @@ def test_operating_point_without_a_value_fails(missing):
     values = {key: value for key, value in OPERATING_POINT.items() if key != missing}
 
     with pytest.raises(hand.Disagreement, match=missing):
-        hand.figures(core.load(DESIGN), values, 27.0)
+        hand.figures(amux_core.load(DESIGN), values, 27.0)
 
 
 # SIMULATED OPERATING POINT
@@ -65,7 +66,7 @@ def typical(tmp_path_factory):
     with pytest.MonkeyPatch.context() as patch:
         patch.setenv("PDK", "ihp-sg13g2")
         patch.chdir(Path(__file__).resolve().parent.parent)
-        design = core.load(DESIGN)
+        design = amux_core.load(DESIGN)
         corner = hand.sim.corners()["tt"]
         values = hand.sim.run(hand.deck(design, "cells/amux_core.spice", corner), tmp_path_factory.mktemp("hand"))
     return hand.figures(design, values, corner["temp"]), values

@@ -56,7 +56,7 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch):
 def test_level_plan_cross_check(tmp_path):
     # One operating point against a hand sum: the Gm VCE is the clock's high level less the input
     # common mode, because the switch and Gm VBE nearly cancel.
-    design = levels.core.load(CORE)
+    design = levels.amux_core.load(CORE)
     corner = sim.corners()["tt"]
     values = sim.run(levels.deck(design, "cells/amux_core.spice", corner, 0.0, 0.0), tmp_path)
     interface = design["interface"]
@@ -149,7 +149,7 @@ def test_garbled_printed_value_fails(tmp_path):
 def test_currents_against_hand_figures(tmp_path):
     # One operating point at the static levels, typical corner. The tail unit's current is its drop
     # over the typical rppd resistance, and the VEE current is the sum of the resistors to VEE.
-    design = levels.core.load(CORE)
+    design = levels.amux_core.load(CORE)
     corner = sim.corners()["tt"]
     text, names = levels.probed("cells/amux_core.spice")
     copy = tmp_path / "probed.spice"

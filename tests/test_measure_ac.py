@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from gaunt import core
+from gaunt.blocks import amux_core
 from gaunt.measure import ac
 
 REPOSITORY = Path(__file__).resolve().parent.parent
@@ -25,7 +25,7 @@ def isolation_leak(isolation_db: float) -> float:
 def simulate(tmp_path_factory):
     """Runs the rendered ac deck on a stand-in amux_core from tests/cases/ac, once for each set of parameters."""
     bench = tmp_path_factory.mktemp("bench") / "ac.sp"
-    core.bench(core.load(REPOSITORY / DESIGN), DESIGN, "ac", bench)
+    amux_core.bench(amux_core.load(REPOSITORY / DESIGN), DESIGN, "ac", bench)
     body = bench.read_text().split("\n", 1)[1]
     runs = {}
 
@@ -72,7 +72,7 @@ def read_curve(name: str) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
 
 # DECK
 def test_port_numbers_match_the_deck(tmp_path):
-    bench = core.bench(core.load(DESIGN), DESIGN, "ac", tmp_path / "ac.sp")
+    bench = amux_core.bench(amux_core.load(DESIGN), DESIGN, "ac", tmp_path / "ac.sp")
     numbers = dict(re.findall(r"^Vport_(\w+) .* portnum (\d+) ", bench.read_text(), flags=re.MULTILINE))
 
     assert {pin: int(number) for pin, number in numbers.items()} == ac.PORTS

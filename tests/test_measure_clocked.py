@@ -6,7 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from gaunt import core, tech
+from gaunt import tech
+from gaunt.blocks import amux_core
 from gaunt.measure import clocked
 from gaunt.measure.clocked import Device, MeasureError
 
@@ -110,7 +111,7 @@ def test_garbled_netlist_fails(netlists, name, message):
 
 @pytest.mark.parametrize("name, passes", [("schematic", True), ("ports_swapped", False)])
 def test_ports_in_another_order_fail(netlists, name, passes):
-    order = core.load(Path("designs/amux_core/design.yaml"))["ports"]
+    order = amux_core.load(Path("designs/amux_core/design.yaml"))["ports"]
 
     if passes:
         assert len(clocked.devices(netlists / f"{name}.spice", CELL, order)) == 4
@@ -190,7 +191,7 @@ def test_average_current_weighs_by_time():
 
 # STIMULUS
 def test_cases_follow_the_interface():
-    interface = core.load(Path("designs/amux_core/design.yaml"))["interface"]
+    interface = amux_core.load(Path("designs/amux_core/design.yaml"))["interface"]
     period = 1e-9 / interface["clock"]["frequency_ghz"]
 
     cases = clocked.cases(interface, clocked.common_modes(interface))
@@ -211,7 +212,7 @@ def test_cases_follow_the_interface():
 
 @pytest.mark.parametrize("drift, skew", [(0.08, 0.05), (-0.05, -0.05), (0.0, 0.05)])
 def test_cases_move_with_drift_and_skew(drift, skew):
-    interface = core.load(Path("designs/amux_core/design.yaml"))["interface"]
+    interface = amux_core.load(Path("designs/amux_core/design.yaml"))["interface"]
     levels = clocked.common_modes(interface, drift, skew)
 
     held = clocked.cases(interface, levels)["static_in1_low"]["inputs"]
@@ -353,7 +354,7 @@ def operating_point_vce(spice_folder: Path, found: list[Device], inputs: dict,
 
 
 def test_static_case_agrees_with_operating_points(spice_folder):
-    design = core.load(Path("designs/amux_core/design.yaml"))
+    design = amux_core.load(Path("designs/amux_core/design.yaml"))
     interface = design["interface"]
     schematic = Path("cells/amux_core.spice")
     found = clocked.devices(schematic, CELL)

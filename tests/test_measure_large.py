@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from gaunt import core
+from gaunt.blocks import amux_core
 from gaunt.measure import large
 from gaunt.measure.waveform import MeasureError
 
@@ -44,7 +44,7 @@ def simulate(tmp_path_factory, shifts: dict[str, float]) -> Path:
     Shifts are written after the deck body as well, where signoff writes them.
     """
     folder = tmp_path_factory.mktemp("large")
-    bench = core.bench(core.load(REPOSITORY / DESIGN), DESIGN, "large", folder / "bench.sp")
+    bench = amux_core.bench(amux_core.load(REPOSITORY / DESIGN), DESIGN, "large", folder / "bench.sp")
     body = bench.read_text().split("\n", 1)[1]
     values = f"gain1={GAIN} gain2={GAIN} cubic1={CUBIC[1]} cubic2={CUBIC[2]}"
     rows = "".join(f".param {name}={value}\n" for name, value in shifts.items())

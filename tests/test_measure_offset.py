@@ -25,7 +25,7 @@ def outside(row: dict, value: float) -> bool:
 def bench(tmp_path) -> tuple[str, list[str]]:
     """Title and body of the rendered offset testbench."""
     path = tmp_path / "offset.sp"
-    done = subprocess.run([sys.executable, "-m", "gaunt.core", "bench:offset", str(DESIGN), str(path)],
+    done = subprocess.run([sys.executable, "-m", "gaunt.blocks.amux_core", "bench:offset", str(DESIGN), str(path)],
                           capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     title, *body = path.read_text().splitlines()

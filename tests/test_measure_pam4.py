@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from gaunt import core
+from gaunt.blocks import amux_core
 from gaunt.measure import pam4
 from gaunt.measure.waveform import MeasureError
 
@@ -105,7 +105,7 @@ def test_spread_levels_give_the_known_eye(tmp_path, spread, height_mv):
 # STAND-IN CELL THROUGH THE DECK
 def test_deck_on_an_ideal_stand_in_gives_a_full_eye(tmp_path):
     """The stand-in passes the selected input straight through, so the DACs' timing alone can close the eye."""
-    bench = core.bench(core.load(REPOSITORY / DESIGN), DESIGN, "pam4", tmp_path / "bench.sp")
+    bench = amux_core.bench(amux_core.load(REPOSITORY / DESIGN), DESIGN, "pam4", tmp_path / "bench.sp")
     body = bench.read_text().split("\n", 1)[1]
     (tmp_path / "run.sp").write_text(f"* pam4 testbench on a stand-in cell\n.param vdd=4.5 gain=0.5\n"
                                      f".include {CASES / 'ideal.spice'}\n{body}")

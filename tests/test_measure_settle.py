@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from gaunt import core
+from gaunt.blocks import amux_core
 from gaunt.measure import settle
 from gaunt.measure.waveform import MeasureError
 
@@ -116,7 +116,7 @@ def test_worst_symbol_is_picked_in_either_order(tmp_path, symbols):
 
 # STAND-IN CELL THROUGH THE DECK
 def test_deck_on_a_first_order_stand_in_gives_the_hand_error(tmp_path):
-    bench = core.bench(core.load(REPOSITORY / DESIGN), DESIGN, "settle", tmp_path / "bench.sp")
+    bench = amux_core.bench(amux_core.load(REPOSITORY / DESIGN), DESIGN, "settle", tmp_path / "bench.sp")
     body = bench.read_text().split("\n", 1)[1]
     # Tight tolerances, so that what is left is the measurement's own error.
     (tmp_path / "run.sp").write_text(f"* settle testbench on a stand-in cell\n.param vdd=4.5 gain=0.5 tau={TAU}\n"

@@ -18,7 +18,7 @@ def values(lines: list[str]) -> dict[str, list[float]]:
 def test_dc_bench_agrees_with_two_operating_points(tmp_path):
     # Second simulation: the slope between two plain operating points at +/-50 mV on input 1.
     printed = values(run.run(CONFIG, "dc", "tt", NETLIST, tmp_path / "bench"))
-    design = levels.core.load("designs/amux_core/design.yaml")
+    design = levels.amux_core.load("designs/amux_core/design.yaml")
     corner = sim.corners()["tt"]
     outputs = []
     for index, vin in enumerate((0.05, -0.05)):

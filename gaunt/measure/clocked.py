@@ -8,7 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from gaunt import core, netlist, sim
+from gaunt import netlist, sim
+from gaunt.blocks import amux_core
 
 DESIGN = Path("designs/amux_core/design.yaml")
 SCHEMATIC = Path("cells/amux_core.spice")
@@ -351,7 +352,7 @@ def run_case(name: str, case: dict, design: dict, found: list[Device], folder: P
 
 def measure(circuit: Path, header: Path, folder: Path, design_path: Path = DESIGN,
             schematic: Path = SCHEMATIC, drift: float = 0.0, skew: float = 0.0) -> list[str]:
-    design = core.load(design_path)
+    design = amux_core.load(design_path)
     found = devices(circuit, design["cell"], design["ports"])
     check_count(found, devices(schematic, design["cell"], design["ports"]))
     levels = common_modes(design["interface"], drift, skew)
@@ -378,7 +379,7 @@ def main(argv=None) -> int:
         drift, skew = shifts()
         lines = measure(Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_HEADER"]),
                         Path(os.environ["SIGNOFF_DIR"]), args.design, args.schematic, drift, skew)
-    except (MeasureError, core.ParameterError) as error:
+    except (MeasureError, amux_core.ParameterError) as error:
         print(f"clocked: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from gaunt import core
+from gaunt.blocks import amux_core
 from gaunt.params import ParameterError
 
 DESIGN = Path("designs/amux_core/design.yaml")
@@ -26,7 +26,7 @@ def run_folder() -> Path:
 def interface() -> dict:
     """The core's interface levels, from its design file in the project root."""
     try:
-        return core.load(DESIGN)["interface"]
+        return amux_core.load(DESIGN)["interface"]
     except ParameterError as error:
         raise MeasureError(str(error)) from None
 

@@ -59,7 +59,7 @@ library imports psutil, so these are listed too.
 | `gaunt/primitives/` | the primitives (`doc/primitives.rst`) and the parts they share |
 | `gaunt/checks/` | the layout checks of substrate rings and paired routes, run by `make check-layout` |
 | `gaunt/build.py`, `gaunt/templates/` | layout, schematic and testbench of a cell from its parameter file |
-| `gaunt/core.py`, `designs/amux_core/` | the AMUX core's design file, schematic and testbenches |
+| `gaunt/blocks/amux_core.py`, `designs/amux_core/` | the AMUX core's design file, schematic and testbenches |
 | `gaunt/measure/` | the testbenches' scripts (S-parameters, compression, settling, eye, VCE) |
 | `gaunt/sim.py`, `gaunt/run.py`, `gaunt/levels.py`, `gaunt/hand.py`, `gaunt/results.py` | plain ngspice runs, one testbench through spicelib, level plan, hand figures, result table |
 | `designs/primitives/` | parameter files of the signed-off primitive cells |
