@@ -19,8 +19,8 @@ LAYOUT_SOURCES := $(wildcard gaunt/build.py gaunt/params.py gaunt/mapping.py gau
 PRIMITIVES := $(basename $(notdir $(wildcard designs/primitives/*.yaml)))
 SCHEMATICS := $(PRIMITIVES:%=cells/%.spice)
 BENCHES := $(PRIMITIVES:%=benches/primitives/%.sp)
-LAYOUTS := $(PRIMITIVES:%=build/gds/%.gds)
-PICTURES := $(PRIMITIVES:%=doc/img/%.png)
+LAYOUTS := $(PRIMITIVES:%=build/gds/%.gds) build/gds/amux_core.gds
+PICTURES := $(PRIMITIVES:%=doc/img/%.png) doc/img/amux_core.png
 CORE := designs/amux_core/design.yaml
 CORE_BENCHES := $(patsubst gaunt/templates/bench_%.sp.j2,benches/%.sp,$(wildcard gaunt/templates/bench_*.sp.j2))
 CONFIGS := primitives amux_core
@@ -59,6 +59,9 @@ benches/%.sp: gaunt/templates/bench_%.sp.j2 $(CORE) $(SOURCES) | $(VENV)/install
 
 build/gds/%.gds: designs/primitives/%.yaml $(LAYOUT_SOURCES) | $(VENV)/installed
 	$(BUILD) layout $< $@
+
+build/gds/amux_core.gds: $(CORE) $(LAYOUT_SOURCES) $(wildcard gaunt/blocks/*.py) | $(VENV)/installed
+	$(PYTHON) -m gaunt.blocks.amux_core layout $< $@
 
 # SIGN-OFF
 signoff: views

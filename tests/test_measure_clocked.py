@@ -75,7 +75,7 @@ def test_count_differing_from_reference_fails(netlists, name):
     reference = clocked.devices(netlists / "schematic.spice", CELL)
     found = clocked.devices(netlists / f"{name}.spice", CELL)
 
-    with pytest.raises(MeasureError, match="npn13G2 and the schematic 4"):
+    with pytest.raises(MeasureError, match="npn13G2 emitters in . devices and the schematic 4 in 4"):
         clocked.check_count(found, reference)
 
 
@@ -86,8 +86,36 @@ def test_committed_schematic_one_device_short_fails(tmp_path):
     short.write_text("\n".join(lines[:first] + lines[first + 1:]) + "\n")
     reference = clocked.devices(Path("cells/amux_core.spice"), CELL)
 
-    with pytest.raises(MeasureError, match=f"{len(reference) - 1} npn13G2 and the schematic {len(reference)}"):
+    emitters = sum(device.emitters for device in reference)
+    first_emitters = clocked.emitter_count(lines[first].lower())
+    with pytest.raises(MeasureError, match=f"has {emitters - first_emitters} npn13G2 emitters in {len(reference) - 1} "
+                                           f"devices and the schematic {emitters} in {len(reference)}"):
         clocked.check_count(clocked.devices(short, CELL), reference)
+
+
+@pytest.mark.parametrize("name, passes", [("merged", True), ("merged_short", False)])
+def test_parallel_devices_merged_into_one_count_by_their_emitters(netlists, name, passes):
+    reference = clocked.devices(netlists / "schematic.spice", CELL)
+    found = clocked.devices(netlists / f"{name}.spice", CELL)
+
+    assert len(found) < len(reference)
+    if passes:
+        clocked.check_count(found, reference)
+    else:
+        with pytest.raises(MeasureError, match="3 npn13G2 emitters in 2 devices and the schematic 4 in 4"):
+            clocked.check_count(found, reference)
+
+
+@pytest.mark.parametrize("text, message", [("nx=two", "nx=two is not a number"), ("nx=1.5", "nx=1.5 is not a whole count"),
+                                           ("m=0", "m=0 is not a whole count")])
+def test_garbled_emitter_count_fails(text, message):
+    with pytest.raises(MeasureError, match=message):
+        clocked.emitter_count(f"xq1 c b e vee npn13g2 {text}")
+
+
+def test_emitter_count_multiplies_nx_and_m():
+    assert clocked.emitter_count("xq1 c b e vee npn13g2 nx = 4 m=2") == 8
+    assert clocked.emitter_count("xq1 c b e vee npn13g2") == 1
 
 
 def test_empty_schematic_fails(netlists):
@@ -316,7 +344,7 @@ def test_netlist_one_device_short_exits_nonzero(netlists, spice_folder, monkeypa
 
     assert clocked.main(["--schematic", str(netlists / "schematic.spice")]) == 1
     captured = capsys.readouterr()
-    assert "3 npn13G2 and the schematic 4" in captured.err
+    assert "3 npn13G2 emitters in 3 devices and the schematic 4 in 4" in captured.err
     assert "=" not in captured.out
 
 

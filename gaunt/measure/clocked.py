@@ -35,6 +35,7 @@ class Device:
     name: str                   # instance path, as ngspice names it below the testbench
     collector: str              # node of the testbench, "0" for ground
     emitter: str
+    emitters: int = 1           # Nx times m; an extraction may merge parallel devices into one
 
 
 # NETLIST READING
@@ -102,12 +103,31 @@ def subcircuits(lines: list[str]) -> dict[str, tuple[list[str], list[str]]]:
 
 def instance(line: str) -> tuple[str, list[str], str]:
     """Name, nodes and subcircuit of an X line. Parameters start at the first word with '='."""
-    line = re.sub(r"\s*=\s*", "=", line)
-    words = line.split()
+    words = parameter_words(line)
     ending = next((index for index, word in enumerate(words) if "=" in word or word == "params:"), len(words))
     if ending < 3:
         raise MeasureError(f"no nodes or no subcircuit in: {line}")
     return words[0], words[1:ending - 1], words[ending - 1]
+
+
+def parameter_words(line: str) -> list[str]:
+    return re.sub(r"\s*=\s*", "=", line).split()
+
+
+def emitter_count(line: str) -> int:
+    """Nx times m of an npn13G2 line; each is 1 where the line does not give it."""
+    count = 1
+    for word in parameter_words(line):
+        key, _, value = word.partition("=")
+        if key in ("nx", "m"):
+            try:
+                number = float(value)
+            except ValueError:
+                raise MeasureError(f"{key}={value} is not a number in: {line}") from None
+            if number < 1 or number != int(number):
+                raise MeasureError(f"{key}={value} is not a whole count in: {line}")
+            count *= int(number)
+    return count
 
 
 def devices(path: Path, cell: str, order: list[str] | None = None) -> list[Device]:
@@ -141,7 +161,7 @@ def expand(definitions: dict, name: str, prefix: str, outer: dict[str, str], fou
         if model == DEVICE:
             if len(nodes) < 3:
                 raise MeasureError(f"{label} in {name}: an npn13G2 needs collector, base and emitter")
-            found.append(Device(f"{prefix}.{label}", net(nodes[0]), net(nodes[2])))
+            found.append(Device(f"{prefix}.{label}", net(nodes[0]), net(nodes[2]), emitter_count(line)))
         elif model in definitions:
             if model in path:
                 raise MeasureError(f"{label} in {name}: .subckt {model} calls itself")
@@ -153,10 +173,13 @@ def expand(definitions: dict, name: str, prefix: str, outer: dict[str, str], fou
 
 
 def check_count(found: list[Device], schematic: list[Device]) -> None:
+    """The netlist holds as many npn13G2 emitters as the schematic, however they are grouped into devices."""
     if not schematic:
         raise MeasureError("the schematic has no npn13G2")
-    if len(found) != len(schematic):
-        raise MeasureError(f"the netlist has {len(found)} npn13G2 and the schematic {len(schematic)}")
+    have, want = sum(device.emitters for device in found), sum(device.emitters for device in schematic)
+    if have != want:
+        raise MeasureError(f"the netlist has {have} npn13G2 emitters in {len(found)} devices and the schematic "
+                           f"{want} in {len(schematic)}")
 
 
 # RAW FILES

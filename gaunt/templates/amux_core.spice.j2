@@ -8,7 +8,7 @@
 {{ q('Qg' ~ gm ~ side ~ k, 'g' ~ gm ~ side, base, 'e' ~ gm ~ side) }}
 {% endfor %}
 {% for k in range(re['gm' ~ gm ~ '_' ~ side].parallel) %}
-{{ r('Re' ~ gm ~ side ~ k, 'e' ~ gm ~ side, 'm' ~ gm, units.signal) }}
+{{ r('Re' ~ gm ~ side ~ k, 'e' ~ gm ~ side, 'm' ~ gm, re_units['gm' ~ gm ~ '_' ~ side]) }}
 {% endfor %}
 {% for k in range(tail_devices) %}
 {{ q('Qt' ~ gm ~ side ~ k, 'e' ~ gm ~ side, 'vbt', 't' ~ gm ~ side ~ k) }}
