@@ -184,3 +184,11 @@ def test_zero_schematic_bandwidth_has_no_ratio():
 
     with pytest.raises(results.ResultError, match="zero"):
         results.ratio(BANDWIDTH, values, "tt")
+
+
+def test_limits_without_the_bandwidth_row_fail(cases, tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[spec]]\nname = "gain"\nfigure = "ac.gain_db"\nmin = -7.0\nmax = -5.0\n')
+
+    with pytest.raises(results.ResultError, match="no row bandwidth"):
+        results.table(limits, cases / "results" / "both.csv", CORNERS, "a run")
