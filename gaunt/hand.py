@@ -1,10 +1,11 @@
-"""Hand figures of the AMUX core: the gain RL/(RE + re) with the alphas, and the output pole."""
+"""Hand figures of the AMUX core: the gain RL/(RE + re) with the alphas, and the bandwidth of the half circuit."""
 
 import argparse
 import math
 import sys
 from pathlib import Path
 
+import numpy as np
 import sympy
 
 from gaunt import devices, sim
@@ -16,10 +17,39 @@ CL, COUT = sympy.symbols("C_L C_out", positive=True)
 GAIN = ALPHA_GM * ALPHA_SWITCH * ALPHA_CASCODE * RL / (RE + RE_SMALL)
 POLE = 1 / (2 * sympy.pi * RL * (CL + COUT))
 
+# BANDWIDTH
+# Half circuit from in1_p to out_n. The midpoint of RE and the switch and cascode bases are AC ground,
+# and the base resistances are left out.
+S = sympy.Symbol("s")
+GM_GM, GM_SWITCH, GM_CASCODE = sympy.symbols("g_mg g_ms g_mc", positive=True)
+CPI_GM, CPI_SWITCH, CPI_CASCODE = sympy.symbols("C_pig C_pis C_pic", positive=True)
+REX_GM, REX_SWITCH, REX_CASCODE = sympy.symbols("r_exg r_exs r_exc", positive=True)
+CE, CG, CX, CLOAD = sympy.symbols("C_e C_g C_x C_RL", positive=True)
+CWIRE = sympy.Symbol("C_w", nonnegative=True)
+
+
+def emitter_admittance(gm, alpha, cpi):
+    return gm / alpha + S * cpi
+
+
+def current_buffer(gm, alpha, cpi, rex, node):
+    """Collector current over the current fed into an emitter node with the capacitance node to AC ground."""
+    admittance = emitter_admittance(gm, alpha, cpi)
+    return gm / admittance / (1 + S * node * (rex + 1 / admittance))
+
+
+EMITTER = RE / (1 + S * RE * CE)
+TRANSCONDUCTANCE = GM_GM / (1 + emitter_admittance(GM_GM, ALPHA_GM, CPI_GM) * (REX_GM + EMITTER))
+OUTPUT = RL / (1 + S * RL * (CL + COUT + CLOAD + CWIRE))
+RESPONSE = (TRANSCONDUCTANCE * current_buffer(GM_SWITCH, ALPHA_SWITCH, CPI_SWITCH, REX_SWITCH, CG)
+            * current_buffer(GM_CASCODE, ALPHA_CASCODE, CPI_CASCODE, REX_CASCODE, CX) * OUTPUT)
+
 GAIN_TOLERANCE = 0.15
 POLE_TOLERANCE = 0.30
 LOAD_F = 30e-15
 BOLTZMANN_OVER_Q = 8.617333262e-5  # V/K
+SEARCH_HZ = (1e8, 1e13)
+OUTPUTS = ("out_p", "out_n")
 
 
 class Disagreement(RuntimeError):
@@ -36,41 +66,156 @@ def resistors(design: dict) -> dict[str, float]:
     return {"rl": unit / design["load"]["out_n"]["parallel"], "re": unit / design["gm"]["re"]["gm1_p"]["parallel"]}
 
 
+# DECK
+def probe(device: str) -> str:
+    return f"@q.xdut.x{device}.qnpn13g2"
+
+
+def card(device: str) -> str:
+    return f"@xdut.x{device}:npn13g2_nx_vbic"
+
+
+def collector_side(device: str) -> str:
+    """Every capacitance of an npn13G2 from its collector to its base or the substrate."""
+    junctions = [f"{probe(device)}[{name}]" for name in ("cbc", "cbcx", "cbep", "cbcp")]
+    return " + ".join([*junctions, f"{card(device)}[cbco]"])
+
+
+def emitter_side(device: str) -> str:
+    return f"{probe(device)}[cbe] + {probe(device)}[cbex] + {card(device)}[cbeo]"
+
+
+def operating_point_lines(design: dict) -> list[str]:
+    """Device values of the path from in1_p to out_n with clk_p high."""
+    gm = [f"qg1p{k}" for k in range(design["gm"]["devices"])]
+    tails = [f"qt1p{k}" for k in range(design["tail"]["devices"])]
+    switch, idle, other, cascode = "qsgm1_po", "qsgm1_pd", "qsgm2_po", "qcout_n"
+    values = {
+        "ic_gm": " + ".join(f"{probe(name)}[ic]" for name in gm),
+        "beta_gm": f"{probe(gm[0])}[beta]",
+        "beta_switch": f"{probe(switch)}[beta]",
+        "beta_cascode": f"{probe(cascode)}[beta]",
+        "cout": collector_side(cascode),
+        "gm_gm": " + ".join(f"{probe(name)}[gm]" for name in gm),
+        "gm_switch": f"{probe(switch)}[gm]",
+        "gm_cascode": f"{probe(cascode)}[gm]",
+        "cpi_gm": " + ".join(emitter_side(name) for name in gm),
+        "cpi_switch": emitter_side(switch),
+        "cpi_cascode": emitter_side(cascode),
+        "rex_gm": f"{card(gm[0])}[re] / {len(gm)}",
+        "rex_switch": f"{card(switch)}[re]",
+        "rex_cascode": f"{card(cascode)}[re]",
+        "c_tail": " + ".join(collector_side(name) for name in tails),
+        "c_gm_collector": " + ".join(collector_side(name) for name in gm),
+        "c_idle_emitter": emitter_side(idle),
+        "c_switch_collector": f"{collector_side(switch)} + {collector_side(other)}",
+    }
+    return [line for name, expression in values.items() for line in (f"let {name} = {expression}", f"print {name}")]
+
+
 def deck(design: dict, netlist: Path, corner: dict) -> str:
-    """Operating point with input 1 selected, then AC from in1 to the outputs with 30 fF loads."""
+    """Operating point with input 1 selected, then AC from in1 to the outputs with 30 fF loads.
+
+    A unit rppd of its own, driven at its first terminal, gives the capacitance of one end of the unit.
+    """
     levels = design["interface"]
     clock = levels["clock"]["swing_vpp"] / 4
-    gm = [f"@q.xdut.xqg1p{k}.qnpn13g2" for k in range(design["gm"]["devices"])]
-    switch, cascode = "@q.xdut.xqsgm1_po.qnpn13g2", "@q.xdut.xqcout_n.qnpn13g2"
+    unit = design["units"]["signal"]
     lines = ["* amux_core hand figures", *sim.model_lines(corner), f".include {Path(netlist).resolve()}",
              "Xdut in1_p in1_n in2_p in2_n clk_p clk_n out_p out_n vcc vee amux_core", "Vcc vcc 0 0",
              "Vee vee 0 {-vdd}", f"V1p in1_p 0 dc {levels['input_cm_v']} ac 0.5",
              f"V1n in1_n 0 dc {levels['input_cm_v']} ac -0.5", f"V2p in2_p 0 {levels['input_cm_v']}",
              f"V2n in2_n 0 {levels['input_cm_v']}", f"Vckp clk_p 0 {levels['clock_cm_v'] + clock}",
              f"Vckn clk_n 0 {levels['clock_cm_v'] - clock}", f"Cp out_p 0 {LOAD_F}", f"Cn out_n 0 {LOAD_F}",
-             ".control", "op",
-             f"let ic_gm = {' + '.join(f'{name}[ic]' for name in gm)}", "print ic_gm",
-             f"let beta_gm = {gm[0]}[beta]", "print beta_gm",
-             f"let beta_switch = {switch}[beta]", "print beta_switch",
-             f"let beta_cascode = {cascode}[beta]", "print beta_cascode",
-             f"let cout = {cascode}[cbc] + {cascode}[cbcx] + {cascode}[cbcp]", "print cout",
-             "ac dec 100 1e9 1e12", "let response = abs(v(out_p) - v(out_n))", "let gain_sim = response[0]",
+             "Vunit unit 0 dc 0 ac 1",
+             f"Xunit unit 0 0 rppd w={devices.microns(unit['w'])} l={devices.microns(unit['l'])}",
+             ".control", "op", *operating_point_lines(design),
+             "ac dec 100 1e9 1e12", "let c_unit = -imag(vunit#branch[0]) / (2 * pi * real(frequency[0]))",
+             "print c_unit", "let response = abs(v(out_p) - v(out_n))", "let gain_sim = response[0]",
              "print gain_sim", "meas ac bw_sim when response=gain_sim/sqrt(2) fall=1", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def figures(design: dict, values: dict, temp: float) -> dict[str, float]:
-    """Hand gain and pole at the simulated operating point."""
-    for key in ("ic_gm", "beta_gm", "beta_switch", "beta_cascode", "cout"):
+# FIGURES
+def usable(values: dict, keys) -> None:
+    for key in keys:
         if key not in values or not math.isfinite(values[key]) or values[key] <= 0:
             raise Disagreement(f"operating point has no usable {key}")
+
+
+def alphas(values: dict) -> dict[str, float]:
+    return {name: values[f"beta_{name}"] / (values[f"beta_{name}"] + 1) for name in ("gm", "switch", "cascode")}
+
+
+def figures(design: dict, values: dict, temp: float) -> dict[str, float]:
+    """Hand gain and single output pole at the simulated operating point."""
+    usable(values, ("ic_gm", "beta_gm", "beta_switch", "beta_cascode", "cout"))
     thermal = BOLTZMANN_OVER_Q * (temp + 273.15)
     ohms = resistors(design)
-    alpha = {name: values[f"beta_{name}"] / (values[f"beta_{name}"] + 1) for name in ("gm", "switch", "cascode")}
+    alpha = alphas(values)
     substitutions = {RL: ohms["rl"], RE: ohms["re"], RE_SMALL: thermal / values["ic_gm"], ALPHA_GM: alpha["gm"],
                      ALPHA_SWITCH: alpha["switch"], ALPHA_CASCODE: alpha["cascode"], CL: LOAD_F, COUT: values["cout"]}
     return {"gain": float(GAIN.subs(substitutions)), "pole_hz": float(POLE.subs(substitutions)),
             "re_small": thermal / values["ic_gm"], **ohms}
+
+
+def capacitances(design: dict, values: dict, wiring: dict[str, float] | None = None) -> dict[str, float]:
+    """Node capacitances of the half circuit. The wiring of the output that has more is taken."""
+    usable(values, ("c_unit", "c_tail", "c_gm_collector", "c_idle_emitter", "c_switch_collector", "cout"))
+    if wiring is not None:
+        for net in OUTPUTS:
+            if net not in wiring or not math.isfinite(wiring[net]) or wiring[net] < 0:
+                raise Disagreement(f"no usable wiring capacitance on {net}")
+    return {"re_array": values["c_unit"] * design["gm"]["re"]["gm1_p"]["parallel"],
+            "emitter": values["c_tail"] + values["c_unit"] * design["gm"]["re"]["gm1_p"]["parallel"],
+            "switch_emitter": values["c_gm_collector"] + values["c_idle_emitter"],
+            "cascode_emitter": values["c_switch_collector"],
+            "load_array": values["c_unit"] * design["load"]["out_n"]["parallel"],
+            "wiring": max(wiring[net] for net in OUTPUTS) if wiring is not None else 0.0}
+
+
+def corner_frequency(response) -> float:
+    """First frequency at which a response in s falls 3 dB under its value at DC."""
+    magnitude = sympy.lambdify(S, response, "numpy")
+    dc = abs(complex(magnitude(0)))
+    frequency = np.logspace(math.log10(SEARCH_HZ[0]), math.log10(SEARCH_HZ[1]), 2001)
+    level = np.abs(magnitude(2j * np.pi * frequency))
+    if not (math.isfinite(dc) and dc > 0 and np.all(np.isfinite(level))):
+        raise Disagreement("the hand response is not finite")
+    below = np.flatnonzero(level < dc / math.sqrt(2))
+    if below.size == 0 or below[0] == 0:
+        raise Disagreement(f"the hand response does not fall 3 dB between {SEARCH_HZ[0]:.0e} and {SEARCH_HZ[1]:.0e} Hz")
+
+    # bisection in log frequency between the last point above and the first below
+    low, high = math.log(frequency[below[0] - 1]), math.log(frequency[below[0]])
+    for _ in range(60):
+        middle = (low + high) / 2
+        if abs(complex(magnitude(2j * math.pi * math.exp(middle)))) < dc / math.sqrt(2):
+            high = middle
+        else:
+            low = middle
+    return math.exp((low + high) / 2)
+
+
+def bandwidth(design: dict, values: dict, wiring: dict[str, float] | None = None) -> dict[str, float]:
+    """-3 dB frequency of the half circuit's response at the simulated operating point."""
+    usable(values, ("beta_gm", "beta_switch", "beta_cascode", "gm_gm", "gm_switch", "gm_cascode", "cpi_gm",
+                    "cpi_switch", "cpi_cascode", "rex_gm", "rex_switch", "rex_cascode"))
+    ohms = resistors(design)
+    alpha = alphas(values)
+    farads = capacitances(design, values, wiring)
+    substitutions = {RL: ohms["rl"], RE: ohms["re"], ALPHA_GM: alpha["gm"], ALPHA_SWITCH: alpha["switch"],
+                     ALPHA_CASCODE: alpha["cascode"], GM_GM: values["gm_gm"], GM_SWITCH: values["gm_switch"],
+                     GM_CASCODE: values["gm_cascode"], CPI_GM: values["cpi_gm"], CPI_SWITCH: values["cpi_switch"],
+                     CPI_CASCODE: values["cpi_cascode"], REX_GM: values["rex_gm"], REX_SWITCH: values["rex_switch"],
+                     REX_CASCODE: values["rex_cascode"], CE: farads["emitter"], CG: farads["switch_emitter"],
+                     CX: farads["cascode_emitter"], CL: LOAD_F, COUT: values["cout"], CLOAD: farads["load_array"],
+                     CWIRE: farads["wiring"]}
+    response = RESPONSE.subs(substitutions)
+    output = LOAD_F + values["cout"] + farads["load_array"] + farads["wiring"]
+    return {"bandwidth_hz": corner_frequency(response), "dc_gain": abs(complex(response.subs(S, 0))),
+            "zero_hz": 1 / (2 * math.pi * ohms["re"] * farads["emitter"]),
+            "output_pole_hz": 1 / (2 * math.pi * ohms["rl"] * output), "output": output, **farads}
 
 
 def compare(name: str, hand: float, simulated: float, tolerance: float) -> float:
@@ -82,6 +227,34 @@ def compare(name: str, hand: float, simulated: float, tolerance: float) -> float
         raise Disagreement(f"{name}: simulated {simulated:.4g} against hand {hand:.4g}, "
                            f"{100 * error:+.1f} % (allowed {100 * tolerance:.0f} %)")
     return error
+
+
+def femto(value: float) -> str:
+    return f"{value * 1e15:.2f}"
+
+
+def describe(hand: dict, estimate: dict, values: dict) -> str:
+    return "\n".join([
+        f"RL = {hand['rl']:.2f} ohm, RE = {hand['re']:.2f} ohm, re = {hand['re_small']:.2f} ohm, "
+        f"single pole {hand['pole_hz'] / 1e9:.1f} GHz",
+        f"Ce = {femto(estimate['emitter'])} fF (tails {femto(values['c_tail'])}, RE {femto(estimate['re_array'])}), "
+        f"zero {estimate['zero_hz'] / 1e9:.1f} GHz, Cpi {femto(values['cpi_gm'])} fF",
+        f"Cg = {femto(estimate['switch_emitter'])} fF, Cx = {femto(estimate['cascode_emitter'])} fF",
+        f"output {femto(estimate['output'])} fF (CL {femto(LOAD_F)}, cascode {femto(values['cout'])}, "
+        f"RL array {femto(estimate['load_array'])}, wiring {femto(estimate['wiring'])}), "
+        f"pole {estimate['output_pole_hz'] / 1e9:.1f} GHz",
+        f"response at DC {estimate['dc_gain']:.4f}"])
+
+
+def report(name: str, hand: float, simulated: float, tolerance: float) -> int:
+    print(f"{name}: hand {hand:.4g}, simulated {simulated:.4g}")
+    try:
+        error = compare(name, hand, simulated, tolerance)
+    except Disagreement as error:
+        print(f"gaunt.hand: {error}", file=sys.stderr)
+        return 1
+    print(f"{name}: {100 * error:+.1f} %, within {100 * tolerance:.0f} %")
+    return 0
 
 
 def main(argv=None) -> int:
@@ -97,18 +270,12 @@ def main(argv=None) -> int:
         corner = sim.corners()[args.corner]
         values = sim.run(deck(design, args.netlist, corner), args.run / args.corner)
         hand = figures(design, values, corner["temp"])
-        print(f"RL = {hand['rl']:.2f} ohm, RE = {hand['re']:.2f} ohm, re = {hand['re_small']:.2f} ohm, "
-              f"Cout = {values['cout'] * 1e15:.2f} fF")
-        for name, hand_value, key, tolerance in (("gain", hand["gain"], "gain_sim", GAIN_TOLERANCE),
-                                                 ("bandwidth", hand["pole_hz"], "bw_sim", POLE_TOLERANCE)):
-            simulated = values.get(key, float("nan"))
-            print(f"{name}: hand {hand_value:.4g}, simulated {simulated:.4g}")
-            try:
-                error = compare(name, hand_value, simulated, tolerance)
-                print(f"{name}: {100 * error:+.1f} %, within {100 * tolerance:.0f} %")
-            except Disagreement as error:
-                print(f"gaunt.hand: {error}", file=sys.stderr)
-                status = 1
+        estimate = bandwidth(design, values)
+        print(describe(hand, estimate, values))
+        checks = [("gain", hand["gain"], values.get("gain_sim", math.nan), GAIN_TOLERANCE),
+                  ("bandwidth", estimate["bandwidth_hz"], values.get("bw_sim", math.nan), POLE_TOLERANCE)]
+        for check in checks:
+            status |= report(*check)
     except (sim.SimulationError, amux_core.ParameterError, Disagreement, KeyError) as error:
         print(f"gaunt.hand: {error}", file=sys.stderr)
         return 1

@@ -2,12 +2,17 @@ import math
 from pathlib import Path
 
 import pytest
+import sympy
 
 from gaunt import hand
 from gaunt.blocks import amux_core
 
 DESIGN = "designs/amux_core/design.yaml"
 OPERATING_POINT = {"ic_gm": 5e-3, "beta_gm": 500.0, "beta_switch": 500.0, "beta_cascode": 500.0, "cout": 5e-15}
+BANDWIDTH_POINT = {**OPERATING_POINT, "cout": 10e-15, "gm_gm": 0.13, "gm_switch": 0.13, "gm_cascode": 0.13,
+                   "cpi_gm": 40e-15, "cpi_switch": 40e-15, "cpi_cascode": 40e-15, "rex_gm": 7.0, "rex_switch": 7.0,
+                   "rex_cascode": 7.0, "c_tail": 24e-15, "c_gm_collector": 11e-15, "c_idle_emitter": 10e-15,
+                   "c_switch_collector": 20e-15, "c_unit": 0.72e-15}
 
 
 def test_hand_gain_by_hand():
@@ -60,6 +65,70 @@ def test_operating_point_without_a_value_fails(missing):
         hand.figures(amux_core.load(DESIGN), values, 27.0)
 
 
+@pytest.mark.parametrize("factor", [1.299, 0.701])
+def test_pole_inside_tolerance_passes(factor):
+    assert abs(hand.compare("bandwidth", 100e9, 100e9 * factor, hand.POLE_TOLERANCE)) <= hand.POLE_TOLERANCE
+
+
+# BANDWIDTH
+def test_transconductance_without_emitter_resistance_is_the_degenerated_form():
+    re_small = hand.ALPHA_GM / hand.GM_GM
+    parallel = hand.RE * re_small / (hand.RE + re_small)
+    expected = (hand.ALPHA_GM / (hand.RE + re_small) * (1 + hand.S * hand.RE * hand.CE)
+                / (1 + hand.S * parallel * (hand.CE + hand.CPI_GM)))
+
+    assert sympy.simplify(hand.TRANSCONDUCTANCE.subs(hand.REX_GM, 0) - expected) == 0
+
+
+def test_corner_frequency_of_one_and_two_poles():
+    one = 1 / (1 + hand.S / (2 * sympy.pi * 1e11))
+
+    assert hand.corner_frequency(one) == pytest.approx(1e11, rel=1e-9)
+    assert hand.corner_frequency(one ** 2) == pytest.approx(1e11 * math.sqrt(math.sqrt(2) - 1), rel=1e-9)
+
+
+@pytest.mark.parametrize("response", [sympy.Integer(1), 1 / (1 + hand.S / (2 * sympy.pi * 1e6)),
+                                      1 + hand.S / (2 * sympy.pi * 1e9)])
+def test_response_without_a_corner_in_range_fails(response):
+    with pytest.raises(hand.Disagreement):
+        hand.corner_frequency(response)
+
+
+def test_bandwidth_with_only_the_output_pole():
+    design = amux_core.load(DESIGN)
+    tiny = {key: 1e-24 for key in ("cpi_gm", "cpi_switch", "cpi_cascode", "c_tail", "c_gm_collector",
+                                   "c_idle_emitter", "c_switch_collector", "c_unit")}
+    estimate = hand.bandwidth(design, {**BANDWIDTH_POINT, **tiny})
+    rl = hand.resistors(design)["rl"]
+
+    assert estimate["bandwidth_hz"] == pytest.approx(1 / (2 * math.pi * rl * 40e-15), rel=1e-3)
+
+
+def test_emitter_capacitance_raises_the_bandwidth():
+    design = amux_core.load(DESIGN)
+    without = hand.bandwidth(design, {**BANDWIDTH_POINT, "c_tail": 1e-24})
+    estimate = hand.bandwidth(design, BANDWIDTH_POINT)
+
+    assert estimate["bandwidth_hz"] > 1.3 * without["bandwidth_hz"]
+    assert estimate["emitter"] == pytest.approx(24e-15 + 3 * 0.72e-15)
+    assert estimate["output"] == pytest.approx(30e-15 + 10e-15 + 5 * 0.72e-15)
+
+
+@pytest.mark.parametrize("missing", sorted(set(BANDWIDTH_POINT) - {"ic_gm"}))
+def test_bandwidth_without_a_value_fails(missing):
+    values = {key: value for key, value in BANDWIDTH_POINT.items() if key != missing}
+
+    with pytest.raises(hand.Disagreement, match=missing):
+        hand.bandwidth(amux_core.load(DESIGN), values)
+
+
+@pytest.mark.parametrize("wiring", [{"out_p": -1e-15, "out_n": 1e-15}, {"out_p": 1e-15, "out_n": float("nan")},
+                                    {"out_p": 1e-15}])
+def test_unusable_wiring_fails(wiring):
+    with pytest.raises(hand.Disagreement):
+        hand.bandwidth(amux_core.load(DESIGN), BANDWIDTH_POINT, wiring)
+
+
 # SIMULATED OPERATING POINT
 @pytest.fixture(scope="module")
 def typical(tmp_path_factory):
@@ -78,10 +147,15 @@ def test_hand_gain_agrees_with_simulation(typical):
     assert abs(hand.compare("gain", figures["gain"], values["gain_sim"], hand.GAIN_TOLERANCE)) <= 0.15
 
 
-@pytest.mark.xfail(strict=True, raises=hand.Disagreement,
-                   reason="listed miss gaunt:hand:pole: the emitter-node capacitance puts a zero near the "
-                          "output pole, so the single-pole hand figure is about 40 % under the simulated bandwidth")
 def test_hand_pole_agrees_with_simulation(typical):
     figures, values = typical
+    estimate = hand.bandwidth(amux_core.load(DESIGN), values)
 
-    hand.compare("bandwidth", figures["pole_hz"], values["bw_sim"], hand.POLE_TOLERANCE)
+    assert abs(hand.compare("bandwidth", estimate["bandwidth_hz"], values["bw_sim"], hand.POLE_TOLERANCE)) <= 0.30
+
+
+def test_single_output_pole_alone_misses(typical):
+    figures, values = typical
+
+    with pytest.raises(hand.Disagreement):
+        hand.compare("bandwidth", figures["pole_hz"], values["bw_sim"], hand.POLE_TOLERANCE)
