@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -10,6 +11,7 @@ import sympy
 
 from gaunt import devices, sim
 from gaunt.blocks import amux_core
+from gaunt.measure import clocked
 
 RL, RE, RE_SMALL, ALPHA_GM, ALPHA_SWITCH, ALPHA_CASCODE = sympy.symbols("R_L R_E r_e alpha_g alpha_s alpha_c",
                                                                         positive=True)
@@ -53,6 +55,10 @@ OUTPUTS = ("out_p", "out_n")
 
 
 class Disagreement(RuntimeError):
+    pass
+
+
+class NetlistError(ValueError):
     pass
 
 
@@ -113,10 +119,11 @@ def operating_point_lines(design: dict) -> list[str]:
     return [line for name, expression in values.items() for line in (f"let {name} = {expression}", f"print {name}")]
 
 
-def deck(design: dict, netlist: Path, corner: dict) -> str:
+def deck(design: dict, netlist: Path, corner: dict, probes: bool = True) -> str:
     """Operating point with input 1 selected, then AC from in1 to the outputs with 30 fF loads.
 
-    A unit rppd of its own, driven at its first terminal, gives the capacitance of one end of the unit.
+    A unit rppd of its own, driven at its first terminal, gives the capacitance of one end of the
+    unit. Without probes the deck names no device of the cell, so it runs on an extracted netlist.
     """
     levels = design["interface"]
     clock = levels["clock"]["swing_vpp"] / 4
@@ -129,7 +136,7 @@ def deck(design: dict, netlist: Path, corner: dict) -> str:
              f"Vckn clk_n 0 {levels['clock_cm_v'] - clock}", f"Cp out_p 0 {LOAD_F}", f"Cn out_n 0 {LOAD_F}",
              "Vunit unit 0 dc 0 ac 1",
              f"Xunit unit 0 0 rppd w={devices.microns(unit['w'])} l={devices.microns(unit['l'])}",
-             ".control", "op", *operating_point_lines(design),
+             ".control", "op", *(operating_point_lines(design) if probes else []),
              "ac dec 100 1e9 1e12", "let c_unit = -imag(vunit#branch[0]) / (2 * pi * real(frequency[0]))",
              "print c_unit", "let response = abs(v(out_p) - v(out_n))", "let gain_sim = response[0]",
              "print gain_sim", "meas ac bw_sim when response=gain_sim/sqrt(2) fall=1", ".endc", ".end", ""]
@@ -229,6 +236,63 @@ def compare(name: str, hand: float, simulated: float, tolerance: float) -> float
     return error
 
 
+# WIRING CAPACITANCE
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
+          "a": 1e-18}
+VALUE = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?f?", re.IGNORECASE)
+
+
+def farads(text: str) -> float:
+    """A capacitor value as ngspice reads it ('0.52f', '0.52fF', '5.2e-16'); a unit other than F is refused."""
+    match = VALUE.fullmatch(text)
+    if not match:
+        raise NetlistError(f"capacitor value {text!r} is not a number")
+    value = float(match.group(1)) * SCALES.get((match.group(2) or "").lower(), 1.0)
+    if not math.isfinite(value) or value < 0:
+        raise NetlistError(f"capacitor value {text!r} is not a capacitance")
+    return value
+
+
+def wiring_capacitance(netlist: Path, cell: str = "amux_core", order: list[str] | None = None) -> dict[str, float]:
+    """Capacitance of the capacitors on out_p and on out_n in a flat netlist of the cell.
+
+    A capacitor from out_p to out_n counts twice on each side, because the outputs move in opposite
+    directions. Device capacitances are in the models and are not read here.
+    """
+    try:
+        definitions = clocked.subcircuits(clocked.read_lines(netlist))
+    except clocked.MeasureError as error:
+        raise NetlistError(str(error)) from None
+    if cell not in definitions:
+        raise NetlistError(f"{netlist}: no .subckt {cell}")
+    ports, lines = definitions[cell]
+    if order is not None and ports != [port.lower() for port in order]:
+        raise NetlistError(f"{netlist}: the ports of {cell} are {' '.join(ports)}, not {' '.join(order)}")
+    missing = [net for net in OUTPUTS if net not in ports]
+    if missing:
+        raise NetlistError(f"{netlist}: .subckt {cell} has no port {', '.join(missing)}")
+
+    total = dict.fromkeys(OUTPUTS, 0.0)
+    for line in lines:
+        words = line.split()
+        if words[0].startswith("x"):
+            try:
+                called = clocked.instance(line)[2]
+            except clocked.MeasureError as error:
+                raise NetlistError(f"{netlist}: {error}") from None
+            if called in definitions:
+                raise NetlistError(f"{netlist}: {words[0]} calls .subckt {called}; only a flat {cell} is read")
+        if not words[0].startswith("c"):
+            continue
+        if len(words) != 4:
+            raise NetlistError(f"{netlist}: capacitor line is not 'C name node node value': {line}")
+        value = farads(words[3])
+        for net, other in ((words[1], words[2]), (words[2], words[1])):
+            if net in total and other != net:
+                total[net] += 2 * value if other in total else value
+    return total
+
+
 def femto(value: float) -> str:
     return f"{value * 1e15:.2f}"
 
@@ -260,23 +324,36 @@ def report(name: str, hand: float, simulated: float, tolerance: float) -> int:
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python -m gaunt.hand")
     parser.add_argument("design", type=Path)
-    parser.add_argument("netlist", type=Path)
+    parser.add_argument("netlist", type=Path, help="schematic of the core, whose devices are probed")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--run", type=Path, default=Path("build/hand"))
+    parser.add_argument("--extracted", type=Path,
+                        help="extracted netlist of the core: its wiring capacitance on out_p and out_n is added to "
+                             "the hand bandwidth, which is then compared with an AC run of this netlist")
     args = parser.parse_args(argv)
     status = 0
     try:
         design = amux_core.load(args.design)
         corner = sim.corners()[args.corner]
+        wiring = wiring_capacitance(args.extracted, order=design["ports"]) if args.extracted else None
         values = sim.run(deck(design, args.netlist, corner), args.run / args.corner)
         hand = figures(design, values, corner["temp"])
         estimate = bandwidth(design, values)
         print(describe(hand, estimate, values))
         checks = [("gain", hand["gain"], values.get("gain_sim", math.nan), GAIN_TOLERANCE),
                   ("bandwidth", estimate["bandwidth_hz"], values.get("bw_sim", math.nan), POLE_TOLERANCE)]
+        if args.extracted:
+            extracted = sim.run(deck(design, args.extracted, corner, probes=False),
+                                args.run / f"{args.corner}_extracted")
+            with_wiring = bandwidth(design, values, wiring)
+            print(f"wiring out_p {femto(wiring['out_p'])} fF, out_n {femto(wiring['out_n'])} fF, "
+                  f"output {femto(with_wiring['output'])} fF, pole {with_wiring['output_pole_hz'] / 1e9:.1f} GHz")
+            checks += [("extracted gain", hand["gain"], extracted.get("gain_sim", math.nan), GAIN_TOLERANCE),
+                       ("extracted bandwidth", with_wiring["bandwidth_hz"], extracted.get("bw_sim", math.nan),
+                        POLE_TOLERANCE)]
         for check in checks:
             status |= report(*check)
-    except (sim.SimulationError, amux_core.ParameterError, Disagreement, KeyError) as error:
+    except (sim.SimulationError, amux_core.ParameterError, Disagreement, NetlistError, KeyError) as error:
         print(f"gaunt.hand: {error}", file=sys.stderr)
         return 1
     return status

@@ -1,4 +1,5 @@
 import math
+import re
 from pathlib import Path
 
 import pytest
@@ -129,6 +130,68 @@ def test_unusable_wiring_fails(wiring):
         hand.bandwidth(amux_core.load(DESIGN), BANDWIDTH_POINT, wiring)
 
 
+# WIRING CAPACITANCE
+def test_schematic_has_no_wiring_capacitance():
+    assert hand.wiring_capacitance(Path("cells/amux_core.spice")) == {"out_p": 0.0, "out_n": 0.0}
+
+
+def test_capacitors_to_several_nets_are_summed(cases):
+    wiring = hand.wiring_capacitance(cases / "hand" / "several.spice")
+
+    assert wiring["out_p"] == pytest.approx(1.5e-15 + 0.25e-15 + 0.75e-15)
+    assert wiring["out_n"] == pytest.approx(1.5e-15)
+
+
+def test_parallel_plates_against_hand_figure(cases):
+    plate = 8.8541878128e-12 * 3.9 * 200e-12 / 1e-6
+
+    wiring = hand.wiring_capacitance(cases / "hand" / "plates.spice")
+
+    assert wiring["out_p"] == pytest.approx(2 * plate, rel=1e-3)
+    assert wiring["out_n"] == pytest.approx(3 * plate, rel=1e-3)
+
+
+@pytest.mark.parametrize("larger", ["larger_p", "larger_n"])
+def test_unequal_outputs_give_the_larger(cases, larger):
+    design = amux_core.load(DESIGN)
+    wiring = hand.wiring_capacitance(cases / "hand" / f"{larger}.spice")
+    estimate = hand.bandwidth(design, BANDWIDTH_POINT, wiring)
+
+    assert sorted(wiring.values()) == pytest.approx([1e-15, 4e-15])
+    assert estimate["wiring"] == pytest.approx(4e-15)
+    assert estimate["bandwidth_hz"] == pytest.approx(
+        hand.bandwidth(design, BANDWIDTH_POINT, {"out_p": 4e-15, "out_n": 4e-15})["bandwidth_hz"], rel=1e-12)
+    assert estimate["bandwidth_hz"] < hand.bandwidth(design, BANDWIDTH_POINT)["bandwidth_hz"]
+
+
+@pytest.mark.parametrize("name, message", [("missing_node", "no port out_n"), ("garbled", "1.2.3f"),
+                                           ("no_cell", "no .subckt amux_core"), ("hierarchy", "only a flat"),
+                                           ("parameter", "not 'C name node node value'"),
+                                           ("absent", "no such netlist")])
+def test_unreadable_netlist_fails(cases, name, message):
+    with pytest.raises(hand.NetlistError, match=re.escape(message)):
+        hand.wiring_capacitance(cases / "hand" / f"{name}.spice")
+
+
+def test_ports_in_another_order_fail(cases):
+    path = cases / "hand" / "port_order.spice"
+
+    assert hand.wiring_capacitance(path) == pytest.approx({"out_p": 1e-15, "out_n": 1e-15})
+    with pytest.raises(hand.NetlistError, match="ports of amux_core"):
+        hand.wiring_capacitance(path, order=amux_core.load(DESIGN)["ports"])
+
+
+@pytest.mark.parametrize("text", ["0.52f", "0.52fF", "0.52F", "5.2e-16", "520a", "0.00052p", ".52f"])
+def test_capacitor_values(text):
+    assert hand.farads(text) == pytest.approx(5.2e-16)
+
+
+@pytest.mark.parametrize("text", ["1.2.3f", "abc", "1x", "0.52pf2", "-1f", "{cw}", "1e", ""])
+def test_garbled_capacitor_values_fail(text):
+    with pytest.raises(hand.NetlistError):
+        hand.farads(text)
+
+
 # SIMULATED OPERATING POINT
 @pytest.fixture(scope="module")
 def typical(tmp_path_factory):
@@ -159,3 +222,21 @@ def test_single_output_pole_alone_misses(typical):
 
     with pytest.raises(hand.Disagreement):
         hand.compare("bandwidth", figures["pole_hz"], values["bw_sim"], hand.POLE_TOLERANCE)
+
+
+def test_command_line_with_the_schematic_as_extracted_netlist(tmp_path, capsys):
+    code = hand.main([DESIGN, "cells/amux_core.spice", "--run", str(tmp_path), "--extracted", "cells/amux_core.spice"])
+    printed = capsys.readouterr()
+
+    assert code == 0, printed.err
+    assert "wiring out_p 0.00 fF, out_n 0.00 fF" in printed.out
+    assert "extracted bandwidth" in printed.out and "within 30 %" in printed.out
+
+
+def test_command_line_with_a_garbled_extracted_netlist_fails(tmp_path, cases, capsys):
+    code = hand.main([DESIGN, "cells/amux_core.spice", "--run", str(tmp_path),
+                      "--extracted", str(cases / "hand" / "garbled.spice")])
+
+    assert code == 1
+    assert "1.2.3f" in capsys.readouterr().err
+    assert not any(tmp_path.iterdir())
