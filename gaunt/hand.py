@@ -204,6 +204,13 @@ def corner_frequency(response) -> float:
     return math.exp((low + high) / 2)
 
 
+def roots_hz(polynomial) -> list[float]:
+    """Magnitudes of the roots of a polynomial in s, in Hz, lowest first."""
+    # scaled to GHz, because numpy's root finder does not converge on coefficients of 1e-12 and less
+    scaled = sympy.Poly(sympy.expand(polynomial.subs(S, 2 * sympy.pi * 1e9 * S)), S)
+    return sorted(float(abs(root)) * 1e9 for root in np.roots([float(value) for value in scaled.all_coeffs()]))
+
+
 def bandwidth(design: dict, values: dict, wiring: dict[str, float] | None = None) -> dict[str, float]:
     """-3 dB frequency of the half circuit's response at the simulated operating point."""
     usable(values, ("beta_gm", "beta_switch", "beta_cascode", "gm_gm", "gm_switch", "gm_cascode", "cpi_gm",
@@ -219,8 +226,10 @@ def bandwidth(design: dict, values: dict, wiring: dict[str, float] | None = None
                      CX: farads["cascode_emitter"], CL: LOAD_F, COUT: values["cout"], CLOAD: farads["load_array"],
                      CWIRE: farads["wiring"]}
     response = RESPONSE.subs(substitutions)
+    numerator, denominator = sympy.fraction(sympy.together(response))
     output = LOAD_F + values["cout"] + farads["load_array"] + farads["wiring"]
     return {"bandwidth_hz": corner_frequency(response), "dc_gain": abs(complex(response.subs(S, 0))),
+            "zeros_hz": roots_hz(numerator), "poles_hz": roots_hz(denominator),
             "zero_hz": 1 / (2 * math.pi * ohms["re"] * farads["emitter"]),
             "output_pole_hz": 1 / (2 * math.pi * ohms["rl"] * output), "output": output, **farads}
 
@@ -297,6 +306,10 @@ def femto(value: float) -> str:
     return f"{value * 1e15:.2f}"
 
 
+def gigahertz(frequencies: list[float]) -> str:
+    return " ".join(f"{frequency / 1e9:.1f}" for frequency in frequencies)
+
+
 def describe(hand: dict, estimate: dict, values: dict) -> str:
     return "\n".join([
         f"RL = {hand['rl']:.2f} ohm, RE = {hand['re']:.2f} ohm, re = {hand['re_small']:.2f} ohm, "
@@ -307,7 +320,8 @@ def describe(hand: dict, estimate: dict, values: dict) -> str:
         f"output {femto(estimate['output'])} fF (CL {femto(LOAD_F)}, cascode {femto(values['cout'])}, "
         f"RL array {femto(estimate['load_array'])}, wiring {femto(estimate['wiring'])}), "
         f"pole {estimate['output_pole_hz'] / 1e9:.1f} GHz",
-        f"response at DC {estimate['dc_gain']:.4f}"])
+        f"response at DC {estimate['dc_gain']:.4f}, zeros {gigahertz(estimate['zeros_hz'])} GHz, "
+        f"poles {gigahertz(estimate['poles_hz'])} GHz"])
 
 
 def report(name: str, hand: float, simulated: float, tolerance: float) -> int:

@@ -12,7 +12,7 @@ DESIGN = "designs/amux_core/design.yaml"
 OPERATING_POINT = {"ic_gm": 5e-3, "beta_gm": 500.0, "beta_switch": 500.0, "beta_cascode": 500.0, "cout": 5e-15}
 BANDWIDTH_POINT = {**OPERATING_POINT, "cout": 10e-15, "gm_gm": 0.13, "gm_switch": 0.13, "gm_cascode": 0.13,
                    "cpi_gm": 40e-15, "cpi_switch": 40e-15, "cpi_cascode": 40e-15, "rex_gm": 7.0, "rex_switch": 7.0,
-                   "rex_cascode": 7.0, "c_tail": 24e-15, "c_gm_collector": 11e-15, "c_idle_emitter": 10e-15,
+                   "rex_cascode": 7.0, "c_tail": 23.7e-15, "c_gm_collector": 11e-15, "c_idle_emitter": 10e-15,
                    "c_switch_collector": 20e-15, "c_unit": 0.72e-15}
 
 
@@ -103,6 +103,8 @@ def test_bandwidth_with_only_the_output_pole():
     rl = hand.resistors(design)["rl"]
 
     assert estimate["bandwidth_hz"] == pytest.approx(1 / (2 * math.pi * rl * 40e-15), rel=1e-3)
+    assert estimate["poles_hz"][0] == pytest.approx(1 / (2 * math.pi * rl * 40e-15), rel=1e-3)
+    assert estimate["poles_hz"][1] > 1e3 * estimate["poles_hz"][0]
 
 
 def test_emitter_capacitance_raises_the_bandwidth():
@@ -111,7 +113,8 @@ def test_emitter_capacitance_raises_the_bandwidth():
     estimate = hand.bandwidth(design, BANDWIDTH_POINT)
 
     assert estimate["bandwidth_hz"] > 1.3 * without["bandwidth_hz"]
-    assert estimate["emitter"] == pytest.approx(24e-15 + 3 * 0.72e-15)
+    assert estimate["zeros_hz"] == pytest.approx([estimate["zero_hz"]])
+    assert estimate["emitter"] == pytest.approx(23.7e-15 + 3 * 0.72e-15)
     assert estimate["output"] == pytest.approx(30e-15 + 10e-15 + 5 * 0.72e-15)
 
 
