@@ -24,12 +24,12 @@ PICTURES := $(PRIMITIVES:%=doc/img/%.png) doc/img/amux_core.png
 CORE := designs/amux_core/design.yaml
 CORE_BENCHES := $(patsubst gaunt/templates/bench_%.sp.j2,benches/%.sp,$(wildcard gaunt/templates/bench_*.sp.j2))
 CONFIGS := primitives amux_core
-CHECKED := $(shell grep -l '^checks:' designs/primitives/*.yaml)
+CHECKED := $(shell grep -l '^checks:' designs/primitives/*.yaml $(CORE))
 
 BENCH ?= ac
 CORNER ?= tt
 
-.PHONY: all views netlists layouts signoff test pytest check-layout pending sim levels results pictures clean
+.PHONY: all views netlists layouts signoff test pytest check-layout pending sim levels results pictures hand clean
 
 all: views signoff
 
@@ -82,6 +82,11 @@ pictures: $(PICTURES)
 doc/img/%.png: build/gds/%.gds gaunt/picture.py | $(VENV)/installed
 	$(PYTHON) -m gaunt.picture $< $@
 
+# The hand bandwidth against the extracted core, with its output wiring
+hand: views
+	signoff extract signoff/amux_core.toml amux_core
+	$(PYTHON) -m gaunt.hand $(CORE) cells/amux_core.spice --extracted build/extracted/amux_core.spice
+
 sim: views
 	$(PYTHON) -m gaunt.run $(BENCH) --corner $(CORNER)
 
@@ -107,6 +112,7 @@ test:
 	start=$$SECONDS; $(MAKE) --no-print-directory views || status=1; echo "=== views: $$((SECONDS - start)) s"; \
 	start=$$SECONDS; $(MAKE) --no-print-directory pytest || status=1; echo "=== pytest: $$((SECONDS - start)) s"; \
 	start=$$SECONDS; $(MAKE) --no-print-directory check-layout || status=1; echo "=== check-layout: $$((SECONDS - start)) s"; \
+	start=$$SECONDS; $(MAKE) --no-print-directory hand || status=1; echo "=== hand: $$((SECONDS - start)) s"; \
 	for config in $(CONFIGS); do \
 	  start=$$SECONDS; signoff run signoff/$$config.toml || status=1; \
 	  echo "=== signoff $$config: $$((SECONDS - start)) s"; \

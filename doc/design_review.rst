@@ -7,12 +7,12 @@ DR13 to DR15, and a random draw of faults into the core's schematic found three 
 This note gives, for every finding, the case that failed, its severity, the fix and the test or
 signoff run that holds it.
 
-Steps 1 to 3 of the order of work are built, with the primitives at the core's own sizes and
-currents from step 4: the library's primitives, each signed off in ``signoff/primitives.toml`` and
-checked by ``make check-layout``, and the core's schematic with every testbench, judged on the
-schematic at three corners in ``signoff/amux_core.toml``. The core has no
-layout yet, so that run ends in SIGNOFF OPEN. Coverage that belongs to a later step names that step
-and its key in ``signoff/pending``.
+Steps 1 to 4 of the order of work are built: the library's primitives at the core's own sizes and
+currents, each signed off in ``signoff/primitives.toml`` and checked by ``make check-layout``, and
+the core laid out whole from them, DRC- and LVS-clean, with every binding row met on Magic's
+extracted netlist at three corners in ``signoff/amux_core.toml``. That run ends in SIGNOFF OPEN while
+the layout faults of step 5 are open. Coverage that belongs to a later step names that step and its
+key in ``signoff/pending``.
 
 Findings
 --------
@@ -35,18 +35,21 @@ Findings
      - ``make views`` runs klayout-pex once the project signs off on it, and deletes the old
        netlist first. ``make test`` runs ``make views``. RC becomes the signed netlist in a step of
        its own, and the faults are run again on it.
-     - Partly covered: the spec faults ``re_halved``, ``clock_polarity`` and ``gm2_polarity`` are
-       caught on the schematic in ``signoff run signoff/amux_core.toml``, because ``make views``
-       renders the patched design file into the schematic. Not covered yet: the same on the
-       klayout-pex netlist, step 6 (``gaunt:pex:klayout_pex``). No extracted netlist exists today.
+     - Partly covered: ``make views`` draws the core's layout and its schematic from the design
+       file, and signoff extracts every fault copy afresh, so the spec faults ``re_halved``,
+       ``clock_polarity`` and ``gm2_polarity`` and the own faults are caught on Magic's extracted
+       netlist in the core run named in ``doc/schematic_results.rst``. Not covered yet: the same on the klayout-pex
+       netlist, step 6 (``gaunt:pex:klayout_pex``).
    * - DR2
      - The VCE testbench probed nodes by their schematic names, which a klayout-pex netlist does
        not have. Every run was void and the row failed at every corner on a correct core.
      - high
      - ``clocked`` is a command testbench. It reads ``$SIGNOFF_NETLIST``, takes every npn13G2 with
        its own collector and emitter nodes, and fails when the count differs from the schematic's.
-     - Covered on the schematic: ``clocked`` runs at three corners in ``signoff/amux_core.toml``,
-       and ``test_netlist_one_device_short_exits_nonzero`` and
+     - Covered on Magic's extracted netlist: ``clocked`` runs at three corners in the core run named in ``doc/schematic_results.rst``. The netlist that signoff simulates
+       merges parallel devices into one of several emitters, so the count is of emitters
+       (``test_parallel_devices_merged_into_one_count_by_their_emitters``), and
+       ``test_netlist_one_device_short_exits_nonzero`` and
        ``test_committed_schematic_one_device_short_fails`` (``tests/test_measure_clocked.py``) fail
        a netlist one device short. The reader has not yet met a klayout-pex netlist (step 6,
        ``gaunt:pex:klayout_pex``).
@@ -60,7 +63,8 @@ Findings
        ``checks`` section. In ``tests/test_checks_rings.py`` a quad ring and a one-device bias ring
        pass (``test_quad_ring_and_one_device_bias_ring_pass``), a pair split over two rings fails,
        and a ring with one side left out prints ``ring open``, also on the real degenerated pair.
-       Not covered yet: the ``ring_gap`` fault on the core's layout, step 4
+       ``make check-layout`` runs it on the core's layout with the nine ring groups of its design
+       file, and they pass. Not covered yet: the ``ring_gap`` fault on the core's layout, step 5
        (``amux_core:faults:ring_gap``).
    * - DR4
      - A ``.ci/run`` of 75 minutes met the plan's budget of 120 minutes and broke the required 60.
@@ -68,9 +72,8 @@ Findings
      - high
      - The whole ``.ci/run`` must end within 60 minutes, installs included, and we aim at 40
        minutes on 2 cores. ``make views`` rebuilds only what is out of date.
-     - Partly covered: the stage times of ``.ci/run`` with the first cell are recorded in the
-       timing table of the project README (step 1). Not covered yet: the same timing with the core
-       in CI, step 4 (``gaunt:ci:timing_core``).
+     - Covered: the stage times of ``.ci/run`` on a clean clone held to two cores, with the core
+       laid out, extracted and its faults run, are in the timing table of the project README.
    * - DR5
      - With Gm2's switch collectors crossed, input 2 arrives at 180 degrees with the same
        magnitude. LVS passes and every binding row is a magnitude, so the core passes while its
@@ -103,10 +106,12 @@ Findings
      - The gain is centred at -6.0 dB at the typical corner, RL and RE are built from one rppd
        unit, 0.3 dB is kept for wiring, and the schematic shows 0.4 dB of margin at the slow and
        fast corners.
-     - Covered on the schematic: the ``ac`` testbench at three corners gives -6.05 dB at the
-       typical corner, -6.53 dB at the slow corner and -5.73 dB at the fast one (margins 0.47 dB
-       and 0.73 dB, ``doc/schematic_results.rst``). RL and RE are one rppd unit. Not covered yet:
-       the gain after extraction, step 4 (``gaunt:layout:amux_core``).
+     - Covered after extraction: the ``ac`` testbench on Magic's netlist gives -5.90 dB at the
+       typical corner, -6.38 dB at the slow corner and -5.58 dB at the fast one, against -6.05,
+       -6.53 and -5.73 dB on the schematic (the core run named in ``doc/schematic_results.rst``). RL and RE
+       are one rppd unit. Magic gives the Gm emitter wiring no resistance, so its 2.06 ohm a side
+       (about 0.16 dB) stands outside these figures until the own path-resistance check exists,
+       step 5 (``gaunt:pex:hbt_wire_resistance``).
    * - DR8
      - With a 520 mV sine clock the switches steer for only 47 to 64 degrees of each half period,
        and the sample at 80 % of the half period fell into the next transition. The error was 18 %
@@ -127,8 +132,10 @@ Findings
      - Covered on the schematic: the offset testbench over 40 mismatch samples gives 9.1 mV at
        3 sigma, the worse of the two selections. The Gm devices are four Nx = 1 instances a side
        and each tail eight, each over its own 0.3 V resistor. The load resistors set most of the
-       offset, so the rppd unit was made 3.6 um wide. The common-centroid placement comes with the
-       layout, step 4.
+       offset, so the rppd unit was made 3.6 um wide. The layout draws them in common centroid
+       (ABBA in the pair and the tail arrays). After extraction the figure reads 15.6 mV, because
+       signoff merges the four Gm instances of a side into one device
+       (``gaunt:stretch:offset``).
    * - DR10
      - 20 clock periods covered only part of a 1 GHz input period, so one Gm device stopped 5 mV
        short of its full-scale VCE. The +600 mV settle stimulus took the low-side Gm VCE about 42 mV
@@ -161,8 +168,9 @@ Findings
      - Covered at primitive level: ``degpair_uneq`` (RE of 94.6 ohm and 47.3 ohm) and
        ``quad_reversed`` (one pair's bases swapped) are signed off in ``signoff/primitives.toml``
        with their own rows, so the layouts that ``re_halved`` and ``clock_polarity`` produce build
-       clean. Both faults are caught on the core's schematic. Not covered yet: the two faults on the
-       core's layout, which does not exist yet (step 4, ``gaunt:layout:amux_core``).
+       clean. In the core, ``re_halved`` shortens one side's RE units (a side's own length in the
+       design file), because the pair has room for three parallel units a side. Both faults build
+       the core's layout and are caught on its extracted netlist in the core run named in ``doc/schematic_results.rst``.
 
 The review also noted one point without a number. The kit states its current-density limits for
 105 C, while the slow corner runs at 125 C, and the kit gives no limit there. The current-density
@@ -205,9 +213,9 @@ corners, one thread.
      - Every binding row also runs at the ends of each corner's common-mode range: both levels move
        by up to -50 mV at the fast corner and up to +80 mV at the slow corner, and the clock moves
        against the inputs by up to 50 mV either way.
-     - Covered on the schematic: the rows ``ROW_cm_CORNER`` of ``signoff/amux_core.toml`` are met at
-       three corners, with the largest VCE at 1.469 V. Not covered yet: the same rows after
-       extraction, step 4 (``gaunt:layout:amux_core``).
+     - Covered after extraction: the rows ``ROW_cm_CORNER`` of ``signoff/amux_core.toml`` are met
+       at three corners on Magic's netlist in the core run named in ``doc/schematic_results.rst``, with the
+       largest VCE at 1.467 V.
 
 Review of the core's layout plan
 --------------------------------
@@ -241,8 +249,9 @@ section 3.1, HBT parameters).
        primitive's guard refuses a current that a piece cannot carry
        (``tests/test_current_paths.py``, ``tests/test_switching_quad.py``,
        ``tests/test_cascode_pair.py``, ``tests/test_degenerated_pair.py``), and every cell is
-       signed off in ``signoff run signoff/primitives.toml``. Not covered yet: the core's layout,
-       step 4 (``gaunt:layout:amux_core``), and the current-density check on the GDS, step 5
+       signed off in ``signoff run signoff/primitives.toml``. The core's own wiring is sized for
+       the same currents, which its design file gives, and a build that a piece cannot carry is
+       refused (``tests/test_amux_core_layout.py``); the core is DRC- and LVS-clean in the core run named in ``doc/schematic_results.rst``. Not covered yet: the current-density check on the GDS, step 5
        (``gaunt:check:current_density``).
    * - DR14
      - The degenerated pair as drawn has about 11.5 ohm of wiring a side between the Gm emitters and
@@ -255,9 +264,10 @@ section 3.1, HBT parameters).
        3.9 mA. The primitives' note gives the hand sum of the path.
      - Partly covered: the emitter path of ``degpair_core`` sums to 2.06 ohm a side, piece by
        piece in ``doc/primitives.rst``. Every build of the pair runs that sum and refuses a path
-       over 3 ohm or unequal sides (``tests/test_degenerated_pair.py``). Not covered yet: the path
-       in the core's layout, step 4 (``gaunt:layout:amux_core``), and the path-resistance check from
-       the GDS that stands in for Magic, step 5 (``gaunt:check:path_resistance``).
+       over 3 ohm or unequal sides (``tests/test_degenerated_pair.py``). The core places two
+       ``degpair_core`` cells and adds no wiring to the path (core note, Layout). Not covered yet:
+       the path-resistance check from the GDS that stands in for Magic, step 5
+       (``gaunt:check:path_resistance``).
    * - DR15
      - The cascode divider resistors are 1 um wide. Rcas1 carries 1.19 mA and Rcas2 1.13 mA at the
        fast corner, while a head of three contacts carries 0.9 mA and its two Via1 cuts 0.8 mA, so
@@ -269,8 +279,8 @@ section 3.1, HBT parameters).
        which keeps 349 ohm and 4153 ohm, and the schematic's gain did not move by 0.001 dB at any
        corner. The ``bias_group`` cell's guard refuses a head current over its contacts or Via1
        cuts (``tests/test_bias_group.py``), and the cell is signed off in ``signoff run
-       signoff/primitives.toml``. Not covered yet: the current-density check on the GDS, step 5
-       (``gaunt:check:current_density``).
+       signoff/primitives.toml``. The core places that cell, and the core run named in ``doc/schematic_results.rst`` meets every row with it after extraction. Not covered yet: the current-density
+       check on the GDS, step 5 (``gaunt:check:current_density``).
 
 Random fault draw
 -----------------
@@ -300,8 +310,9 @@ each at three corners. Seven were caught.
        netlist to 3.5 mV at every corner, the level at which a path offset difference makes a spur
        at the clock frequency 40 dB under a full-scale output sine. The per-selection mismatch rows
        are two-sided, and ``polarity_live`` holds each path's DC gain to at least 0.25 V/V.
-     - Covered on the schematic: the faults ``gm2n_device_lost``, ``gm2p_device_lost`` and
-       ``gm2p_tail_misplaced`` must fail ``offset_sys_in2`` and ``gm2_tails_cut`` must fail
-       ``polarity_live`` in ``signoff run signoff/amux_core.toml``. ``tests/test_measure_offset.py``
-       holds the offset figures to their rows 0.1 mV past each limit. Not covered yet: the same
-       after extraction, step 4 (``gaunt:layout:amux_core``).
+     - Covered after extraction: the faults ``gm2n_device_lost``, ``gm2p_device_lost`` and
+       ``gm2p_tail_cut`` fail ``offset_sys_in2`` and ``gm2_tails_cut`` fails ``polarity_live`` in
+       the core run named in ``doc/schematic_results.rst``. Each changes the schematic and the layout alike,
+       and a tail unit drawn into another pair's emitter node cannot be laid out, so the tail faults
+       leave a unit's resistor out. ``tests/test_measure_offset.py`` holds the offset figures to
+       their rows 0.1 mV past each limit.

@@ -296,7 +296,9 @@ def wiring_capacitance(netlist: Path, cell: str = "amux_core", order: list[str] 
         if len(words) != 4:
             raise NetlistError(f"{netlist}: capacitor line is not 'C name node node value': {line}")
         value = farads(words[3])
-        for net, other in ((words[1], words[2]), (words[2], words[1])):
+        # An RC extraction splits a net into pieces named NET__..., each with its own capacitors.
+        first, second = (node.split("__")[0] for node in words[1:3])
+        for net, other in ((first, second), (second, first)):
             if net in total and other != net:
                 total[net] += 2 * value if other in total else value
     return total

@@ -138,7 +138,7 @@ def test_wider_collector_tracks_that_do_not_fit_are_refused(tmp_path, capsys):
 def test_wider_collector_tracks_build_with_more_room(tmp_path):
     def change(data):
         data["currents"].update(switch=12.8, gm_instance=3.2)
-        data["layout"]["rows"][3]["space"] = 30.0
+        data["layout"]["rows"][3]["space"] = 34.0
         data["layout"]["rows"][4]["space"] = 12.0
 
     assert amux_core.main(["layout", str(variant(tmp_path, change)), str(tmp_path / "core.gds")]) == 0

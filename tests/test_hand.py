@@ -145,6 +145,13 @@ def test_capacitors_to_several_nets_are_summed(cases):
     assert wiring["out_n"] == pytest.approx(1.5e-15)
 
 
+def test_pieces_of_an_rc_extraction_count_with_their_net(cases):
+    wiring = hand.wiring_capacitance(cases / "hand" / "pieces.spice")
+
+    assert wiring["out_p"] == pytest.approx(2e-15 + 3e-15 + 2 * 0.5e-15)
+    assert wiring["out_n"] == pytest.approx(4e-15 + 2 * 0.5e-15)
+
+
 def test_parallel_plates_against_hand_figure(cases):
     plate = 8.8541878128e-12 * 3.9 * 200e-12 / 1e-6
 

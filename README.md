@@ -15,7 +15,7 @@ Two commands do all the set-up on a fresh machine. Both create `.venv` when it i
 | command | what it does |
 |---|---|
 | `make` | builds every view from source and runs every signoff configuration |
-| `make test` | builds the views, runs pytest, `make check-layout` and every `signoff run`, and prints `signoff/pending` |
+| `make test` | builds the views, runs pytest, `make check-layout`, `make hand` and every `signoff run`, and prints `signoff/pending` |
 
 CI runs `.ci/run`, which installs what the project uses and calls `make test`. It needs `PDK_ROOT`
 in the environment, pointing at the folder that holds `ihp-sg13g2`. The Makefile sets
@@ -30,6 +30,7 @@ Other targets:
 | `make levels` | the core's level plan, `doc/level_plan.rst` |
 | `make results` | the result table `doc/schematic_results.rst` from the last `signoff run signoff/amux_core.toml` |
 | `make pictures` | a PNG of each cell's GDS under `doc/img/`, for the design notes |
+| `make hand` | the hand bandwidth of the core against its extracted netlist (`signoff extract`), with the output wiring |
 
 ## Tools
 
@@ -55,11 +56,12 @@ library imports psutil, so these are listed too.
 |---|---|
 | `gaunt/tech/` | SG13G2 for laygo2: layer map and rule values read from the kit, grids, via table |
 | `gaunt/devices.py` | laygo2 templates for the SG13_dev PCells, measured in klayout.db |
-| `gaunt/gds.py` | writes a laygo2 design as GDS with PCell instances |
+| `gaunt/gds.py` | writes a laygo2 design as GDS with PCell instances and gaunt designs as subcells |
 | `gaunt/primitives/` | the primitives (`doc/primitives.rst`) and the parts they share |
 | `gaunt/checks/` | the layout checks of substrate rings and paired routes, run by `make check-layout` |
 | `gaunt/build.py`, `gaunt/templates/` | layout, schematic and testbench of a cell from its parameter file |
-| `gaunt/blocks/amux_core.py`, `designs/amux_core/` | the AMUX core's design file, schematic and testbenches |
+| `gaunt/blocks/amux_core.py`, `designs/amux_core/` | the AMUX core's design file, schematic, testbenches and layout |
+| `gaunt/blocks/wiring.py` | placement of primitive cells in a block, and the straps, via arrays and pins between them |
 | `gaunt/measure/` | the testbenches' scripts (S-parameters, compression, settling, eye, VCE) |
 | `gaunt/sim.py`, `gaunt/run.py`, `gaunt/levels.py`, `gaunt/hand.py`, `gaunt/results.py` | plain ngspice runs, one testbench through spicelib, level plan, hand figures, result table |
 | `designs/primitives/` | parameter files of the signed-off primitive cells |
@@ -82,7 +84,7 @@ library imports psutil, so these are listed too.
 | `load_rppd`, `load_rsil` | load arrays with end dummies | `signoff/primitives.toml` |
 | `route_crossed` | symmetric differential route with one crossing | `signoff/primitives.toml` |
 | `ring_bias` | substrate ring around a bias device | `signoff/primitives.toml` |
-| `amux_core` | the AMUX core's schematic with internal bias, every testbench, judged on the schematic; no layout yet | `signoff/amux_core.toml` (SIGNOFF OPEN) |
+| `amux_core` | the AMUX core with internal bias, laid out whole from the primitives above (240 um by 244 um); every testbench judged on Magic's extracted netlist | `signoff/amux_core.toml` (SIGNOFF OPEN while the layout faults are pending) |
 
 ## CI timing
 
