@@ -70,11 +70,18 @@ signoff: views
 levels: cells/amux_core.spice
 	$(PYTHON) -m gaunt.levels $(CORE) cells/amux_core.spice doc/level_plan.rst
 
-# Run after signoff: the table names the commit that the run was made on.
+# Run after signoff: the table names the commit that the run was made on. The schematic's figures come
+# from signoff sim of every bench of the core on its schematic, because a signoff run that meets every
+# row on the extracted netlist keeps none of the schematic's.
+CORE_BENCH_NAMES := $(shell awk '/^\[\[bench\]\]/ {getline; sub(/^name = "/, ""); sub(/"$$/, ""); print}' \
+  signoff/amux_core.toml)
 results:
-	$(PYTHON) -m gaunt.results signoff/amux_core.limits.toml build/signoff/amux_core/spec/values.csv \
-	  doc/schematic_results.rst --config signoff/amux_core.toml \
-	  --run "signoff run signoff/amux_core.toml, commit $$(git rev-parse --short HEAD)"
+	signoff sim signoff/amux_core.toml $(CORE_BENCH_NAMES) --schematic --out build/schematic
+	$(PYTHON) -m gaunt.results signoff/amux_core.limits.toml doc/results.rst --config signoff/amux_core.toml \
+	  --values build/signoff/amux_core/spec/values.csv \
+	  --run "signoff run signoff/amux_core.toml, commit $$(git rev-parse --short HEAD)" \
+	  --values build/schematic/spec/values.csv \
+	  --run "signoff sim signoff/amux_core.toml $(CORE_BENCH_NAMES) --schematic, commit $$(git rev-parse --short HEAD)"
 
 # Pictures of the layouts for the design notes, committed
 pictures: $(PICTURES)

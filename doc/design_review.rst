@@ -38,7 +38,7 @@ Findings
      - Partly covered: ``make views`` draws the core's layout and its schematic from the design
        file, and signoff extracts every fault copy afresh, so the spec faults ``re_halved``,
        ``clock_polarity`` and ``gm2_polarity`` and the own faults are caught on Magic's extracted
-       netlist in the core run named in ``doc/schematic_results.rst``. Not covered yet: the same on the klayout-pex
+       netlist in the core run named in ``doc/results.rst``. Not covered yet: the same on the klayout-pex
        netlist, step 6 (``gaunt:pex:klayout_pex``).
    * - DR2
      - The VCE testbench probed nodes by their schematic names, which a klayout-pex netlist does
@@ -46,7 +46,7 @@ Findings
      - high
      - ``clocked`` is a command testbench. It reads ``$SIGNOFF_NETLIST``, takes every npn13G2 with
        its own collector and emitter nodes, and fails when the count differs from the schematic's.
-     - Covered on Magic's extracted netlist: ``clocked`` runs at three corners in the core run named in ``doc/schematic_results.rst``. The netlist that signoff simulates
+     - Covered on Magic's extracted netlist: ``clocked`` runs at three corners in the core run named in ``doc/results.rst``. The netlist that signoff simulates
        merges parallel devices into one of several emitters, so the count is of emitters
        (``test_parallel_devices_merged_into_one_count_by_their_emitters``), and
        ``test_netlist_one_device_short_exits_nonzero`` and
@@ -108,7 +108,7 @@ Findings
        fast corners.
      - Covered after extraction: the ``ac`` testbench on Magic's netlist gives -5.90 dB at the
        typical corner, -6.38 dB at the slow corner and -5.58 dB at the fast one, against -6.05,
-       -6.53 and -5.73 dB on the schematic (the core run named in ``doc/schematic_results.rst``). RL and RE
+       -6.53 and -5.73 dB on the schematic (the core run named in ``doc/results.rst``). RL and RE
        are one rppd unit. Magic gives the Gm emitter wiring no resistance, so its 2.06 ohm a side
        (about 0.16 dB) stands outside these figures until the own path-resistance check exists,
        step 5 (``gaunt:pex:hbt_wire_resistance``).
@@ -170,7 +170,7 @@ Findings
        with their own rows, so the layouts that ``re_halved`` and ``clock_polarity`` produce build
        clean. In the core, ``re_halved`` shortens one side's RE units (a side's own length in the
        design file), because the pair has room for three parallel units a side. Both faults build
-       the core's layout and are caught on its extracted netlist in the core run named in ``doc/schematic_results.rst``.
+       the core's layout and are caught on its extracted netlist in the core run named in ``doc/results.rst``.
 
 The review also noted one point without a number. The kit states its current-density limits for
 105 C, while the slow corner runs at 125 C, and the kit gives no limit there. The current-density
@@ -214,7 +214,7 @@ corners, one thread.
        by up to -50 mV at the fast corner and up to +80 mV at the slow corner, and the clock moves
        against the inputs by up to 50 mV either way.
      - Covered after extraction: the rows ``ROW_cm_CORNER`` of ``signoff/amux_core.toml`` are met
-       at three corners on Magic's netlist in the core run named in ``doc/schematic_results.rst``, with the
+       at three corners on Magic's netlist in the core run named in ``doc/results.rst``, with the
        largest VCE at 1.467 V.
 
 Review of the core's layout plan
@@ -251,7 +251,7 @@ section 3.1, HBT parameters).
        ``tests/test_cascode_pair.py``, ``tests/test_degenerated_pair.py``), and every cell is
        signed off in ``signoff run signoff/primitives.toml``. The core's own wiring is sized for
        the same currents, which its design file gives, and a build that a piece cannot carry is
-       refused (``tests/test_amux_core_layout.py``); the core is DRC- and LVS-clean in the core run named in ``doc/schematic_results.rst``. Not covered yet: the current-density check on the GDS, step 5
+       refused (``tests/test_amux_core_layout.py``); the core is DRC- and LVS-clean in the core run named in ``doc/results.rst``. Not covered yet: the current-density check on the GDS, step 5
        (``gaunt:check:current_density``).
    * - DR14
      - The degenerated pair as drawn has about 11.5 ohm of wiring a side between the Gm emitters and
@@ -279,7 +279,7 @@ section 3.1, HBT parameters).
        which keeps 349 ohm and 4153 ohm, and the schematic's gain did not move by 0.001 dB at any
        corner. The ``bias_group`` cell's guard refuses a head current over its contacts or Via1
        cuts (``tests/test_bias_group.py``), and the cell is signed off in ``signoff run
-       signoff/primitives.toml``. The core places that cell, and the core run named in ``doc/schematic_results.rst`` meets every row with it after extraction. Not covered yet: the current-density
+       signoff/primitives.toml``. The core places that cell, and the core run named in ``doc/results.rst`` meets every row with it after extraction. Not covered yet: the current-density
        check on the GDS, step 5 (``gaunt:check:current_density``).
 
 Random fault draw
@@ -312,7 +312,7 @@ each at three corners. Seven were caught.
        are two-sided, and ``polarity_live`` holds each path's DC gain to at least 0.25 V/V.
      - Covered after extraction: the faults ``gm2n_device_lost``, ``gm2p_device_lost`` and
        ``gm2p_tail_cut`` fail ``offset_sys_in2`` and ``gm2_tails_cut`` fails ``polarity_live`` in
-       the core run named in ``doc/schematic_results.rst``. Each changes the schematic and the layout alike,
+       the core run named in ``doc/results.rst``. Each changes the schematic and the layout alike,
        and a tail unit drawn into another pair's emitter node cannot be laid out, so the tail faults
        leave a unit's resistor out. ``tests/test_measure_offset.py`` holds the offset figures to
        their rows 0.1 mV past each limit.

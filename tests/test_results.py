@@ -68,7 +68,7 @@ def test_broken_values_fail(cases, name, problem):
 
 def test_broken_values_stop_the_table(cases, tmp_path, capsys):
     out = tmp_path / "table.rst"
-    code = results.main([LIMITS, str(cases / "results" / "unknown_netlist.csv"), str(out), "--run", "a run"])
+    code = results.main([LIMITS, str(out), "--values", str(cases / "results" / "unknown_netlist.csv"), "--run", "a run"])
 
     assert code == 1
     assert "neither layout nor schematic" in capsys.readouterr().err
@@ -102,12 +102,12 @@ def test_worst_of_each_netlist_in_both_orders(cases, netlist, corner, least):
 # TABLE
 
 def test_table_from_schematic_values(cases):
-    text = results.table(LIMITS, cases / "results" / "values.csv", CORNERS, "a run")
+    text = results.table(LIMITS, [(cases / "results" / "values.csv", "a run")], CORNERS)
     spec = grids(text)["Rows of the specification"]
 
     assert "AMUX core results" in text
     assert "on the schematic" not in text.splitlines()[2]
-    assert "No extracted run exists yet" in " ".join(text.split())
+    assert "No run gives figures of the extracted netlist" in " ".join(text.split())
     assert spec["gain"]["tt schematic"] == "-6.04 (+0.96)"
     assert spec["gain"]["tt extracted"] == "not measured"
     assert spec["gain"]["fast schematic"] == "-5.73 (+0.73)"
@@ -117,10 +117,10 @@ def test_table_from_schematic_values(cases):
 
 
 def test_table_from_both_netlists(cases):
-    text = results.table(LIMITS, cases / "results" / "both.csv", CORNERS, "a run")
+    text = results.table(LIMITS, [(cases / "results" / "both.csv", "a run")], CORNERS)
     spec = grids(text)["Rows of the specification"]
 
-    assert "both from ``a run``" in " ".join(text.split())
+    assert " ".join(text.split()).count("from ``a run``") == 2
     assert list(spec["gain"])[3:] == ["tt extracted", "tt schematic", "slow extracted", "slow schematic",
                                       "fast extracted", "fast schematic"]
     assert spec["gain"]["tt extracted"] == "-6.31 (+0.69)"
@@ -134,16 +134,16 @@ def test_table_from_both_netlists(cases):
 
 
 def test_table_from_layout_values(cases):
-    text = results.table(LIMITS, cases / "results" / "layout_only.csv", CORNERS, "a run")
+    text = results.table(LIMITS, [(cases / "results" / "layout_only.csv", "a run")], CORNERS)
     spec = grids(text)["Rows of the specification"]
 
-    assert "kept no figures of the schematic" in " ".join(text.split())
+    assert "No run gives figures of the schematic netlist" in " ".join(text.split())
     assert spec["gain"]["tt extracted"] == "-6.31 (+0.69)"
     assert spec["gain"]["tt schematic"] == "not measured"
 
 
 def test_own_rows_leave_other_corners_blank(cases):
-    text = results.table(LIMITS, cases / "results" / "values.csv", CORNERS, "a run", "signoff/amux_core.toml")
+    text = results.table(LIMITS, [(cases / "results" / "values.csv", "a run")], CORNERS, "signoff/amux_core.toml")
     own = grids(text)["The project's own rows"]
 
     assert own["gain_cm_fast"]["fast schematic"] == "not measured"
@@ -162,7 +162,7 @@ def test_bandwidth_ratio_against_hand_values(cases):
 
 
 def test_bandwidth_ratio_in_the_table(cases):
-    text = results.table(LIMITS, cases / "results" / "both.csv", CORNERS, "a run")
+    text = results.table(LIMITS, [(cases / "results" / "both.csv", "a run")], CORNERS)
     bandwidth = grids(text)["The bandwidth row, extracted against the schematic"]
 
     assert bandwidth["tt"] == {"corner": "tt", "extracted (GHz)": "118", "schematic (GHz)": "146",
@@ -173,7 +173,7 @@ def test_bandwidth_ratio_in_the_table(cases):
 
 @pytest.mark.parametrize("name", ["values.csv", "layout_only.csv"])
 def test_bandwidth_ratio_waits_for_both_sides(cases, name):
-    text = results.table(LIMITS, cases / "results" / name, CORNERS, "a run")
+    text = results.table(LIMITS, [(cases / "results" / name, "a run")], CORNERS)
     bandwidth = grids(text)["The bandwidth row, extracted against the schematic"]
 
     assert {line["extracted / schematic"] for line in bandwidth.values()} == {"not measured"}
@@ -191,4 +191,34 @@ def test_limits_without_the_bandwidth_row_fail(cases, tmp_path):
     limits.write_text('[[spec]]\nname = "gain"\nfigure = "ac.gain_db"\nmin = -7.0\nmax = -5.0\n')
 
     with pytest.raises(results.ResultError, match="no row bandwidth"):
-        results.table(limits, cases / "results" / "both.csv", CORNERS, "a run")
+        results.table(limits, [(cases / "results" / "both.csv", "a run")], CORNERS)
+
+
+# SEVERAL RUNS
+
+def test_each_netlist_names_its_own_run(cases):
+    text = results.table(LIMITS, [(cases / "results" / "layout_only.csv", "the extracted run"),
+                                  (cases / "results" / "values.csv", "the schematic run")], CORNERS)
+    spec = grids(text)["Rows of the specification"]
+    words = " ".join(text.split())
+
+    assert "extracted netlist from ``the extracted run``" in words
+    assert "the schematic from ``the schematic run``" in words
+    assert spec["gain"]["tt extracted"] == "-6.31 (+0.69)"
+    assert spec["gain"]["tt schematic"] == "-6.04 (+0.96)"
+
+
+@pytest.mark.parametrize("second", ["values.csv", "both.csv"])
+def test_two_runs_of_one_netlist_fail(cases, second):
+    with pytest.raises(results.ResultError, match="figures come from two runs"):
+        results.table(LIMITS, [(cases / "results" / "values.csv", "one"), (cases / "results" / second, "two")], CORNERS)
+
+
+def test_a_run_for_each_values_file(cases, tmp_path, capsys):
+    out = tmp_path / "table.rst"
+    code = results.main([LIMITS, str(out), "--values", str(cases / "results" / "values.csv"),
+                         "--values", str(cases / "results" / "layout_only.csv"), "--run", "one"])
+
+    assert code == 1
+    assert "2 --values for 1 --run" in capsys.readouterr().err
+    assert not out.exists()

@@ -28,7 +28,7 @@ Other targets:
 | `make views` | netlists, testbenches and GDS, only what is out of date |
 | `make sim BENCH=ac CORNER=tt` | one testbench of the core on its schematic through spicelib, while designing; it judges nothing |
 | `make levels` | the core's level plan, `doc/level_plan.rst` |
-| `make results` | the result table `doc/schematic_results.rst` from the last `signoff run signoff/amux_core.toml` |
+| `make results` | the result table `doc/results.rst` from the last `signoff run signoff/amux_core.toml` |
 | `make pictures` | a PNG of each cell's GDS under `doc/img/`, for the design notes |
 | `make hand` | the hand bandwidth of the core against its extracted netlist (`signoff extract`), with the output wiring |
 
