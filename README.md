@@ -90,19 +90,17 @@ library imports psutil, so these are listed too.
 
 CI must end within 60 minutes on 2 cores, installs included.
 
-Stage times of `.ci/run` on a clean clone with an empty HOME. The 8-core column is this machine,
-measured on commit 4a0966b; the 2-core column is the same run held to two cores with
-`taskset -c 0,1`, measured on commit 2b06059, which differs from it only in tests.
+Stage times of `.ci/run` on a clean clone with an empty HOME, held to two cores with `taskset -c 0,1`
+on this machine, at commit 278e800. The core is laid out, extracted with Magic and judged after
+extraction at three corners and over each corner's common-mode range, with its spec faults.
 
-| stage | 8 cores (s) | 2 cores (s) |
-|---|---|---|
-| install (apt, venv, pip) | 96 | 93 |
-| `make views` | 86 | 86 |
-| pytest | 78 | 87 |
-| `make check-layout` | 16 | 15 |
-| `signoff run signoff/primitives.toml` | 19 | 30 |
-| `signoff run signoff/amux_core.toml` (schematic, common-mode rows, spec faults) | 214 | 676 |
-| whole `.ci/run` | 509 | 986 |
-
-The core has no layout yet, so its extraction and layout faults are not in these figures. The stages
-are timed again when the core's layout lands.
+| stage | 2 cores (s) |
+|---|---|
+| install (apt, venv, pip) | 55 |
+| `make views` | 68 |
+| pytest | 96 |
+| `make check-layout` | 12 |
+| `make hand` | 9 |
+| `signoff run signoff/primitives.toml` | 17 |
+| `signoff run signoff/amux_core.toml` | 912 |
+| whole `.ci/run` | 1169 |
