@@ -64,8 +64,8 @@ Findings
        pass (``test_quad_ring_and_one_device_bias_ring_pass``), a pair split over two rings fails,
        and a ring with one side left out prints ``ring open``, also on the real degenerated pair.
        ``make check-layout`` runs it on the core's layout with the nine ring groups of its design
-       file, and they pass. Not covered yet: the ``ring_gap`` fault on the core's layout, step 5
-       (``amux_core:faults:ring_gap``).
+       file, and they pass. The ``ring_gap`` fault opens one ring of the core, and ``make
+       check-layout`` prints ``ring open`` for it in the core run named in ``doc/results.rst``.
    * - DR4
      - A ``.ci/run`` of 75 minutes met the plan's budget of 120 minutes and broke the required 60.
        Installs, two venvs and six fault copies were left out of the plan's 45-minute target.
