@@ -80,7 +80,7 @@ def test_branch_counts_from_the_edge_of_the_wire_it_leaves():
     assert measured(top, "a").lengths["Metal2"] == 12400
 
 
-def test_polygon_is_cut_into_horizontal_slices():
+def test_polygon_is_cut_into_slices():
     layout, top = new()
     corner = db.Polygon([db.Point(0, 0), db.Point(10000, 0), db.Point(10000, 5000), db.Point(9400, 5000),
                          db.Point(9400, WIRE), db.Point(0, WIRE)])
@@ -89,6 +89,48 @@ def test_polygon_is_cut_into_horizontal_slices():
 
     # A 10 um slice and a 0.6 x 4.4 um one.
     assert measured(top, "a").lengths["Metal2"] == 14400
+
+
+# Outlines of bent wires, each with its length as area over width
+def outline(*points: tuple[int, int]) -> db.Polygon:
+    return db.Polygon([db.Point(x, y) for x, y in points])
+
+
+BENT = {
+    "thin L": (outline((0, 0), (10000, 0), (10000, 5000), (9400, 5000), (9400, 600), (0, 600)), 14400),
+    "wide L": (outline((0, 0), (10000, 0), (10000, 5000), (7000, 5000), (7000, 3000), (0, 3000)), 12000),
+    "thin U": (outline((0, 0), (10000, 0), (10000, 5000), (9400, 5000), (9400, 600), (600, 600), (600, 5000),
+                       (0, 5000)), 18800),
+    "wide U": (outline((0, 0), (10000, 0), (10000, 5000), (7000, 5000), (7000, 3000), (3000, 3000), (3000, 5000),
+                       (0, 5000)), 14000),
+    "T": (outline((0, 0), (10000, 0), (10000, 600), (5300, 600), (5300, 5000), (4700, 5000), (4700, 600),
+                  (0, 600)), 14400),
+    "wide Z": (outline((0, 0), (10000, 0), (10000, 8000), (20000, 8000), (20000, 11000), (7000, 11000),
+                       (7000, 3000), (0, 3000)), 28000),
+}
+TURNS = [db.Trans(rotation, mirror, 0, 0) for mirror in (False, True) for rotation in range(4)]
+
+
+@pytest.mark.parametrize("shape", BENT)
+@pytest.mark.parametrize("turn", TURNS, ids=str)
+def test_bent_polygon_reads_the_same_length_in_every_orientation(shape, turn):
+    polygon, expected = BENT[shape]
+
+    assert routes.length(db.Region(polygon.transformed(turn))) == expected
+
+
+def test_wide_u_turned_by_90_degrees_in_a_layout():
+    polygon, expected = BENT["wide U"]
+    layout, top = new()
+    for number, turn in enumerate((db.Trans.R0, db.Trans.R90)):
+        placed = polygon.transformed(db.Trans(turn, db.Vector(number * 30000, 0)))
+        top.shapes(layout.layer(*tech.layer("Metal3"))).insert(placed)
+        corner = placed.bbox().p1
+        label(top, "Metal3", f"a_{'pn'[number]}", corner.x + 1000, corner.y + 1000)
+
+    # Horizontal trapezoids alone read 15 um upright and 14 um turned.
+    assert measured(top, "a_p").lengths["Metal3"] == expected
+    assert measured(top, "a_n").lengths["Metal3"] == expected
 
 
 def test_route_follows_vias_to_other_metals_and_counts_cuts():

@@ -22,21 +22,33 @@ class Route:
     cuts: dict[str, int]  # via layer to count
 
 
+def slices(polygon: db.Polygon) -> int:
+    """The summed longer sides of a polygon's horizontal slices, cut at every corner."""
+    return sum(max(piece.bbox().width(), piece.bbox().height())
+               for piece in polygon.decompose_trapezoids(db.Polygon.TD_simple))
+
+
 def length(shapes: db.Region) -> int:
     """The length of a route on one layer, in database units.
 
     Every shape of the net on the layer adds the longer side of its bounding box, as drawn and
-    without merging. A polygon that is not a rectangle is first cut into horizontal slices. A
-    straight wire counts its length. Where two rectangles overlap, at a bend or where a branch is
-    drawn into the wire it leaves, the overlap counts in both. Via pads, pin boxes and the devices'
-    own metal count the same way, which is fair as long as both nets of a pair are drawn alike.
+    without merging. A straight wire counts its length. Where two rectangles overlap, at a bend or
+    where a branch is drawn into the wire it leaves, the overlap counts in both. Via pads, pin boxes
+    and the devices' own metal count the same way, which is fair as long as both nets of a pair are
+    drawn alike.
+
+    A polygon that is no rectangle is cut into horizontal slices and into vertical ones, and the
+    smaller of the two sums is taken, because a slice cut across a wire that runs the other way can
+    read the wire's width instead of its length. For an L, T, U or Z of one width the smaller sum is
+    its area over its width, so a turned or mirrored copy reads the same length.
     """
     total = 0
     for polygon in shapes.each():
-        pieces = [polygon] if polygon.is_box() else polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids)
-        for piece in pieces:
-            box = piece.bbox()
+        if polygon.is_box():
+            box = polygon.bbox()
             total += max(box.width(), box.height())
+        else:
+            total += min(slices(polygon), slices(polygon.transformed(db.Trans.M45)))
     return total
 
 
