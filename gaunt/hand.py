@@ -262,11 +262,12 @@ def farads(text: str) -> float:
     return value
 
 
-def wiring_capacitance(netlist: Path, cell: str = "amux_core", order: list[str] | None = None) -> dict[str, float]:
-    """Capacitance of the capacitors on out_p and on out_n in a flat netlist of the cell.
+def capacitors(netlist: Path, cell: str = "amux_core",
+               order: list[str] | None = None) -> tuple[list[str], list[tuple[str, str, float]]]:
+    """Ports of the cell in a flat netlist, and each of its capacitors as (net, net, farads).
 
-    A capacitor from out_p to out_n counts twice on each side, because the outputs move in opposite
-    directions. Device capacitances are in the models and are not read here.
+    An RC extraction splits a net into pieces named NET__..., each with its own capacitors, so every
+    node is given by the net it is a piece of.
     """
     try:
         definitions = clocked.subcircuits(clocked.read_lines(netlist))
@@ -277,11 +278,8 @@ def wiring_capacitance(netlist: Path, cell: str = "amux_core", order: list[str] 
     ports, lines = definitions[cell]
     if order is not None and ports != [port.lower() for port in order]:
         raise NetlistError(f"{netlist}: the ports of {cell} are {' '.join(ports)}, not {' '.join(order)}")
-    missing = [net for net in OUTPUTS if net not in ports]
-    if missing:
-        raise NetlistError(f"{netlist}: .subckt {cell} has no port {', '.join(missing)}")
 
-    total = dict.fromkeys(OUTPUTS, 0.0)
+    found = []
     for line in lines:
         words = line.split()
         if words[0].startswith("x"):
@@ -295,9 +293,24 @@ def wiring_capacitance(netlist: Path, cell: str = "amux_core", order: list[str] 
             continue
         if len(words) != 4:
             raise NetlistError(f"{netlist}: capacitor line is not 'C name node node value': {line}")
-        value = farads(words[3])
-        # An RC extraction splits a net into pieces named NET__..., each with its own capacitors.
         first, second = (node.split("__")[0] for node in words[1:3])
+        found.append((first, second, farads(words[3])))
+    return ports, found
+
+
+def wiring_capacitance(netlist: Path, cell: str = "amux_core", order: list[str] | None = None) -> dict[str, float]:
+    """Capacitance of the capacitors on out_p and on out_n in a flat netlist of the cell.
+
+    A capacitor from out_p to out_n counts twice on each side, because the outputs move in opposite
+    directions. Device capacitances are in the models and are not read here.
+    """
+    ports, found = capacitors(netlist, cell, order)
+    missing = [net for net in OUTPUTS if net not in ports]
+    if missing:
+        raise NetlistError(f"{netlist}: .subckt {cell} has no port {', '.join(missing)}")
+
+    total = dict.fromkeys(OUTPUTS, 0.0)
+    for first, second, value in found:
         for net, other in ((first, second), (second, first)):
             if net in total and other != net:
                 total[net] += 2 * value if other in total else value
