@@ -283,6 +283,7 @@ VCC_X = -1300                   # its centre
 SPINE = 1000                    # Metal1 that joins the rings of the middle cells
 SPINE_X = -5500
 SHIELD = 2000                   # vee between the x and the d tracks
+FLOOR = 1000                    # vee under the x tracks
 TAP_MARGIN = 2000               # from a cell's edge to the straps beside it
 RAIL_GAP = 2000                 # from the loads to the vcc rail
 OUT_LINE = 2000                 # output lines to the north edge, no DC current
@@ -440,6 +441,10 @@ def switch_collectors(top: Design, cells: dict, data: dict) -> dict[str, Box]:
     reaches x_p and x_n alike. Every strap that crosses the d tracks crosses both. Both taps of a
     pair span the same height, and the taps sit at each quad's inner end to keep the tracks short.
     Returns the tracks by net.
+
+    Each x track has vee beside it at the same gap, the shield over x_n and a narrower floor line
+    under x_p, and the d_p tap lies beside x_n's tap in the west quad and beside x_p's in the east
+    one, so that x_p and x_n carry the same wiring capacitance.
     """
     amps = data["currents"]["switch"]
     quads = (cells["quad1"], cells["quad2"])
@@ -447,6 +452,8 @@ def switch_collectors(top: Design, cells: dict, data: dict) -> dict[str, Box]:
     buses = {quad.name: {net: quad.bus(net) for net in nets} for quad in quads}
     width = wide(amps)
     levels, y = {}, max(quad.outline.y1 for quad in quads) + GAP
+    levels["floor"] = y
+    y += FLOOR + GAP
     for net in nets:
         levels[net] = y
         y += width + GAP
@@ -455,7 +462,7 @@ def switch_collectors(top: Design, cells: dict, data: dict) -> dict[str, Box]:
             y += SHIELD + GAP
     room = cells["cascode_dummy"].outline.y0 - GAP
     if y - GAP > room:
-        raise LayoutError(f"the four collector tracks of {width * tech.DBU:g} um and their shield reach "
+        raise LayoutError(f"the four collector tracks of {width * tech.DBU:g} um and their vee lines reach "
                           f"{(y - GAP) * tech.DBU:g} um, over the dummy cascodes at "
                           f"{cells['cascode_dummy'].outline.y0 * tech.DBU:g} um; give that row more space")
 
@@ -463,7 +470,7 @@ def switch_collectors(top: Design, cells: dict, data: dict) -> dict[str, Box]:
     slots = {}
     for quad in quads:
         outline, mirrored = quad.outline, quad.instance.transform == "MY"
-        for index, net in enumerate(reversed(nets)):
+        for index, net in enumerate(("d_p", "x_n", "x_p", "d_n")):
             offset = TAP_MARGIN + index * (width + GAP)
             x = outline.x0 + offset if mirrored else outline.x1 - offset - width
             slots[(quad.name, net)] = x
@@ -472,8 +479,9 @@ def switch_collectors(top: Design, cells: dict, data: dict) -> dict[str, Box]:
     tracks = {net: Box(west, levels[net], east, levels[net] + width) for net in nets}
     for net, track in tracks.items():
         strap(top, "Metal3", track, amps, f"track of {net}")
-    shield = strap(top, "Metal3", Box(west, levels["shield"], east, levels["shield"] + SHIELD))
-    stack(top, "Metal1", "Metal3", Box(SPINE_X - SPINE // 2, shield.y0, SPINE_X + SPINE // 2, shield.y1))
+    for name, size in (("floor", FLOOR), ("shield", SHIELD)):
+        line = strap(top, "Metal3", Box(west, levels[name], east, levels[name] + size))
+        stack(top, "Metal1", "Metal3", Box(SPINE_X - SPINE // 2, line.y0, SPINE_X + SPINE // 2, line.y1))
 
     for quad in quads:
         for pair in (("x_p", "x_n"), ("d_p", "d_n")):
