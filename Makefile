@@ -29,7 +29,7 @@ CHECKED := $(shell grep -l '^checks:' designs/primitives/*.yaml $(CORE))
 BENCH ?= ac
 CORNER ?= tt
 
-.PHONY: all views netlists layouts signoff test pytest check-layout pending sim levels results pictures hand clean
+.PHONY: all views netlists layouts signoff test pytest check-layout pending sim levels results pictures hand balance clean
 
 all: views signoff
 
@@ -93,6 +93,14 @@ doc/img/%.png: build/gds/%.gds gaunt/picture.py | $(VENV)/installed
 hand: views
 	signoff extract signoff/amux_core.toml amux_core
 	$(PYTHON) -m gaunt.hand $(CORE) cells/amux_core.spice --extracted build/extracted/amux_core.spice
+
+# Wiring capacitance of the core's route pairs, the table of doc/amux_core.rst. The table names the commit, so
+# the layout's sources must be committed.
+balance: views
+	@git diff --quiet HEAD -- gaunt designs signoff || { echo "balance: commit gaunt/, designs/ and signoff/ first"; exit 1; }
+	signoff extract signoff/amux_core.toml amux_core
+	$(PYTHON) -m gaunt.balance $(CORE) build/extracted/amux_core.spice --document doc/amux_core.rst \
+	  --run "signoff extract signoff/amux_core.toml amux_core, commit $$(git rev-parse --short HEAD)"
 
 sim: views
 	$(PYTHON) -m gaunt.run $(BENCH) --corner $(CORNER)
