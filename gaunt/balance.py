@@ -99,7 +99,7 @@ def describe(balance: Balance) -> str:
 
 def table(found: list[Balance], netlist: Path, run: str) -> list[str]:
     lines = [f"{START} from {netlist}, written by {run}; do not edit.", "",
-             ".. list-table:: Wiring capacitance of the route pairs",
+             f".. list-table:: Wiring capacitance of the route pairs, {run}",
              "   :header-rows: 1", "",
              "   * - pair", "     - first (fF)", "     - second (fF)", "     - difference (%)",
              f"     - within {LIMIT_PCT:g} %"]
