@@ -66,7 +66,7 @@ def totals(netlist: Path, cell: str, nets: set[str]) -> dict[str, float]:
     A capacitor between two pieces of one net does not load it and is left out. A net without
     capacitance is an error, because every drawn wire has some.
     """
-    _, found = hand.capacitors(netlist, cell)
+    _, found = hand.capacitors(netlist, cell.lower())
     total = dict.fromkeys(nets, 0.0)
     for first, second, value in found:
         if first == second:
