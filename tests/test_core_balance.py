@@ -1,0 +1,34 @@
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from gaunt import balance
+
+CORE = Path("designs/amux_core/design.yaml")
+NETLIST = Path("build/extracted/amux_core.spice")
+INPUTS = {("in1_p", "in1_n"), ("in2_p", "in2_n")}
+
+
+@pytest.fixture(scope="module")
+def pairs():
+    """Balances of the core's route pairs, from a fresh Magic extraction of the layout that make views drew."""
+    root = Path(__file__).resolve().parent.parent
+    for command in (["make", "--no-print-directory", "build/gds/amux_core.gds"],
+                    ["signoff", "extract", "signoff/amux_core.toml", "amux_core"]):
+        done = subprocess.run(command, cwd=root, capture_output=True, text=True)
+        assert done.returncode == 0, (done.stdout + done.stderr)[-2000:]
+    return {(found.first, found.second): found for found in balance.balances(root / CORE, root / NETLIST)}
+
+
+def test_route_pairs_other_than_the_inputs_balance(pairs):
+    others = {key: found for key, found in pairs.items() if key not in INPUTS}
+
+    assert len(others) == 6
+    assert [balance.describe(found) for found in others.values() if not found.passes] == []
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss gaunt:balance:input_pairs: degpair_core's base buses lie b_p, b_n, "
+                                       "e_p, e_n, so b_n runs beside the e_p bus and the input pairs differ by about 7 %")
+def test_input_pairs_balance(pairs):
+    assert [balance.describe(pairs[key]) for key in sorted(INPUTS) if not pairs[key].passes] == []
