@@ -114,10 +114,16 @@ def probe(node: str) -> str:
     return f"v({node})" if node.startswith("xdut.") or node in amux_core.PORTS else f"v(xdut.{node})"
 
 
-def deck(design: dict, netlist: Path, corner: dict, vin1: float, vin2: float, probes: list[str] = ()) -> str:
-    """One operating point. probes names the instances of a probed() netlist whose currents are printed, in mA."""
+def deck(design: dict, netlist: Path, corner: dict, vin1: float, vin2: float, probes: list[str] = (),
+         selected: int = 1) -> str:
+    """One operating point with the clock static on input 1 or 2.
+
+    probes names the instances of a probed() netlist whose currents are printed, in mA.
+    """
+    if selected not in (1, 2):
+        raise sim.SimulationError(f"input {selected} cannot be selected")
     levels = design["interface"]
-    clock = levels["clock"]["swing_vpp"] / 4
+    clock = levels["clock"]["swing_vpp"] / 4 * (1 if selected == 1 else -1)
     lines = ["* amux_core level plan", *sim.model_lines(corner), f".include {Path(netlist).resolve()}",
              "Xdut in1_p in1_n in2_p in2_n clk_p clk_n out_p out_n vcc vee amux_core",
              "Vcc vcc 0 0", "Vee vee 0 {-vdd}",
