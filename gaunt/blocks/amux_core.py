@@ -215,8 +215,8 @@ def check_layout(data: dict) -> None:
             raise ValueError(f"layout.pins.{port} = {edge!r} is no edge; the edges are {', '.join(EDGES)}")
     nets = core_nets(data)
     checks = data["checks"]
-    if not isinstance(checks, dict) or set(checks) != {"rings", "routes"}:
-        raise ValueError("checks must give exactly rings and routes")
+    if not isinstance(checks, dict) or not {"rings", "routes"} <= set(checks) <= {"rings", "routes", "density", "paths"}:
+        raise ValueError("checks must give rings and routes, and may give density and paths")
     for pair in checks["routes"]:
         if not isinstance(pair, list) or len(pair) != 2:
             raise ValueError(f"checks.routes: {pair!r} is not a pair of nets")

@@ -1,15 +1,21 @@
-"""Layout checks on a GDS: substrate rings and paired routes, with klayout.db."""
+"""Layout checks on a GDS: substrate rings, paired routes, current density and path resistance, with klayout.db."""
 
-from dataclasses import dataclass
-from pathlib import Path
+import os
 
-from gaunt.checks import rings, routes
-from gaunt.checks.layout import CheckError, read
-from gaunt.checks.rings import Group
-from gaunt.mapping import read_mapping
+# The networks are small, and OpenBLAS's threads only wait on each other at this size, so numpy gets one.
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
-SECTION_KEYS = {"rings", "routes"}
+from dataclasses import dataclass, field  # noqa: E402
+from pathlib import Path  # noqa: E402
+
+from gaunt.checks import rings, routes  # noqa: E402
+from gaunt.checks.layout import CheckError, read  # noqa: E402
+from gaunt.checks.rings import Group  # noqa: E402
+from gaunt.mapping import read_mapping  # noqa: E402
+
+SECTION_KEYS = {"rings", "routes", "density", "paths"}
 GROUP_KEYS = {"kind", "devices"}
+CURRENT_SOURCES = ("design", "operating point")  # a primitive's design currents, a block's operating point
 
 
 @dataclass(frozen=True)
@@ -17,6 +23,9 @@ class Checks:
     cell: str | None
     groups: list[Group]
     pairs: list[tuple[str, str]]
+    density: str | None = None
+    paths: bool = False
+    degenerations: list[tuple[str, str, str]] = field(default_factory=list)
 
 
 def load(path: Path) -> Checks:
@@ -34,14 +43,37 @@ def load(path: Path) -> Checks:
     if section is None:
         raise CheckError(f"{path}: no checks section")
     if not isinstance(section, dict) or not section or set(section) - SECTION_KEYS:
-        raise CheckError(f"{path}: checks takes rings, routes or both")
-    empty = [key for key, value in section.items() if value in ([], None, "")]
+        raise CheckError(f"{path}: checks takes rings, routes, density and paths")
+    empty = [key for key, value in section.items() if value in ([], None, "", {})]
     if empty:
         raise CheckError(f"{path}: checks.{empty[0]} lists nothing")
     try:
-        return Checks(cell, _groups(section.get("rings", [])), _pairs(section.get("routes", [])))
+        return Checks(cell, _groups(section.get("rings", [])), _pairs(section.get("routes", [])),
+                      _density(section.get("density")), "paths" in section, _degenerations(section.get("paths")))
     except ValueError as error:
         raise CheckError(f"{path}: {error}") from None
+
+
+def _density(value) -> str | None:
+    if value is not None and value not in CURRENT_SOURCES:
+        raise ValueError(f"checks.density takes {' or '.join(CURRENT_SOURCES)}, not {value!r}")
+    return value
+
+
+def _degenerations(value) -> list[tuple[str, str, str]]:
+    """checks.paths is devices, or a mapping whose degeneration lists [emitter, emitter, midpoint] nets."""
+    if value is None or value == "devices":
+        return []
+    if not isinstance(value, dict) or set(value) != {"degeneration"} or not isinstance(value["degeneration"], list):
+        raise ValueError("checks.paths takes devices, or degeneration with a list of nets")
+    found = []
+    for entry in value["degeneration"]:
+        if not isinstance(entry, list) or len(entry) != 3 or not all(map(net_name, entry)) or len(set(entry)) != 3:
+            raise ValueError(f"degeneration {entry!r} must name two emitter nets and the midpoint")
+        found.append(tuple(entry))
+    if not found:
+        raise ValueError("checks.paths.degeneration lists nothing")
+    return found
 
 
 def _groups(entries) -> list[Group]:
@@ -79,14 +111,39 @@ def net_name(name) -> bool:
     return isinstance(name, str) and all(part.isidentifier() for part in name.split("/"))
 
 
-def run(gds: Path, parameters: Path, top: str | None = None, figures: list[str] | None = None) -> list[str]:
-    """Both checks on one cell. Returns the findings; bad inputs raise CheckError."""
+def run(gds: Path, parameters: Path, top: str | None = None, figures: list[str] | None = None,
+        summary: list[str] | None = None) -> list[str]:
+    """Every check of the section on one cell. Returns the findings; bad inputs raise CheckError.
+
+    The density and path checks append their figures to summary when it is a list.
+    """
     checks = load(parameters)
     top = top or checks.cell
     if not top:
         raise CheckError(f"{parameters}: no cell, and no top cell given")
     _, cell = read(gds, top)
-    return rings.check(cell, checks.groups) + routes.check(cell, checks.pairs, figures)
+    findings = rings.check(cell, checks.groups) + routes.check(cell, checks.pairs, figures)
+    if checks.density or checks.paths:
+        findings += currents(cell, Path(parameters), checks, summary)
+    return findings
+
+
+def currents(cell, parameters: Path, checks: Checks, summary: list[str] | None) -> list[str]:
+    from gaunt.checks import density, network, operating, paths
+
+    extraction = network.Extraction(cell)
+    schematic, states, source = operating.sources(parameters, checks.density)
+    found = operating.match(extraction, schematic)
+    findings = []
+    if checks.density:
+        if summary is not None:
+            summary.append(f"density: currents from {source}; limits of the SG13G2 Process Specification, "
+                           f"sections 2.15, 2.8 and 3.1, which the kit states for 105 C")
+        injected = operating.injections(extraction, found, states)
+        findings += density.check(extraction, injected, [state.label for state in states], summary)
+    if checks.paths:
+        findings += paths.check(extraction, found, checks.degenerations, summary)
+    return findings
 
 
 __all__ = ["CheckError", "Checks", "Group", "load", "run"]

@@ -1,4 +1,4 @@
 cell: routes
 checks:
-  density:
+  antenna:
     - [a_p, a_n]
