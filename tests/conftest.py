@@ -1,6 +1,11 @@
+import os
 from pathlib import Path
 
 import pytest
+
+# One BLAS thread, as the layout checks take on the command line: their solves are small, and more
+# threads only wait on each other.
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 REPOSITORY = Path(__file__).resolve().parent.parent
 

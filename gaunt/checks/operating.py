@@ -352,6 +352,13 @@ def _reading(values: dict, name: str) -> float:
     return values[key]
 
 
+def drawing_most(supply: dict[str, float]) -> str:
+    """The corner with the largest supply current; on a tie, the first by name."""
+    if not supply:
+        raise CheckError("no corner to choose from")
+    return min(supply, key=lambda name: (-supply[name], name))
+
+
 def operating_states(design: dict, text: str, schematic: Schematic, folder: Path | None = None,
                      corner_names: list[str] | None = None) -> tuple[str, dict[str, float], list[State]]:
     """The core's currents with the input held at its static level and the clock static.
@@ -377,7 +384,7 @@ def operating_states(design: dict, text: str, schematic: Schematic, folder: Path
                 values = sim.run(levels.deck(design, path, corner, level, -level, names), base / f"{corner_name}_1p")
                 supply[corner_name] = abs(values["iee_ma"])
                 runs[(corner_name, 1, 1)] = values
-            worst = max(supply, key=lambda name: (supply[name], name))
+            worst = drawing_most(supply)
             for selected, sign in SELECTIONS[1:]:
                 runs[(worst, selected, sign)] = sim.run(
                     levels.deck(design, path, corners[worst], sign * level, -sign * level, names, selected),

@@ -78,9 +78,11 @@ def device_paths(extraction: Extraction, nets: dict[int, Network]) -> list[Wirin
     return found
 
 
-def groups(paths: list[Wiring], extraction: Extraction) -> list[str]:
-    """One line for each cell, terminal and end: the number of devices, the largest and the least."""
-    owners = {device.name: device.owner for device in extraction.devices}
+def groups(paths: list[Wiring], owners: dict[str, str]) -> list[str]:
+    """One line for each cell, terminal and end: the number of devices, the largest and the least.
+
+    owners gives the cell that places each device.
+    """
     grouped = defaultdict(list)
     for path in paths:
         grouped[(owners[path.device], path.role, path.end)].append(path)
@@ -233,7 +235,7 @@ def check(extraction: Extraction, found: Match | None, degenerations: list[tuple
           summary: list[str] | None = None) -> list[str]:
     """Findings of the path check, one line each; an empty list is a pass."""
     nets = networks(extraction)
-    lines = groups(device_paths(extraction, nets), extraction)
+    lines = groups(device_paths(extraction, nets), {device.name: device.owner for device in extraction.devices})
     findings = []
     for first, second, midpoint in degenerations:
         sides = degeneration(extraction, nets, found, (first, second), midpoint)
