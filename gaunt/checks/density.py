@@ -6,7 +6,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from gaunt.checks.layout import CheckError, point, um
-from gaunt.checks.network import Extraction, Network, Terminal
+from gaunt.checks.network import AFTER, BEFORE, Extraction, Network, Terminal
 from gaunt.tech import current
 
 SLACK = 1e-9  # mA, as in gaunt.tech.current
@@ -80,33 +80,37 @@ def solve(extraction: Extraction, injected: dict[tuple[str, str], list[float]], 
 
 
 def wires(network: Network, voltages: np.ndarray, dbu: float) -> list[Reading]:
-    """Every cross-section of every band of metal: the current across it against the band's width.
+    """Every cross-section of every segment of metal: the current across it against the segment's width.
 
-    A band is as wide as its polygon. The lines between its columns of pieces are sections across
-    a horizontal current, and the lines between its rows and its upper and lower edges sections
-    across a vertical one. The current across a section is the sum of the magnitudes of the
-    currents through its pieces' faces.
+    A segment is a rectangle of its polygon's decomposition. Each line between its pieces or along
+    its edge is a section across a current, a vertical one across a horizontal current and a
+    horizontal one across a vertical current. The current across a section is the sum of the
+    magnitudes of the currents through the pieces' faces on that line, taken from the side of the
+    line that gives more.
     """
-    flows = np.abs(network.currents(voltages))
-    sections = defaultdict(lambda: 0.0)
+    flows = network.currents(voltages)
+    through = defaultdict(lambda: 0.0)
+    for edge, piece, axis, side in network.sides:
+        through[(piece, axis, side)] = through[(piece, axis, side)] + flows[edge]
+    sections = defaultdict(lambda: {BEFORE: 0.0, AFTER: 0.0})
     places = {}
-    for (first, second, axis), flow in zip(network.faces, flows):
-        one, two = network.pieces[first], network.pieces[second]
-        line = one.box.right if axis == "x" else one.box.top
-        for band in {one.band, two.band}:
-            key = (band, axis, line)
-            sections[key] = sections[key] + flow
-            places.setdefault(key, (one.box, two.box))
+    for (number, axis, side), flow in through.items():
+        piece = network.pieces[number]
+        box = piece.box
+        line = (box.top if side == AFTER else box.bottom) if axis == "y" else (box.right if side == AFTER else box.left)
+        key = (piece.segment, axis, line)
+        sections[key][side] = sections[key][side] + np.abs(flow)
+        places.setdefault(key, box)
 
     readings = []
-    for (band, axis, line), amps in sections.items():
-        shape = network.bands[band]
+    for (segment, axis, line), sums in sections.items():
+        shape = network.segments[segment]
         width = shape.box.height() if axis == "x" else shape.box.width()
-        low, high = places[(band, axis, line)]
-        at = (line, (low.center().y + high.center().y) // 2) if axis == "x" else \
-            ((low.center().x + high.center().x) // 2, line)
+        amps = float(np.max(np.maximum(sums[BEFORE], sums[AFTER])))
+        box = places[(segment, axis, line)]
+        at = (line, box.center().y) if axis == "x" else (box.center().x, line)
         readings.append(Reading(f"{shape.layer} {width * dbu:.3f} um wide", f"({at[0] * dbu:.3f}, {at[1] * dbu:.3f}) um",
-                                network.name, float(np.max(amps)), current.wire_ma(shape.layer, width), "width"))
+                                network.name, amps, current.wire_ma(shape.layer, width), "width"))
     return readings
 
 
@@ -142,17 +146,18 @@ def devices(extraction: Extraction, injected: dict[tuple[str, str], list[float]]
         if values is None:
             continue
         amps = max(abs(value) for value in values)
+        kind = f"{device.owner}/{device.kind}" if device.owner else device.kind
         if device.kind == "rppd":
             width = device.size[0] * dbu
-            readings.append(Reading(f"body of {device.name}, {width:.3f} um wide", where, net, amps,
+            readings.append(Reading(f"{kind} body {width:.3f} um wide", where, net, amps,
                                     current.RPPD_MA_PER_UM * width, "rppd body"))
         for role, terminal in device.terminals.items():
             head_net = extraction.name(terminal.net) or "unnamed"
             contacts = device.contacts[role]
-            readings.append(Reading(f"head {role} of {device.name}, {contacts} contacts", where, head_net, amps,
+            readings.append(Reading(f"{kind} head {role} of {contacts} contacts", where, head_net, amps,
                                     contacts * current.CUT_MA["Cont"], "contacts"))
             width = max(terminal.box.width(), terminal.box.height())
-            readings.append(Reading(f"head {role} of {device.name}, Metal1 {um(extraction.layout, width)} um",
+            readings.append(Reading(f"{kind} head {role}, Metal1 {um(extraction.layout, width)} um wide",
                                     where, head_net, amps, current.wire_ma("Metal1", width), "width"))
     return readings
 

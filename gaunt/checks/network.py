@@ -16,6 +16,7 @@ VIAS = {**tech.VIAS, "TopVia1": ("Metal5", "TopMetal1"), "TopVia2": ("TopMetal1"
 KINDS = ("npn13G2", "rppd", "rsil")
 BODY = "PolyRes"  # marks a resistor's body
 BUCKET = 2000  # spatial index tile, database units
+BEFORE, AFTER = "before", "after"  # the lower or left face of a piece, and the upper or right one
 
 
 # DEVICES
@@ -245,13 +246,11 @@ class Piece:
     box: db.Box
     node: int
     terminal: bool  # part of a pin, so one node with the rest of the pin
-    band: int  # the horizontal band of its polygon that it was cut from
-    column: int
-    row: int
+    segment: int  # the rectangle of its polygon's decomposition that it was cut from
 
 
 @dataclass(frozen=True)
-class Band:
+class Segment:
     layer: str
     box: db.Box
 
@@ -274,37 +273,49 @@ class Group:
     edge: int
 
 
-def split(region: db.Region, cuts: list[db.Box], what: str) -> list[tuple[db.Box, db.Box, int, int]]:
-    """Rectangles that tile the merged region, each with its band and its column and row in the band.
+def split(region: db.Region, cuts: list[db.Box], what: str) -> list[tuple[db.Box, db.Box]]:
+    """Rectangles that tile the merged region, each with the segment that it lies in.
 
-    Each polygon is cut into horizontal bands, which are as wide as the polygon, and each band again
-    at the corners of the polygon on its upper and lower edge, so that bands above and below meet
-    whole pieces. Every edge of the given boxes (pins and via arrays) that crosses a band cuts it
-    too, so a pin or an array covers whole pieces and a strap is cut where an array lands on it.
+    Each polygon is cut into segments, the rectangles of KLayout's decomposition into horizontal
+    trapezoids. A segment is cut across its length at every corner of the polygon on its long
+    edges, so that each strap meets a bus on a piece of its own, and at the ends of every given box
+    (pins and via arrays) along it. Each slice is then cut along its length at the sides of the
+    boxes in that slice, so that a pin or an array covers whole pieces while the wire beside it
+    stays whole.
     """
     found = []
     tiles = _BoxIndex(cuts)
     for polygon in region.merged().each():
-        corners = defaultdict(set)
         points = list(polygon.each_point_hull())
         for hole in range(polygon.holes()):
             points += list(polygon.each_point_hole(hole))
+        on_rows, on_columns = defaultdict(set), defaultdict(set)
         for at in points:
-            corners[at.y].add(at.x)
-        for band in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
-            if not band.is_box():
-                raise CheckError(f"{what}: the shape at {band.bbox().center()} is not Manhattan")
-            box = band.bbox()
-            xs = {x for y in (box.bottom, box.top) for x in corners[y] if box.left < x < box.right}
-            ys = set()
-            for cut in tiles.overlapping(box):
-                xs.update(x for x in (cut.left, cut.right) if box.left < x < box.right)
-                ys.update(y for y in (cut.bottom, cut.top) if box.bottom < y < box.top)
-            xs = [box.left, *sorted(xs), box.right]
-            ys = [box.bottom, *sorted(ys), box.top]
-            for column, (x0, x1) in enumerate(zip(xs, xs[1:])):
-                for row, (y0, y1) in enumerate(zip(ys, ys[1:])):
-                    found.append((db.Box(x0, y0, x1, y1), box, column, row))
+            on_rows[at.y].add(at.x)
+            on_columns[at.x].add(at.y)
+        for segment in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
+            if not segment.is_box():
+                raise CheckError(f"{what}: the shape at {segment.bbox().center()} is not Manhattan")
+            box = segment.bbox()
+            boxes = list(tiles.overlapping(box))
+            if box.width() >= box.height():
+                xs = {x for y in (box.bottom, box.top) for x in on_rows[y] if box.left < x < box.right}
+                xs.update(x for cut in boxes for x in (cut.left, cut.right) if box.left < x < box.right)
+                edges = [box.left, *sorted(xs), box.right]
+                for x0, x1 in zip(edges, edges[1:]):
+                    ys = {y for cut in boxes if cut.left < x1 and x0 < cut.right
+                          for y in (cut.bottom, cut.top) if box.bottom < y < box.top}
+                    rows = [box.bottom, *sorted(ys), box.top]
+                    found += [(db.Box(x0, y0, x1, y1), box) for y0, y1 in zip(rows, rows[1:])]
+            else:
+                ys = {y for x in (box.left, box.right) for y in on_columns[x] if box.bottom < y < box.top}
+                ys.update(y for cut in boxes for y in (cut.bottom, cut.top) if box.bottom < y < box.top)
+                edges = [box.bottom, *sorted(ys), box.top]
+                for y0, y1 in zip(edges, edges[1:]):
+                    xs = {x for cut in boxes if cut.bottom < y1 and y0 < cut.top
+                          for x in (cut.left, cut.right) if box.left < x < box.right}
+                    columns = [box.left, *sorted(xs), box.right]
+                    found += [(db.Box(x0, y0, x1, y1), box) for x0, x1 in zip(columns, columns[1:])]
     return found
 
 
@@ -402,63 +413,84 @@ class Network:
                 item = parent[item]
             return item
 
-        pending = []  # (layer, box, band, column, row, terminal or -1)
-        self.bands: list[Band] = []
+        pending = []  # (layer, box, segment, terminal or -1)
+        self.segments: list[Segment] = []
         for metal in METALS:
             region = extraction.region(net, metal)
             if region.is_empty():
                 continue
             edges = [terminals[number].box for number in by_layer[metal]]
             edges += [array.box for array in self.arrays if metal in VIAS[array.layer]]
-            bands = {}
-            for box, band, column, row in split(region, edges, what):
-                if band not in bands:
-                    bands[band] = len(self.bands)
-                    self.bands.append(Band(metal, band))
+            segments = {}
+            for box, segment in split(region, edges, what):
+                if segment not in segments:
+                    segments[segment] = len(self.segments)
+                    self.segments.append(Segment(metal, segment))
                 owners = [number for number in by_layer[metal] if box.inside(terminals[number].box)]
                 for other in owners[1:]:
                     parent[find(other)] = find(owners[0])
-                pending.append((metal, box, bands[band], column, row, owners[0] if owners else -1))
+                pending.append((metal, box, segments[segment], owners[0] if owners else -1))
 
         roots = sorted({find(number) for number in range(len(terminals))})
         root_node = {root: node for node, root in enumerate(roots)}
         self.terminal_nodes = [root_node[find(number)] for number in range(len(terminals))]
         count = len(roots)
-        for metal, box, band, column, row, owner in pending:
+        for metal, box, segment, owner in pending:
             if owner >= 0:
-                self.pieces.append(Piece(metal, box, self.terminal_nodes[owner], True, band, column, row))
+                self.pieces.append(Piece(metal, box, self.terminal_nodes[owner], True, segment))
             else:
-                self.pieces.append(Piece(metal, box, count, False, band, column, row))
+                self.pieces.append(Piece(metal, box, count, False, segment))
                 count += 1
-        self.nodes = count
         self.terminals = terminals
-        self.node_of = {id(terminal): node for terminal, node in zip(terminals, self.terminal_nodes)}
         for number, terminal in enumerate(terminals):
             if not any(piece.terminal and piece.node == self.terminal_nodes[number] for piece in self.pieces):
                 raise CheckError(f"{what}: pin {terminal.name} at {point(extraction.layout, terminal.box.center())} "
                                  f"covers no {terminal.layer} of the net")
 
         # WIRES
-        a, b, g = [], [], []
-        self.faces = []  # for each wire edge: the piece below or left, the piece above or right, and the axis
+        # A piece is joined to the piece beyond one of its faces by the sheet resistance from each
+        # centre to that face, at each piece's own width. Where a face meets several pieces or only
+        # part of one, the piece ends there in a node of its own, from which the pieces beyond it
+        # are reached, so that a wide piece carries its current at its whole width up to that face.
+        # The spreading into the wider piece is left out.
         sheet = resistance.SHEET_OHM
+        joined = []  # (one node, other node, ohm, the piece sides whose current the edge carries)
+        merged = []  # pairs of nodes joined without resistance
         for metal in METALS:
             members = [number for number, piece in enumerate(self.pieces) if piece.layer == metal]
-            for first, second, length, side in _touching([self.pieces[n].box for n in members]):
-                one, two = self.pieces[members[first]], self.pieces[members[second]]
-                if one.node == two.node:
+            touching = [(members[first], members[second], length, axis)
+                        for first, second, length, axis in _touching([self.pieces[n].box for n in members])]
+            beyond = defaultdict(list)
+            for first, second, length, axis in touching:
+                beyond[(first, axis, AFTER)].append(length)
+                beyond[(second, axis, BEFORE)].append(length)
+            ends = {}
+            for (number, axis, side), lengths in beyond.items():
+                piece = self.pieces[number]
+                if piece.terminal or (len(lengths) == 1 and lengths[0] == _face(piece.box, axis)):
                     continue
-                depth = 0.0
-                for piece in (one, two):
-                    if not piece.terminal:
-                        extent = piece.box.height() if side == "y" else piece.box.width()
-                        depth += extent / 2
-                if depth == 0:
-                    raise CheckError(f"{what}: two pins meet on {metal} at {point(extraction.layout, one.box.center())}")
-                a.append(one.node)
-                b.append(two.node)
-                g.append(length / (sheet[metal] * depth))
-                self.faces.append((members[first], members[second], side))
+                ends[(number, axis, side)] = count
+                joined.append((piece.node, count, sheet[metal] * _depth(piece.box, axis) / _face(piece.box, axis),
+                               [(number, axis, side)]))
+                count += 1
+            for first, second, length, axis in touching:
+                nodes, ohm, sides = [], 0.0, []
+                for number, side in ((first, AFTER), (second, BEFORE)):
+                    piece = self.pieces[number]
+                    if piece.terminal:
+                        nodes.append(piece.node)
+                    elif (number, axis, side) in ends:
+                        nodes.append(ends[(number, axis, side)])
+                    else:
+                        nodes.append(piece.node)
+                        ohm += sheet[metal] * _depth(piece.box, axis) / length
+                        sides.append((number, axis, side))
+                if nodes[0] == nodes[1]:
+                    continue
+                if ohm == 0:
+                    merged.append(tuple(nodes))
+                else:
+                    joined.append((nodes[0], nodes[1], ohm, sides))
 
         # VIAS
         self.groups: list[Group] = []
@@ -466,6 +498,7 @@ class Network:
         for metal in METALS:
             members = [number for number, piece in enumerate(self.pieces) if piece.layer == metal]
             metal_index[metal] = (_BoxIndex([self.pieces[number].box for number in members]), members)
+        vias = []
         for via, arrays in cuts_of.items():
             below, above = VIAS[via]
             for array, group in arrays:
@@ -474,12 +507,47 @@ class Network:
                     ends = [self._holder(metal_index[metal], cut, metal, what, extraction) for metal in (below, above)]
                     pairs[tuple(ends)] += cut_count(via, cut)
                 for (lower, upper), count_cuts in sorted(pairs.items()):
-                    if lower == upper:
-                        continue
-                    self.groups.append(Group(array, count_cuts, len(a)))
-                    a.append(lower)
-                    b.append(upper)
-                    g.append(count_cuts / resistance.CUT_OHM[via])
+                    if lower != upper:
+                        vias.append((array, count_cuts, lower, upper, resistance.CUT_OHM[via] / count_cuts))
+
+        # NODES
+        # Nodes joined without resistance become one, and the nodes are numbered again.
+        parent = list(range(count))
+
+        def root(item):
+            while parent[item] != item:
+                parent[item] = parent[parent[item]]
+                item = parent[item]
+            return item
+
+        for one, two in merged:
+            parent[root(one)] = root(two)
+        numbers = {}
+        for node in range(count):
+            numbers.setdefault(root(node), len(numbers))
+        renumber = [numbers[root(node)] for node in range(count)]
+        self.nodes = len(numbers)
+        for piece in self.pieces:
+            piece.node = renumber[piece.node]
+        self.terminal_nodes = [renumber[node] for node in self.terminal_nodes]
+        self.node_of = {id(terminal): node for terminal, node in zip(terminals, self.terminal_nodes)}
+
+        a, b, g = [], [], []
+        self.sides = []  # (edge, piece, axis, side): the edge carries the current through that side of the piece
+        for one, two, ohm, sides in joined:
+            if renumber[one] == renumber[two]:
+                continue
+            self.sides += [(len(a), *side) for side in sides]
+            a.append(renumber[one])
+            b.append(renumber[two])
+            g.append(1.0 / ohm)
+        for array, count_cuts, lower, upper, ohm in vias:
+            if renumber[lower] == renumber[upper]:
+                continue
+            self.groups.append(Group(array, count_cuts, len(a)))
+            a.append(renumber[lower])
+            b.append(renumber[upper])
+            g.append(1.0 / ohm)
         self.a, self.b, self.g = np.array(a, dtype=int), np.array(b, dtype=int), np.array(g, dtype=float)
 
     def _holder(self, tiles, cut: db.Box, metal: str, what: str, extraction) -> int:
@@ -549,6 +617,16 @@ class Network:
     def currents(self, voltages: np.ndarray) -> np.ndarray:
         """The current of every edge from a to b, one column a case."""
         return self.g[:, None] * (voltages[self.a] - voltages[self.b])
+
+
+def _face(box: db.Box, axis: str) -> int:
+    """The length of a face that a current along the axis crosses."""
+    return box.width() if axis == "y" else box.height()
+
+
+def _depth(box: db.Box, axis: str) -> float:
+    """From the centre to a face that a current along the axis crosses."""
+    return (box.height() if axis == "y" else box.width()) / 2
 
 
 def _touching(boxes: list[db.Box]):

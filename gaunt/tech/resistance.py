@@ -8,6 +8,8 @@ the kit's KLayout LVS deck the same sheet resistances.
 SHEET_OHM = {"Metal1": 0.110, "Metal2": 0.088, "Metal3": 0.088, "Metal4": 0.088, "Metal5": 0.088,
              "TopMetal1": 0.018, "TopMetal2": 0.011}
 CUT_OHM = {"Via1": 9.0, "Via2": 9.0, "Via3": 9.0, "Via4": 9.0, "TopVia1": 2.2, "TopVia2": 1.1}
+# One contact onto poly (pc, the resistors' heads) and onto diffusion (alldiffcont), from the same variant
+CONTACT_OHM = {"poly": 15.0, "diffusion": 17.0}
 
 
 def wire_ohm(metal: str, length: int, width: int) -> float:
