@@ -194,7 +194,7 @@ def test_degeneration_net_not_in_the_layout_fails(tmp_path):
 
 
 # AGAINST MAGIC AND THE HAND SUM
-# signoff extract on load_rppd with parasitics = "rc" from a configuration under build/, at commit 3e12e7e: Magic's
+# signoff extract on load_rppd with parasitics = "rc" from a configuration under build/, at commit 1d6a521: Magic's
 # resistance from the pin a to the terminal of each of the five units' heads on a, contacts included, in ohm.
 MAGIC_LOAD_RPPD = [2.6255, 2.70696, 2.70696, 2.78792, 2.78792]
 
