@@ -203,6 +203,35 @@ def test_each_device_takes_the_largest_current_of_its_class_in_either_order(tmp_
     assert injected[("Q1", "E")] == injected[("Q2", "E")] == [2.0]
 
 
+EITHER_WAY = """.subckt either a b sub
+XRa a b sub rppd w=1u l=2u
+XRb b a sub rppd w=1u l=2u
+.ends either
+"""
+
+
+def test_resistors_written_either_way_round_draw_from_the_same_net(tmp_path):
+    layout, top = new()
+    for x in (0, 3000):
+        rppd(top, x, 0, 1.0, 2.0)
+    lower, upper = sorted((shape.bbox() for child in top.each_child_cell()
+                           for shape in layout.cell(child).shapes(layout.layer(*tech.layer("Metal1", "pin"))).each()),
+                          key=lambda found: found.bottom)
+    pin(top, "Metal1", "a", lower.left, lower.bottom, 3000 + lower.right, lower.top)
+    pin(top, "Metal1", "b", upper.left, upper.bottom, 3000 + upper.right, upper.top)
+    found = extraction(layout, tmp_path)
+    matched = operating.match(found, operating.parse_schematic(EITHER_WAY, "either"))
+    # 0.5 mA from a to b in both, which Rb reads as -0.5 mA into its first end
+    state = operating.State("hand", {"Ra": operating.resistor(0.5), "Rb": operating.resistor(-0.5)})
+
+    injected = operating.injections(found, matched, [state])
+
+    for device in found.devices:
+        for role, terminal in device.terminals.items():
+            on_a = terminal.net == found.probe("Metal1", lower.center())
+            assert injected[(device.name, role)] == [-0.5 if on_a else 0.5]
+
+
 def test_layout_and_schematic_that_differ_fail(tmp_path):
     found = labelled(["Q1"], tmp_path)
 

@@ -91,7 +91,20 @@ class Match:
 
     parts: dict[str, list[str]]  # layout device name to the schematic parts of its class
     nets: dict[int, str]  # layout net to the schematic net of its class, where that class holds one net
-    heads: dict[str, dict[str, str]] = field(default_factory=dict)  # a resistor's layout head to the part's
+    layout_colours: dict[int, int] = field(default_factory=dict)
+    schematic_colours: dict[str, int] = field(default_factory=dict)
+    schematic: dict[str, Part] = field(default_factory=dict)
+
+    def heads(self, device: Device, name: str) -> dict[str, str] | None:
+        """The part's terminal at each head of a layout resistor, or None where both heads sit on alike nets."""
+        part = self.schematic[name]
+        found = {}
+        for role, terminal in device.terminals.items():
+            colour = self.layout_colours[terminal.net]
+            found[role] = [other for other, net in part.nets.items() if self.schematic_colours[net] == colour]
+        if found["1"] == found["2"]:
+            return None
+        return {role: same[0] for role, same in found.items()}
 
 
 def _shorted(terminals: dict) -> bool:
@@ -148,29 +161,14 @@ def match(extraction: Extraction, schematic: Schematic) -> Match:
     members = defaultdict(list)
     for part, colour in zip(parts, schematic_colours):
         members[colour].append(part.name)
-    found = Match({device.name: members[colour] for device, colour in zip(drawn, layout_colours)}, {})
-
+    found = Match({device.name: members[colour] for device, colour in zip(drawn, layout_colours)}, {},
+                  layout_nets, schematic_nets, {part.name: part for part in parts})
     net_members = defaultdict(set)
     for net, colour in schematic_nets.items():
         net_members[colour].add(net)
     for net, colour in layout_nets.items():
         if len(net_members.get(colour, ())) == 1:
             found.nets[net] = next(iter(net_members[colour]))
-
-    by_name = {part.name: part for part in parts}
-    for device in drawn:
-        if device.kind == "npn13G2":
-            continue
-        part = by_name[found.parts[device.name][0]]
-        heads = {}
-        for role, terminal in device.terminals.items():
-            colour = layout_nets[terminal.net]
-            same = [other for other, net in part.nets.items() if schematic_nets[net] == colour]
-            heads[role] = same
-        if heads["1"] == heads["2"]:
-            found.heads[device.name] = {"1": None, "2": None}
-        else:
-            found.heads[device.name] = {role: same[0] for role, same in heads.items()}
     return found
 
 
@@ -431,8 +429,8 @@ def injections(extraction: Extraction, found: Match, states: list[State]) -> dic
                 for role in ("C", "B", "E"):
                     result[(device.name, role)].append(currents[role])
             else:
-                heads = found.heads[device.name]
-                if heads["1"] is None:
+                heads = found.heads(device, chosen)
+                if heads is None:
                     if max(abs(value) for value in currents.values()) > 1e-9:
                         raise CheckError(f"{device.name}: both heads sit on alike nets, so the direction of "
                                          f"{chosen}'s current is not known")
