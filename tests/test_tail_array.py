@@ -284,7 +284,9 @@ def test_ring_and_route_checks_pass(parameters, tmp_path_factory, capsys):
 
     status = check_layout([str(cell["gds"]), str(parameters)])
 
-    assert capsys.readouterr().out.splitlines() == ["layout checks: pass"]
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[-1] == "layout checks: pass"
+    assert all(line.startswith(("density: ", "paths: ")) for line in lines[:-1])
     assert status == 0
 
 
