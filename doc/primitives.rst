@@ -289,6 +289,13 @@ them.
 The same sum gives 2.72 ohm a side for ``degpair_eq`` and 2.72 and 2.76 ohm for ``degpair_uneq``,
 whose n side drops one series row further to the midpoint bar.
 
+``make check-layout`` measures the same path on each pair's GDS, from the emitter pins tied
+together to the midpoint, with the current where the wiring puts it (AMUX core note, Current
+density and path resistance). It reads 1.109 and 1.130 ohm for ``degpair_core``, 1.945 and
+1.883 ohm for ``degpair_eq`` and 1.942 and 1.920 ohm for ``degpair_uneq``, p side first, at commit
+ea557f9. The sides differ because the ABBA row puts the p and n devices and buses in different
+places.
+
 The sheet resistances (Metal1 0.110 ohm, Metal2 to Metal5 0.088 ohm, TopMetal1 0.018 ohm and TopMetal2
 0.011 ohm a square) and the cut resistances (Via1 to Via4 9 ohm, TopVia1 2.2 ohm, TopVia2 1.1 ohm)
 are those of the typical variant of the extraction section of the kit's Magic technology file. The

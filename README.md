@@ -58,12 +58,13 @@ library imports psutil, so these are listed too.
 | `gaunt/devices.py` | laygo2 templates for the SG13_dev PCells, measured in klayout.db |
 | `gaunt/gds.py` | writes a laygo2 design as GDS with PCell instances and gaunt designs as subcells |
 | `gaunt/primitives/` | the primitives (`doc/primitives.rst`) and the parts they share |
-| `gaunt/checks/` | the layout checks of substrate rings and paired routes, run by `make check-layout` |
+| `gaunt/checks/` | the layout checks of substrate rings, paired routes, current density and path resistance, run by `make check-layout` |
 | `gaunt/build.py`, `gaunt/templates/` | layout, schematic and testbench of a cell from its parameter file |
 | `gaunt/blocks/amux_core.py`, `designs/amux_core/` | the AMUX core's design file, schematic, testbenches and layout |
 | `gaunt/blocks/wiring.py` | placement of primitive cells in a block, and the straps, via arrays and pins between them |
 | `gaunt/measure/` | the testbenches' scripts (S-parameters, compression, settling, eye, VCE) |
 | `gaunt/sim.py`, `gaunt/run.py`, `gaunt/levels.py`, `gaunt/hand.py`, `gaunt/results.py` | plain ngspice runs, one testbench through spicelib, level plan, hand figures, result table |
+| `gaunt/wired.py` | the core's schematic with the Gm emitter wiring measured on its GDS in series with RE |
 | `designs/primitives/` | parameter files of the signed-off primitive cells |
 | `cells/`, `benches/` | generated schematics and testbenches, committed |
 | `signoff/` | signoff configurations, limits and the pending list |
