@@ -232,6 +232,11 @@ def test_resistors_written_either_way_round_draw_from_the_same_net(tmp_path):
             assert injected[(device.name, role)] == [-0.5 if on_a else 0.5]
 
 
+def test_operating_point_that_printed_no_current_fails():
+    with pytest.raises(CheckError, match="the operating point printed no current i_qg1p0_e"):
+        operating.reading({"i_qg1p0_c": 2.44}, "qg1p0_e")
+
+
 def test_layout_and_schematic_that_differ_fail(tmp_path):
     found = labelled(["Q1"], tmp_path)
 

@@ -343,7 +343,7 @@ def probed(text: str) -> tuple[str, list[str]]:
     return "\n".join(lines) + "\n", names
 
 
-def _reading(values: dict, name: str) -> float:
+def reading(values: dict, name: str) -> float:
     key = f"i_{name}"
     if key not in values:
         raise CheckError(f"the operating point printed no current {key}")
@@ -397,9 +397,9 @@ def operating_states(design: dict, text: str, schematic: Schematic, folder: Path
         for part in schematic.parts:
             key = part.name.lower()
             if part.kind == "npn13G2":
-                currents[part.name] = npn(_reading(values, f"{key}_e"), _reading(values, f"{key}_c"))
+                currents[part.name] = npn(reading(values, f"{key}_e"), reading(values, f"{key}_c"))
             else:
-                currents[part.name] = resistor(_reading(values, f"{key}_1"))
+                currents[part.name] = resistor(reading(values, f"{key}_1"))
         millivolts = round(1000 * sign * level)
         states.append(State(f"{worst}, input {selected} selected, input 1 at {millivolts:+d} mV", currents))
     return worst, supply, states
