@@ -31,7 +31,8 @@ def measured(design: Path, gds: Path) -> dict[str, float]:
 
 def wired(text: str, ohms: dict[str, float], source: str) -> str:
     """The schematic with a resistor between each emitter net and the resistors that lie on it."""
-    lines, moved = [f"* amux_core with the Gm emitter wiring of {source} in series with RE, written by gaunt.wired"], set()
+    lines = [f"* amux_core with the Gm emitter wiring of {source} in series with RE, written by gaunt.wired"]
+    moved = set()
     for line in text.splitlines()[1:] if text.startswith("*") else text.splitlines():
         fields = line.split()
         if fields and fields[0][:1].upper() == "X" and "rppd" in fields and fields[1] in ohms:

@@ -9,7 +9,9 @@ from gaunt.checks.layout import CheckError, point, um
 from gaunt.checks.network import AFTER, BEFORE, Extraction, Network, Terminal
 from gaunt.tech import current
 
-SLACK = 1e-9  # mA, as in gaunt.tech.current
+# A current may exceed its limit by this share before it fails, which covers the rounding of the
+# solve and nothing else, so a piece drawn exactly at its limit passes.
+ROUNDING = 1e-6
 
 
 @dataclass(frozen=True)
@@ -32,19 +34,18 @@ class Reading:
                 f"over its {self.most:.3f} mA ({self.unit})")
 
 
-def terminals(extraction: Extraction, ports: bool = True) -> dict[int, list[Terminal]]:
-    """The terminals of each net that holds a device: device pins, emitter Metal1 and, with ports, the cell's own pins."""
+def terminals(extraction: Extraction) -> dict[int, list[Terminal]]:
+    """The terminals of each net that holds a device: device pins, emitter Metal1 and the cell's own pins."""
     found = defaultdict(list)
     for device in extraction.devices:
         for terminal in [*device.terminals.values(), *device.emitters]:
             found[terminal.net].append(terminal)
-    if ports:
-        for label in extraction.labels:
-            if label.owner:
-                continue
-            net = extraction.probe(label.layer, label.at, label.box)
-            if net in found:
-                found[net].append(Terminal(f"pin {label.name}", label.layer, label.box, net))
+    for label in extraction.labels:
+        if label.owner:
+            continue
+        net = extraction.probe(label.layer, label.at, label.box)
+        if net in found:
+            found[net].append(Terminal(f"pin {label.name}", label.layer, label.box, net))
     return found
 
 
@@ -109,8 +110,9 @@ def wires(network: Network, voltages: np.ndarray, dbu: float) -> list[Reading]:
         amps = float(np.max(np.maximum(sums[BEFORE], sums[AFTER])))
         box = places[(segment, axis, line)]
         at = (line, box.center().y) if axis == "x" else (box.center().x, line)
-        readings.append(Reading(f"{shape.layer} {width * dbu:.3f} um wide", f"({at[0] * dbu:.3f}, {at[1] * dbu:.3f}) um",
-                                network.name, amps, current.wire_ma(shape.layer, width), "width"))
+        where = f"({at[0] * dbu:.3f}, {at[1] * dbu:.3f}) um"
+        readings.append(Reading(f"{shape.layer} {width * dbu:.3f} um wide", where, network.name, amps,
+                                current.wire_ma(shape.layer, width), "width"))
     return readings
 
 
@@ -180,7 +182,7 @@ def check(extraction: Extraction, injected: dict[tuple[str, str], list[float]], 
         kind = "emitters" if reading.unit == "ICMAX" else "resistor heads and bodies"
         groups[kind].append(reading)
     findings = [reading.finding() for readings in groups.values() for reading in readings
-                if reading.amps > reading.most + SLACK]
+                if reading.amps > reading.most * (1 + ROUNDING)]
     if summary is not None:
         summary.append(f"density: currents of {len(states)} states: {'; '.join(states)}")
         for kind in ("wire sections", "via arrays", "resistor heads and bodies", "emitters"):

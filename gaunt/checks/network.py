@@ -101,7 +101,8 @@ def _device(cell: db.Cell, kind: str, trans: db.ICplxTrans, owner: str, labels) 
             if text in ("C", "B", "E"):
                 hits = [(metal, box) for metal, box in pins if box.contains(at)]
                 if len(hits) != 1:
-                    raise CheckError(f"npn13G2 at {point(layout, trans * at)}: pin {text} lies on {len(hits)} pin shapes")
+                    raise CheckError(f"npn13G2 at {point(layout, trans * at)}: pin {text} lies on {len(hits)} "
+                                     f"pin shapes")
                 named[text] = hits[0]
         if set(named) != {"C", "B", "E"}:
             raise CheckError(f"npn13G2 at {point(layout, trans * cell.bbox().center())}: pins {sorted(named)} found")
@@ -156,10 +157,6 @@ class Label:
     def owner(self) -> str:
         return self.name.rpartition("/")[0]
 
-    @property
-    def leaf(self) -> str:
-        return self.name.rpartition("/")[2]
-
 
 def labels(cell: db.Cell) -> list[Label]:
     """Pin labels of every metal at every depth, each with the pin shape that it lies on."""
@@ -212,8 +209,8 @@ class Extraction:
             for terminal in [*device.terminals.values(), *device.emitters]:
                 terminal.net = self.probe(terminal.layer, terminal.box.center(), terminal.box)
                 if terminal.net is None:
-                    raise CheckError(f"{device.name}: pin {terminal.name} at {point(self.layout, terminal.box.center())} "
-                                     f"lies on no {terminal.layer}")
+                    where = point(self.layout, terminal.box.center())
+                    raise CheckError(f"{device.name}: pin {terminal.name} at {where} lies on no {terminal.layer}")
 
     def probe(self, layer: str, at: db.Point, box: db.Box | None = None) -> int | None:
         net = self.extractor.probe_net(self.layers[layer], at)

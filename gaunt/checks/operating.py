@@ -134,7 +134,7 @@ def match(extraction: Extraction, schematic: Schematic) -> Match:
              if not _shorted({role: terminal.net for role, terminal in device.terminals.items()})]
     parts = [part for part in schematic.parts if not _shorted(part.nets)]
     # Both graphs are refined as one, so that their colours compare.
-    graph = [((device.kind, device.size), {role: ("layout", terminal.net) for role, terminal in device.terminals.items()})
+    graph = [((device.kind, device.size), {role: ("layout", pin.net) for role, pin in device.terminals.items()})
              for device in drawn]
     graph += [((part.kind, part.size), {role: ("schematic", net) for role, net in part.nets.items()}) for part in parts]
 

@@ -7,7 +7,7 @@ import klayout.db as db
 import numpy as np
 
 from gaunt.checks.layout import CheckError
-from gaunt.checks.network import Device, Extraction, Network, Terminal, effective, resistor_ohm
+from gaunt.checks.network import Extraction, Network, Terminal, effective, resistor_ohm
 from gaunt.checks.operating import Match
 from gaunt.primitives.degenerated_pair import PATH_OHM
 
@@ -108,7 +108,7 @@ class Side:
     sizes: tuple  # the sizes of its resistors, sorted
 
 
-def layout_net(found: Match, extraction: Extraction, name: str) -> int:
+def layout_net(found: Match, name: str) -> int:
     nets = [net for net, schematic in found.nets.items() if schematic == name]
     if len(nets) != 1:
         raise CheckError(f"net {name} is not in the layout" if not nets else
@@ -125,8 +125,8 @@ def degeneration(extraction: Extraction, nets: dict[int, Network], found: Match,
     taken with the resistor bodies at their typical values, and the bodies' own resistance, with
     every net as one node, is then taken off.
     """
-    middle = layout_net(found, extraction, midpoint)
-    sides = [layout_net(found, extraction, name) for name in emitters]
+    middle = layout_net(found, midpoint)
+    sides = [layout_net(found, name) for name in emitters]
     resistors = [device for device in extraction.devices if device.kind != "npn13G2"
                  and device.terminals["1"].net != device.terminals["2"].net]
     by_net = defaultdict(list)
