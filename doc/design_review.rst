@@ -174,8 +174,8 @@ Findings
 
 The review also noted one point without a number. The kit states its current-density limits for
 105 C, while the slow corner runs at 125 C, and the kit gives no limit there. The current-density
-check will write the temperature of the currents it used into its report. It is not built yet, step
-5 (``gaunt:check:current_density``).
+check takes its currents at the fast corner (-40 C), which draws the most, and its report names that
+corner and says that the kit states the limits for 105 C.
 
 Second review of the plan
 -------------------------
@@ -201,9 +201,9 @@ corners, one thread.
      - RL is sized for the tail current plus the held input's signal current at the corner that
        draws the most. It is five rppd units of 3.6 um in parallel, 18 um in all.
      - Covered in the circuit: the level plan (``doc/level_plan.rst``) gives 9.0 mA in the most
-       heavily loaded RL at the fast corner with the held 600 mV input, 0.50 mA/um. Not covered yet:
-       the current-density check that holds every resistor to it, step 5
-       (``gaunt:check:current_density``).
+       heavily loaded RL at the fast corner with the held 600 mV input, 0.50 mA/um. The
+       current-density check of ``make check-layout`` holds every load unit's body and heads on the
+       core's GDS to it (``tests/test_checks_density.py``).
    * - Case 2
      - The testbenches held the input and clock common modes at one level each, while the drivers'
        emitter followers move with temperature. The follower deck gave a VBE 49.9 mV higher at
@@ -251,8 +251,10 @@ section 3.1, HBT parameters).
        ``tests/test_cascode_pair.py``, ``tests/test_degenerated_pair.py``), and every cell is
        signed off in ``signoff run signoff/primitives.toml``. The core's own wiring is sized for
        the same currents, which its design file gives, and a build that a piece cannot carry is
-       refused (``tests/test_amux_core_layout.py``); the core is DRC- and LVS-clean in the core run named in ``doc/results.rst``. Not covered yet: the current-density check on the GDS, step 5
-       (``gaunt:check:current_density``).
+       refused (``tests/test_amux_core_layout.py``); the core is DRC- and LVS-clean in the core run named in ``doc/results.rst``. The current-density check of ``make check-layout`` reads the GDS of the
+       core and of every primitive with the operating point of the fast corner and holds every wire,
+       via, contact, resistor head and emitter (worst wire 99.9 % of its limit, worst emitter
+       70 % of ICMAX, ``tests/test_checks_density.py``).
    * - DR14
      - The degenerated pair as drawn has about 11.5 ohm of wiring a side between the Gm emitters and
        the RE midpoint. The gain falls by 0.08 dB an ohm and reaches -7.44 dB at the slow corner
@@ -265,9 +267,11 @@ section 3.1, HBT parameters).
      - Partly covered: the emitter path of ``degpair_core`` sums to 2.06 ohm a side, piece by
        piece in ``doc/primitives.rst``. Every build of the pair runs that sum and refuses a path
        over 3 ohm or unequal sides (``tests/test_degenerated_pair.py``). The core places two
-       ``degpair_core`` cells and adds no wiring to the path (core note, Layout). Not covered yet:
-       the path-resistance check from the GDS that stands in for Magic, step 5
-       (``gaunt:check:path_resistance``).
+       ``degpair_core`` cells and adds no wiring to the path (core note, Layout). The path-resistance
+       check of ``make check-layout`` measures it on the core's GDS, 1.109 ohm and 1.130 ohm a side,
+       and fails over 3 ohm or unequal sides (``tests/test_checks_resistance.py``). With that wiring
+       in series with RE the schematic gives -6.63 dB at the slow corner (core note, Gain with the
+       emitter wiring).
    * - DR15
      - The cascode divider resistors are 1 um wide. Rcas1 carries 1.19 mA and Rcas2 1.13 mA at the
        fast corner, while a head of three contacts carries 0.9 mA and its two Via1 cuts 0.8 mA, so
@@ -279,8 +283,8 @@ section 3.1, HBT parameters).
        which keeps 349 ohm and 4153 ohm, and the schematic's gain did not move by 0.001 dB at any
        corner. The ``bias_group`` cell's guard refuses a head current over its contacts or Via1
        cuts (``tests/test_bias_group.py``), and the cell is signed off in ``signoff run
-       signoff/primitives.toml``. The core places that cell, and the core run named in ``doc/results.rst`` meets every row with it after extraction. Not covered yet: the current-density
-       check on the GDS, step 5 (``gaunt:check:current_density``).
+       signoff/primitives.toml``. The core places that cell, and the core run named in ``doc/results.rst`` meets every row with it after extraction. The current-density check holds the
+       divider's heads on the core's GDS (``tests/test_checks_density.py``).
 
 Random fault draw
 -----------------
