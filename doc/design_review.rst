@@ -7,12 +7,12 @@ DR13 to DR15, and a random draw of faults into the core's schematic found three 
 This note gives, for every finding, the case that failed, its severity, the fix and the test or
 signoff run that holds it.
 
-Steps 1 to 4 of the order of work are built: the library's primitives at the core's own sizes and
-currents, each signed off in ``signoff/primitives.toml`` and checked by ``make check-layout``, and
-the core laid out whole from them, DRC- and LVS-clean, with every binding row met on Magic's
-extracted netlist at three corners in ``signoff/amux_core.toml``. That run ends in SIGNOFF OPEN while
-the layout faults of step 5 are open. Coverage that belongs to a later step names that step and its
-key in ``signoff/pending``.
+Steps 1 to 5 of the order of work are built: the library's primitives at the core's own sizes and
+currents, each signed off in ``signoff/primitives.toml``, and the core laid out whole from them,
+DRC- and LVS-clean, with every binding row met on Magic's extracted netlist at three corners and all
+ten of its faults caught in ``signoff/amux_core.toml``. Both runs end in SIGNOFF PASS, and ``make
+check-layout`` runs the ring, route, current-density and path-resistance checks on every cell.
+Coverage that belongs to a later step names that step and its key in ``signoff/pending``.
 
 Findings
 --------

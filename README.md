@@ -85,23 +85,25 @@ library imports psutil, so these are listed too.
 | `load_rppd`, `load_rsil` | load arrays with end dummies | `signoff/primitives.toml` |
 | `route_crossed` | symmetric differential route with one crossing | `signoff/primitives.toml` |
 | `ring_bias` | substrate ring around a bias device | `signoff/primitives.toml` |
-| `amux_core` | the AMUX core with internal bias, laid out whole from the primitives above (240 um by 244 um); every testbench judged on Magic's extracted netlist | `signoff/amux_core.toml` (SIGNOFF OPEN while the layout faults are pending) |
+| `amux_core` | the AMUX core with internal bias, laid out whole from the primitives above (240 um by 244 um); every testbench judged on Magic's extracted netlist | `signoff/amux_core.toml` |
 
 ## CI timing
 
 CI must end within 60 minutes on 2 cores, installs included.
 
 Stage times of `.ci/run` on a clean clone with an empty HOME, held to two cores with `taskset -c 0,1`
-on this machine, at commit 278e800. The core is laid out, extracted with Magic and judged after
-extraction at three corners and over each corner's common-mode range, with its spec faults.
+on this machine, at commit 2d22bca. The core is laid out, extracted with Magic and judged after
+extraction at three corners and over each corner's common-mode range, with all ten of its faults,
+and `make check-layout` runs the ring, route, current-density and path-resistance checks on every
+cell.
 
 | stage | 2 cores (s) |
 |---|---|
-| install (apt, venv, pip) | 55 |
-| `make views` | 68 |
+| install (apt, venv, pip) | 38 |
+| `make views` | 56 |
 | pytest | 96 |
-| `make check-layout` | 12 |
-| `make hand` | 9 |
-| `signoff run signoff/primitives.toml` | 17 |
-| `signoff run signoff/amux_core.toml` | 912 |
-| whole `.ci/run` | 1169 |
+| `make check-layout` | 19 |
+| `make hand` | 7 |
+| `signoff run signoff/primitives.toml` | 15 |
+| `signoff run signoff/amux_core.toml` | 1127 |
+| whole `.ci/run` | 1358 |
