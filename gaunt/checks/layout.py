@@ -76,3 +76,26 @@ def point(layout: db.Layout, at: db.Point) -> str:
 
 def area(layout: db.Layout, box: db.Box) -> str:
     return f"({um(layout, box.left)}, {um(layout, box.bottom)}; {um(layout, box.right)}, {um(layout, box.top)}) um"
+
+
+# CONNECTIVITY
+# The thick top metals carry routes too, so they are traced with the rest.
+METALS = tech.METALS + ["TopMetal1", "TopMetal2"]
+VIAS = {**tech.VIAS, "TopVia1": ("Metal5", "TopMetal1"), "TopVia2": ("TopMetal1", "TopMetal2")}
+
+
+def connected(cell: db.Cell) -> tuple[db.Layout, db.LayoutToNetlist, dict]:
+    """A flattened copy of the cell and the nets of its metals and vias, with the extractor's layers by name."""
+    layout = cell.layout().dup()
+    flat = layout.cell(cell.name)
+    flat.flatten(True)
+    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, flat, []))
+    layers = {name: extractor.make_polygon_layer(index(layout, name), name) for name in METALS + list(VIAS)}
+    for name in METALS:
+        extractor.connect(layers[name])
+    for via, (below, above) in VIAS.items():
+        extractor.connect(layers[via])
+        extractor.connect(layers[below], layers[via])
+        extractor.connect(layers[via], layers[above])
+    extractor.extract_netlist()
+    return layout, extractor, layers

@@ -8,11 +8,9 @@ import numpy as np
 
 from gaunt import devices as pcells
 from gaunt import tech
-from gaunt.checks.layout import CheckError, index, instance_name, point, texts
+from gaunt.checks.layout import METALS, VIAS, CheckError, connected, index, instance_name, point, texts
 from gaunt.tech import resistance
 
-METALS = tech.METALS + ["TopMetal1", "TopMetal2"]
-VIAS = {**tech.VIAS, "TopVia1": ("Metal5", "TopMetal1"), "TopVia2": ("TopMetal1", "TopMetal2")}
 KINDS = ("npn13G2", "rppd", "rsil")
 BODY = "PolyRes"  # marks a resistor's body
 BUCKET = 2000  # spatial index tile, database units
@@ -182,20 +180,8 @@ class Extraction:
 
     def __init__(self, cell: db.Cell):
         self.cell = cell
-        self.layout = cell.layout().dup()
+        self.layout, self.extractor, self.layers = connected(cell)
         self.dbu = self.layout.dbu
-        flat = self.layout.cell(cell.name)
-        flat.flatten(True)
-        self.extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(self.layout, flat, []))
-        self.layers = {name: self.extractor.make_polygon_layer(index(self.layout, name), name)
-                       for name in METALS + list(VIAS)}
-        for name in METALS:
-            self.extractor.connect(self.layers[name])
-        for via, (below, above) in VIAS.items():
-            self.extractor.connect(self.layers[via])
-            self.extractor.connect(self.layers[below], self.layers[via])
-            self.extractor.connect(self.layers[via], self.layers[above])
-        self.extractor.extract_netlist()
 
         self.labels = labels(cell)
         self.devices = devices(cell, texts(cell, "TEXT"))

@@ -4,12 +4,8 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from gaunt import tech
-from gaunt.checks.layout import index, point, texts
+from gaunt.checks.layout import METALS, VIAS, connected, point, texts
 
-# The thick top metals carry routes too, so they are traced with the rest.
-METALS = tech.METALS + ["TopMetal1", "TopMetal2"]
-VIAS = {**tech.VIAS, "TopVia1": ("Metal5", "TopMetal1"), "TopVia2": ("TopMetal1", "TopMetal2")}
 
 SHARE = 100  # the length limit is one part in SHARE of the longer route
 FLOOR_UM = 0.2  # or this, whichever is larger
@@ -61,19 +57,7 @@ class Nets:
     """
 
     def __init__(self, cell: db.Cell):
-        self.layout = cell.layout().dup()
-        flat = self.layout.cell(cell.name)
-        flat.flatten(True)
-        self.extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(self.layout, flat, []))
-        self.layers = {name: self.extractor.make_polygon_layer(index(self.layout, name), name)
-                       for name in METALS + list(VIAS)}
-        for name in METALS:
-            self.extractor.connect(self.layers[name])
-        for via, (below, above) in VIAS.items():
-            self.extractor.connect(self.layers[via])
-            self.extractor.connect(self.layers[below], self.layers[via])
-            self.extractor.connect(self.layers[via], self.layers[above])
-        self.extractor.extract_netlist()
+        self.layout, self.extractor, self.layers = connected(cell)
 
         self.labels = {}
         for metal in METALS:
