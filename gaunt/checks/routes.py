@@ -6,7 +6,6 @@ import klayout.db as db
 
 from gaunt.checks.layout import METALS, VIAS, connected, point, texts
 
-
 SHARE = 100  # the length limit is one part in SHARE of the longer route
 FLOOR_UM = 0.2  # or this, whichever is larger
 
