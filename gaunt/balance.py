@@ -69,10 +69,11 @@ def totals(netlist: Path, cell: str, nets: set[str]) -> dict[str, float]:
     _, found = hand.capacitors(netlist, cell.lower())
     total = dict.fromkeys(nets, 0.0)
     for first, second, value in found:
+        first, second = hand.piece_of(first, nets), hand.piece_of(second, nets)
         if first == second:
             continue
         for name in (first, second):
-            if name in total:
+            if name is not None:
                 total[name] += value
     missing = sorted(name for name in nets if total[name] <= 0)
     if missing:

@@ -264,11 +264,7 @@ def farads(text: str) -> float:
 
 def capacitors(netlist: Path, cell: str = "amux_core",
                order: list[str] | None = None) -> tuple[list[str], list[tuple[str, str, float]]]:
-    """Ports of the cell in a flat netlist, and each of its capacitors as (net, net, farads).
-
-    An RC extraction splits a net into pieces named NET__..., each with its own capacitors, so every
-    node is given by the net it is a piece of.
-    """
+    """Ports of the cell in a flat netlist, and each of its capacitors as (node, node, farads)."""
     try:
         definitions = clocked.subcircuits(clocked.read_lines(netlist))
     except clocked.MeasureError as error:
@@ -293,9 +289,20 @@ def capacitors(netlist: Path, cell: str = "amux_core",
             continue
         if len(words) != 4:
             raise NetlistError(f"{netlist}: capacitor line is not 'C name node node value': {line}")
-        first, second = (node.split("__")[0] for node in words[1:3])
-        found.append((first, second, farads(words[3])))
+        found.append((words[1], words[2], farads(words[3])))
     return ports, found
+
+
+def piece_of(node: str, nets) -> str | None:
+    """The net among nets that a node is, or is a piece of.
+
+    An RC extraction splits a net into pieces named NET__..., each with its own capacitors. Other
+    nodes may hold "__" in their own names, so only the nets asked for are matched.
+    """
+    for net in sorted(nets, key=len, reverse=True):
+        if node == net or node.startswith(net + "__"):
+            return net
+    return None
 
 
 def wiring_capacitance(netlist: Path, cell: str = "amux_core", order: list[str] | None = None) -> dict[str, float]:
@@ -311,6 +318,7 @@ def wiring_capacitance(netlist: Path, cell: str = "amux_core", order: list[str] 
 
     total = dict.fromkeys(OUTPUTS, 0.0)
     for first, second, value in found:
+        first, second = piece_of(first, OUTPUTS), piece_of(second, OUTPUTS)
         for net, other in ((first, second), (second, first)):
             if net in total and other != net:
                 total[net] += 2 * value if other in total else value

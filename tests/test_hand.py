@@ -152,6 +152,12 @@ def test_pieces_of_an_rc_extraction_count_with_their_net(cases):
     assert wiring["out_n"] == pytest.approx(4e-15 + 2 * 0.5e-15)
 
 
+@pytest.mark.parametrize("node, net", [("out_p", "out_p"), ("out_p__label6xt1", "out_p"), ("out_pad", None),
+                                       ("out_n__a", "out_n"), ("emitter___emitter2xt0", None)])
+def test_piece_of_matches_only_the_nets_asked_for(node, net):
+    assert hand.piece_of(node, hand.OUTPUTS) == net
+
+
 def test_parallel_plates_against_hand_figure(cases):
     plate = 8.8541878128e-12 * 3.9 * 200e-12 / 1e-6
 
