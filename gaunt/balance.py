@@ -67,14 +67,7 @@ def totals(netlist: Path, cell: str, nets: set[str]) -> dict[str, float]:
     capacitance is an error, because every drawn wire has some.
     """
     _, found = hand.capacitors(netlist, cell.lower())
-    total = dict.fromkeys(nets, 0.0)
-    for first, second, value in found:
-        first, second = hand.piece_of(first, nets), hand.piece_of(second, nets)
-        if first == second:
-            continue
-        for name in (first, second):
-            if name is not None:
-                total[name] += value
+    total = {name: sum(others.values()) for name, others in hand.couplings(found, nets).items()}
     missing = sorted(name for name in nets if total[name] <= 0)
     if missing:
         raise BalanceError(f"{netlist}: no capacitor on {', '.join(missing)} in .subckt {cell}")

@@ -305,6 +305,25 @@ def piece_of(node: str, nets) -> str | None:
     return None
 
 
+def couplings(found: list[tuple[str, str, float]], nets, named=()) -> dict[str, dict[str, float]]:
+    """Capacitance from each of nets to every other node, summed over the net's pieces, in farads.
+
+    found is the capacitor list of capacitors(). A node that is one of nets or named, or a piece of
+    one, counts as that net, and any other node keeps its own name. A capacitor between two pieces
+    of one net does not load it and is left out.
+    """
+    known = set(nets) | set(named)
+    table = {net: {} for net in nets}
+    for first, second, value in found:
+        first, second = piece_of(first, known) or first, piece_of(second, known) or second
+        if first == second:
+            continue
+        for net, other in ((first, second), (second, first)):
+            if net in table:
+                table[net][other] = table[net].get(other, 0.0) + value
+    return table
+
+
 def wiring_capacitance(netlist: Path, cell: str = "amux_core", order: list[str] | None = None) -> dict[str, float]:
     """Capacitance of the capacitors on out_p and on out_n in a flat netlist of the cell.
 
