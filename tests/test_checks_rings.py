@@ -200,7 +200,7 @@ def test_pattern_that_matches_nothing_fails(tmp_path, capsys):
 @pytest.mark.parametrize("parameters, message", [
     ("garbled.yaml", "not valid YAML"), ("no_checks.yaml", "no checks section"),
     ("unknown_kind.yaml", "kind 'triple' is not one of pair, quad, bias"),
-    ("one_net_pair.yaml", "must be two net names"), ("unknown_section.yaml", "checks takes rings, routes, density and paths"),
+    ("one_net_pair.yaml", "must be two net names"), ("unknown_section.yaml", "checks takes rings, routes, density, paths and budget"),
     ("absent.yaml", "no such parameter file"),
 ])
 def test_bad_parameter_file_fails(tmp_path, capsys, parameters, message):

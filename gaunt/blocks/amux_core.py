@@ -8,7 +8,7 @@ import jinja2
 
 from laygo2.object.database import Design
 
-from gaunt import devices, gds, netlist, tech
+from gaunt import budget, devices, gds, netlist, tech
 from gaunt.blocks import wiring
 from gaunt.blocks.wiring import Box, LayoutError, label_pin, place, stack, strap
 from gaunt.mapping import read_mapping
@@ -215,8 +215,9 @@ def check_layout(data: dict) -> None:
             raise ValueError(f"layout.pins.{port} = {edge!r} is no edge; the edges are {', '.join(EDGES)}")
     nets = core_nets(data)
     checks = data["checks"]
-    if not isinstance(checks, dict) or not {"rings", "routes"} <= set(checks) <= {"rings", "routes", "density", "paths"}:
-        raise ValueError("checks must give rings and routes, and may give density and paths")
+    if (not isinstance(checks, dict)
+            or not {"rings", "routes"} <= set(checks) <= {"rings", "routes", "density", "paths", "budget"}):
+        raise ValueError("checks must give rings and routes, and may give density, paths and budget")
     for pair in checks["routes"]:
         if not isinstance(pair, list) or len(pair) != 2:
             raise ValueError(f"checks.routes: {pair!r} is not a pair of nets")
@@ -229,6 +230,12 @@ def check_layout(data: dict) -> None:
             cell = str(pattern).partition("/")[0]
             if cell not in CELLS:
                 raise ValueError(f"checks.rings: {pattern!r} names no cell of the core")
+    if "budget" in checks:
+        budget.parse(checks["budget"])
+        for name in budget.names(checks["budget"]):
+            cell, _, net = name.rpartition("/")
+            if net not in nets or (cell and cell not in CELLS):
+                raise ValueError(f"checks.budget: {name} is no net of the core")
 
 
 

@@ -8,12 +8,14 @@ os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 from dataclasses import dataclass, field  # noqa: E402
 from pathlib import Path  # noqa: E402
 
+from gaunt import budget  # noqa: E402
 from gaunt.checks import rings, routes  # noqa: E402
 from gaunt.checks.layout import CheckError, read  # noqa: E402
 from gaunt.checks.rings import Group  # noqa: E402
 from gaunt.mapping import read_mapping  # noqa: E402
 
-SECTION_KEYS = {"rings", "routes", "density", "paths"}
+LAYOUT_KEYS = {"rings", "routes", "density", "paths"}
+SECTION_KEYS = LAYOUT_KEYS | {"budget"}  # the budget is judged on the extracted netlist by gaunt.parasitics
 GROUP_KEYS = {"kind", "devices"}
 CURRENT_SOURCES = ("design", "operating point")  # a primitive's design currents, a block's operating point
 
@@ -43,11 +45,13 @@ def load(path: Path) -> Checks:
     if section is None:
         raise CheckError(f"{path}: no checks section")
     if not isinstance(section, dict) or not section or set(section) - SECTION_KEYS:
-        raise CheckError(f"{path}: checks takes rings, routes, density and paths")
+        raise CheckError(f"{path}: checks takes rings, routes, density, paths and budget")
     empty = [key for key, value in section.items() if value in ([], None, "", {})]
     if empty:
         raise CheckError(f"{path}: checks.{empty[0]} lists nothing")
     try:
+        if "budget" in section:
+            budget.parse(section["budget"])
         return Checks(cell, _groups(section.get("rings", [])), _pairs(section.get("routes", [])),
                       _density(section.get("density")), "paths" in section, _degenerations(section.get("paths")))
     except ValueError as error:
@@ -118,6 +122,8 @@ def run(gds: Path, parameters: Path, top: str | None = None, figures: list[str] 
     The density and path checks append their figures to summary when it is a list.
     """
     checks = load(parameters)
+    if not (checks.groups or checks.pairs or checks.density or checks.paths):
+        raise CheckError(f"{parameters}: checks gives no layout check, only a budget")
     top = top or checks.cell
     if not top:
         raise CheckError(f"{parameters}: no cell, and no top cell given")
