@@ -24,12 +24,15 @@ PICTURES := $(PRIMITIVES:%=doc/img/%.png) doc/img/amux_core.png
 CORE := designs/amux_core/design.yaml
 CORE_BENCHES := $(patsubst gaunt/templates/bench_%.sp.j2,benches/%.sp,$(wildcard gaunt/templates/bench_*.sp.j2))
 CONFIGS := primitives amux_core
-CHECKED := $(shell grep -l '^checks:' designs/primitives/*.yaml $(CORE))
+# Files whose checks section holds a layout check; a budget alone is read by make parasitics.
+CHECKED := $(shell grep -lE '^  (rings|routes|density|paths):' designs/primitives/*.yaml $(CORE))
+BUDGETED := $(basename $(notdir $(shell grep -l '^  budget:' designs/primitives/*.yaml)))
 
 BENCH ?= ac
 CORNER ?= tt
 
-.PHONY: all views netlists layouts signoff test pytest check-layout pending sim levels results pictures hand balance clean
+.PHONY: all views netlists layouts signoff test pytest check-layout pending sim levels results pictures hand balance \
+  parasitics clean
 
 all: views signoff
 
@@ -101,6 +104,21 @@ balance: views
 	signoff extract signoff/amux_core.toml amux_core
 	$(PYTHON) -m gaunt.balance $(CORE) build/extracted/amux_core.spice --document doc/amux_core.rst \
 	  --run "signoff extract signoff/amux_core.toml amux_core, commit $$(git rev-parse --short HEAD)"
+
+# Wiring capacitance of the core's and the primitives' signal nets against their budgets, the tables of
+# doc/amux_core.rst and doc/primitives.rst. The tables name the commit, so the sources must be committed.
+parasitics: views
+	@git diff --quiet HEAD -- gaunt designs signoff || { echo "parasitics: commit gaunt/, designs/ and signoff/ first"; exit 1; }
+	@test -n "$(BUDGETED)" || { echo "parasitics: no primitive's parameter file has a budget"; exit 1; }
+	signoff extract signoff/amux_core.toml amux_core
+	signoff extract signoff/primitives.toml $(BUDGETED)
+	status=0; commit=$$(git rev-parse --short HEAD); \
+	$(PYTHON) -m gaunt.parasitics $(CORE) build/extracted/amux_core.spice --document doc/amux_core.rst \
+	  --run "signoff extract signoff/amux_core.toml amux_core, commit $$commit" || status=1; \
+	$(PYTHON) -m gaunt.parasitics $(foreach cell,$(BUDGETED),designs/primitives/$(cell).yaml build/extracted/$(cell).spice) \
+	  --document doc/primitives.rst --run "signoff extract signoff/primitives.toml $(BUDGETED), commit $$commit" \
+	  || status=1; \
+	exit $$status
 
 sim: views
 	$(PYTHON) -m gaunt.run $(BENCH) --corner $(CORNER)
