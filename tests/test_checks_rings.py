@@ -175,6 +175,10 @@ def test_label_case_passes_as_drawn(tmp_path, capsys):
     assert label_case(tmp_path, capsys) == (0, ["layout checks: pass"])
 
 
+def test_budget_beside_the_rings_is_left_to_make_parasitics(tmp_path, capsys):
+    assert label_case(tmp_path, capsys, "pair_budget.yaml") == (0, ["layout checks: pass"])
+
+
 @pytest.mark.parametrize("extra, finding", [
     (lambda top: shapes(top, "TEXT").insert(db.Text("QC", db.Trans(12500, 2000))),
      "label: QC at (12.500, 2.000) um lies on no npn13G2"),
@@ -202,6 +206,8 @@ def test_pattern_that_matches_nothing_fails(tmp_path, capsys):
     ("unknown_kind.yaml", "kind 'triple' is not one of pair, quad, bias"),
     ("one_net_pair.yaml", "must be two net names"), ("unknown_section.yaml", "checks takes rings, routes, density, paths and budget"),
     ("absent.yaml", "no such parameter file"),
+    ("budget_only.yaml", "checks gives no layout check, only a budget"),
+    ("garbled_budget.yaml", "budget line collector must give max_ff"),
 ])
 def test_bad_parameter_file_fails(tmp_path, capsys, parameters, message):
     layout, top = new("pair")

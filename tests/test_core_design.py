@@ -16,6 +16,13 @@ BAD = {
     "floating base": (("switches", "gm2_n", "out_base"), "clk_q", "one device on each of clk_p and clk_n"),
     "unknown node": (("switches", "gm1_p", "out"), "x_q", "switches.gm1_p.out = 'x_q'"),
     "series load": (("load", "out_p"), {"parallel": 5, "series": 2}, "load.out_p must give exactly parallel"),
+    "budget off the core": (("checks", "budget", "lines", "x", "total"), ["x_p", "x_q"],
+                            "checks.budget: x_q is no net of the core"),
+    "budget in no cell": (("checks", "budget", "lines", "x", "total"), ["x_p", "quad9/x_n"],
+                          "checks.budget: quad9/x_n is no net of the core"),
+    "budget rail off the core": (("checks", "budget", "rails"), ["vcc", "gnd"], "checks.budget: gnd is no net"),
+    "budget without a limit": (("checks", "budget", "lines", "x"), {"total": ["x_p"]},
+                               "budget line x must give max_ff"),
 }
 
 

@@ -1,0 +1,6 @@
+cell: pair
+checks:
+  budget:
+    rails: [sub]
+    lines:
+      collector: {total: [c_p, c_n], max_ff: 15}

@@ -1,0 +1,8 @@
+cell: pair
+checks:
+  rings:
+    - {kind: pair, devices: ["QA*", "QB*"]}
+  budget:
+    rails: [sub]
+    lines:
+      collector: {total: [c_p, c_n]}
