@@ -331,7 +331,7 @@ and the risers, which is what the hand sum stands in for.
 Parasitic budget
 ----------------
 
-The core's budget of wiring capacitance (see ``doc/amux_core.rst``) is shared out among the cells
+The core's budget of wiring capacitance (core notes, Parasitic budget) is shared out among the cells
 that make up each budgeted net, because most of today's capacitance lies inside the primitives. Each
 primitive used in the core carries its share in the ``budget`` entry of its parameter file, and
 ``make parasitics`` holds it with the same figure on the primitive's own extraction (``signoff extract
