@@ -142,6 +142,22 @@ def test_worst_is_the_greatest_in_either_order(tmp_path, line, changes, worst):
     assert f"{result.worst.label} {parasitics.femto(result.worst.farads)} fF" == worst
 
 
+@pytest.mark.parametrize("pairs, value, worst", [
+    ("[[x_p, x_n], [d_p, d_n]]", "3f", "d_p to d_n 3.00 fF"),
+    ("[[d_p, d_n], [x_p, x_n]]", "3f", "d_p to d_n 3.00 fF"),
+    ("[[x_p, x_n], [d_p, d_n]]", "1f", "x_p to x_n 2.00 fF"),
+    ("[[d_p, d_n], [x_p, x_n]]", "1f", "x_p to x_n 2.00 fF"),
+])
+def test_worst_pair_of_a_coupling_line_in_either_order(tmp_path, pairs, value, worst):
+    parameters = tmp_path / "pairs.yaml"
+    parameters.write_text(f"cell: block\nchecks:\n  budget:\n    rails: [vee]\n    lines:\n"
+                          f"      pairs: {{coupling: {pairs}, max_ff: 5}}\n")
+
+    result = results(edited(tmp_path, extra=(f"Cx d_n d_p {value}",)), parameters)["pairs"]
+
+    assert f"{result.worst.label} {parasitics.femto(result.worst.farads)} fF" == worst
+
+
 def test_worst_line_of_two_cells_is_counted_in_either_order(tmp_path, capsys):
     over = edited(tmp_path, {"Cw2": "Cw2 x_n x_p 6f"})
     other = tmp_path / "other.yaml"
