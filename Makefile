@@ -29,7 +29,7 @@ CHECKED := $(shell grep -l '^checks:' designs/primitives/*.yaml $(CORE))
 BENCH ?= ac
 CORNER ?= tt
 
-.PHONY: all views netlists layouts signoff test pytest check-layout pending sim levels results pictures hand balance clean
+.PHONY: all views netlists layouts signoff test pytest check-layout pending sim levels results pictures plots hand balance clean
 
 all: views signoff
 
@@ -88,6 +88,13 @@ pictures: $(PICTURES)
 
 doc/img/%.png: build/gds/%.gds gaunt/picture.py | $(VENV)/installed
 	$(PYTHON) -m gaunt.picture $< $@
+
+# Bode plots, settle waveforms and PAM4 eyes of the core at each corner, committed, from the last signoff
+# run of the core. The schematic's curves are drawn beside them when build/schematic holds a run of
+# signoff sim ... --schematic (make results makes one). doc/responses.rst names both runs.
+plots: | $(VENV)/installed
+	$(PYTHON) -m gaunt.plots build/signoff/amux_core doc/img --config signoff/amux_core.toml \
+	  $(if $(wildcard build/schematic/spec/ac),--schematic build/schematic)
 
 # The hand bandwidth against the extracted core, with its output wiring
 hand: views
