@@ -27,6 +27,7 @@ LARGEST_BYTES = 200_000
 DPI = 100
 PALETTE = 128
 LOWEST_HZ, HIGHEST_HZ = 1e9, 300e9
+STAIRCASE_SYMBOLS = 40        # output symbols of the PAM4 waveform drawn against time
 DELAY_FLOOR_DB = 30.0           # group delay is drawn only where the gain is within this of its 1 GHz value
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 COLOURS = {"in1": "tab:blue", "in2": "tab:orange"}
@@ -198,6 +199,13 @@ class Eye:
     best: int
     openings: np.ndarray        # three eyes at the best phase, lowest first
     interval: float
+    time: np.ndarray
+    output: np.ndarray
+    starts: np.ndarray
+
+    def levels(self) -> np.ndarray:
+        """Mean output of each code at the best phase."""
+        return np.array([self.traces[self.codes == code, self.best].mean() for code in range(4)])
 
 
 def eye(folder: Path) -> Eye:
@@ -214,12 +222,18 @@ def eye(folder: Path) -> Eye:
     traces = np.interp(starts[:, None] + phases[None, :], wave["time"], wave["vout"])
     openings = pam4.eyes(traces, codes)
     best = int(np.argmax(openings.min(axis=0)))
-    return Eye(phases, traces, codes, best, openings[:, best], interval)
+    return Eye(phases, traces, codes, best, openings[:, best], interval, wave["time"], wave["vout"], starts)
 
 
 # DRAWING
 def title(run: Run, corner: str, what: str) -> str:
     return f"{CELL}, {run.netlist} netlist, {corner}: {what}"
+
+
+def summary(label: str, selection: Selection) -> str:
+    return (f"{label}: {selection.gain_db:.2f} dB at 1 GHz, f-3dB {selection.bandwidth_hz / 1e9:.1f} GHz, "
+            f"peak +{selection.peaking_db:.2f} dB at {selection.peak_hz / 1e9:.1f} GHz, "
+            f"isolation {selection.isolation_db:.1f} dB at 20 GHz")
 
 
 def bode(run: Run, corner: str, limits: Limits, schematic: Run | None = None) -> plt.Figure:
@@ -252,9 +266,9 @@ def bode(run: Run, corner: str, limits: Limits, schematic: Run | None = None) ->
         magnitude.plot(selection.peak_hz / 1e9, peak_db, marker="^", color=colour, markersize=7, gid=f"peak {name}")
         magnitude.axhline(selection.gain_db + limits.peaking_db, color=colour, linewidth=0.8, linestyle="--",
                           gid=f"peaking row {name}")
-        text.append(f"{name}: {selection.gain_db:.2f} dB at 1 GHz, f-3dB {selection.bandwidth_hz / 1e9:.1f} GHz, "
-                    f"peak +{selection.peaking_db:.2f} dB at {selection.peak_hz / 1e9:.1f} GHz, "
-                    f"isolation {selection.isolation_db:.1f} dB at 20 GHz")
+        text.append(summary(f"{name}, {run.netlist}", selection))
+        if beside:
+            text.append(summary(f"{name}, schematic", beside[name]))
 
         mask = through_db >= selection.gain_db - DELAY_FLOOR_DB
         delay.semilogx(ghz[mask], group_delay(selection.frequency, selection.transparent)[mask] * 1e12,
@@ -278,15 +292,15 @@ def bode(run: Run, corner: str, limits: Limits, schematic: Run | None = None) ->
     magnitude.set_ylabel("|Sdd21| (dB)")
     magnitude.grid(True, which="both", alpha=0.3)
     magnitude.legend(fontsize=7, loc="lower left", ncol=2)
-    magnitude.set_title(title(run, corner, "Sdd21") + (", schematic dashed" if schematic else ""), fontsize=10)
+    magnitude.set_title(title(run, corner, "Sdd21") + (", schematic dashed" if schematic else ""), fontsize=9)
 
     delay.set_xlim(LOWEST_HZ / 1e9, HIGHEST_HZ / 1e9)
     delay.set_xlabel("frequency (GHz)")
     delay.set_ylabel("group delay (ps)")
     delay.grid(True, which="both", alpha=0.3)
     delay.legend(fontsize=7, loc="upper left")
-    figure.text(0.01, 0.01, "\n".join(text), fontsize=8, va="bottom")
-    figure.tight_layout(rect=(0, 0.05, 1, 1))
+    figure.text(0.01, 0.01, "\n".join(text), fontsize=8, va="bottom", family="monospace")
+    figure.tight_layout(rect=(0, 0.018 * len(text) + 0.01, 1, 1))
     return figure
 
 
@@ -307,7 +321,7 @@ def settle_picture(run: Run, corner: str, schematic: Run | None = None) -> plt.F
                 label="symbol middles")
     worst = ", ".join(f"in{number} {value:.1f} %" for number, value in enumerate(found.error_pct, start=1))
     output.set_title(title(run, corner, f"settling at the 28 GHz clock, worst error {worst}")
-                     + (", schematic dashed" if schematic else ""), fontsize=10)
+                     + (", schematic dashed" if schematic else ""), fontsize=9)
     output.set_ylabel("differential output (mV)")
     output.grid(True, alpha=0.3)
     output.legend(fontsize=7, loc="upper right", ncol=2)
@@ -322,9 +336,10 @@ def settle_picture(run: Run, corner: str, schematic: Run | None = None) -> plt.F
     return figure
 
 
-def eye_picture(run: Run, corner: str) -> plt.Figure:
+def eye_picture(run: Run, corner: str, schematic: Run | None = None) -> plt.Figure:
     found = eye(run.folder("pam4", corner))
-    figure, axes = plt.subplots(figsize=(7, 5))
+    beside = eye(schematic.folder("pam4", corner)) if schematic else None
+    figure, (axes, wave) = plt.subplots(2, 1, figsize=(8, 8.4), gridspec_kw={"height_ratios": [3, 2]})
     phases = found.phases * 1e12
     for code, colour in enumerate(CODES):
         traces = found.traces[found.codes == code] * 1e3
@@ -341,11 +356,33 @@ def eye_picture(run: Run, corner: str) -> plt.Figure:
         axes.text(best + 0.5, (top + bottom) / 2, f"{found.openings[code] * 1e3:.1f} mV", color="black",
                   fontsize=8, va="center", bbox={"facecolor": "white", "alpha": 0.85, "linewidth": 0, "pad": 1})
     axes.set_xlim(phases[0], phases[-1])
-    axes.set_xlabel(f"time after the clock crossing (ps), symbol {found.interval * 1e12:.2f} ps")
+    axes.set_xlabel(f"time after the clock crossing that starts the symbol (ps), symbol {found.interval * 1e12:.2f} ps")
     axes.set_ylabel("differential output (mV)")
     axes.grid(True, alpha=0.3)
     axes.set_title(title(run, corner, f"PAM4 eye, {len(found.codes)} symbols, "
-                                      f"height {found.openings.min() * 1e3:.1f} mV at {best:.1f} ps"), fontsize=10)
+                                      f"height {found.openings.min() * 1e3:.1f} mV at {best:.1f} ps")
+                   + (", schematic dashed" if schematic else ""), fontsize=9)
+
+    # Output against time, beside the staircase of each symbol's mean level at the best phase
+    first = found.starts[0]
+    last = found.starts[min(len(found.starts) - 1, STAIRCASE_SYMBOLS)]
+    inside = (found.time >= first) & (found.time <= last)
+    wave.plot(found.time[inside] * 1e12, found.output[inside] * 1e3, color="black", linewidth=1.0, label=run.netlist)
+    if beside:
+        inside = (beside.time >= first) & (beside.time <= last)
+        wave.plot(beside.time[inside] * 1e12, beside.output[inside] * 1e3, color="tab:green", linewidth=0.9,
+                  linestyle="--", label="schematic")
+    count = int(np.searchsorted(found.starts, last))
+    edges = np.append(found.starts[:count], found.starts[count - 1] + found.interval) + found.phases[found.best] \
+        - found.interval / 2
+    steps = found.levels()[found.codes[:count]] * 1e3
+    wave.stairs(steps, edges * 1e12, color="tab:red", linewidth=0.9, baseline=None,
+                label="mean level of each code at the best phase")
+    wave.set_xlim(first * 1e12, last * 1e12)
+    wave.set_xlabel("time (ps)")
+    wave.set_ylabel("differential output (mV)")
+    wave.grid(True, alpha=0.3)
+    wave.legend(fontsize=7, loc="lower left", ncol=3)
     figure.tight_layout()
     return figure
 
@@ -377,7 +414,7 @@ def draw(run_root: Path, out: Path, config: Path = CONFIG, schematic_root: Path 
         for corner in rules.corners:
             for name, figure in ((f"{CELL}_bode_{corner}.png", lambda: bode(run, corner, rules, schematic)),
                                  (f"{CELL}_settle_{corner}.png", lambda: settle_picture(run, corner, schematic)),
-                                 (f"{CELL}_eye_{corner}.png", lambda: eye_picture(run, corner))):
+                                 (f"{CELL}_eye_{corner}.png", lambda: eye_picture(run, corner, schematic))):
                 pictures[name] = render(figure(), name)
     finally:
         plt.close("all")
