@@ -118,11 +118,11 @@ def test_titles_name_the_netlist_and_the_corner(run, simulate, tmp_path):
     limits = plots.limits(plots.CONFIG)
 
     figures = [plots.bode(extracted, "slow", limits, schematic), plots.settle_picture(extracted, "slow", schematic),
-               plots.eye_picture(extracted, "slow")]
+               plots.eye_picture(extracted, "slow", schematic)]
 
     for figure in figures:
         assert figure.axes[0].get_title().startswith("amux_core, extracted netlist, slow: ")
-    assert figures[0].axes[0].get_title().endswith("schematic dashed")
+        assert figure.axes[0].get_title().endswith("schematic dashed")
 
 
 @pytest.mark.parametrize("paths", [PATHS, PATHS[::-1]], ids=["in1_peaks", "in2_peaks"])
