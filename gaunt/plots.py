@@ -160,8 +160,8 @@ def group_delay(frequency: np.ndarray, values: np.ndarray) -> np.ndarray:
 
 
 # TRANSIENT BENCHES
-def printed(lines: list[str]) -> dict[str, float]:
-    """The figures among a measurement's lines, by name; a name printed twice keeps its worst-case list."""
+def printed(lines: list[str]) -> dict[str, list[float]]:
+    """The figures among a measurement's lines, each name with its values in the order printed."""
     figures = {}
     for line in lines:
         match = FIGURE.match(line)
@@ -188,7 +188,10 @@ def settling(folder: Path) -> Settle:
         middles = settle.symbol_middles(wave["time"], wave["clock"], wave["vout"])
     except MeasureError as error:
         raise PlotError(f"{folder}: {error}") from None
-    return Settle(wave["time"], wave["vout"], wave["clock"], levels, middles, figures["settle_error_pct"])
+    errors = figures.get("settle_error_pct", [])
+    if len(errors) != 2:
+        raise PlotError(f"{folder}: gaunt.measure.settle printed {len(errors)} settle_error_pct figures, expected 2")
+    return Settle(wave["time"], wave["vout"], wave["clock"], levels, middles, errors)
 
 
 @dataclass
@@ -405,7 +408,7 @@ def render(figure: plt.Figure, name: str) -> bytes:
 
 
 def draw(run_root: Path, out: Path, config: Path = CONFIG, schematic_root: Path | None = None) -> list[Path]:
-    """Every picture of every corner, or none: the folders are all checked before the first is drawn."""
+    """Every picture of every corner, or none: all are drawn in memory before the first is written."""
     rules = limits(config)
     run = open_run(run_root, "extracted", rules.corners)
     schematic = open_run(schematic_root, "schematic", rules.corners) if schematic_root else None
