@@ -9,7 +9,7 @@ dashed beside them.
 The extracted curves come from ``signoff run signoff/amux_core.toml`` at commit 111d2de on main (the
 first layout of the core, Magic's RC extraction). The schematic curves come from ``signoff sim
 signoff/amux_core.toml ac settle pam4 --schematic --corner tt,slow,fast --out build/schematic`` at the
-same commit. The pictures were drawn from both run folders by ``make plots`` at commit 62a69b5. A new
+same commit. The pictures were drawn from both run folders by ``make plots`` at commit 3421601. A new
 run is drawn by running ``make plots`` after it, and the run and commit above must then be updated.
 
 Small-signal response
