@@ -31,6 +31,8 @@ Other targets:
 | `make results` | the result table `doc/results.rst` from the last `signoff run signoff/amux_core.toml` |
 | `make pictures` | a PNG of each cell's GDS under `doc/img/`, for the design notes |
 | `make hand` | the hand bandwidth of the core against its extracted netlist (`signoff extract`), with the output wiring |
+| `make parasitics` | the extracted wiring capacitance of the signal nets of the core and its primitives against their budgets, the tables in `doc/amux_core.rst` and `doc/primitives.rst` |
+| `make plots` | Bode plots, settle waveforms and PAM4 eyes of the core at each corner from the last `signoff run signoff/amux_core.toml` (and `build/schematic` when present), shown in `doc/responses.rst` |
 
 ## Tools
 
@@ -64,6 +66,8 @@ library imports psutil, so these are listed too.
 | `gaunt/blocks/wiring.py` | placement of primitive cells in a block, and the straps, via arrays and pins between them |
 | `gaunt/measure/` | the testbenches' scripts (S-parameters, compression, settling, eye, VCE) |
 | `gaunt/sim.py`, `gaunt/run.py`, `gaunt/levels.py`, `gaunt/hand.py`, `gaunt/results.py` | plain ngspice runs, one testbench through spicelib, level plan, hand figures, result table |
+| `gaunt/budget.py`, `gaunt/parasitics.py` | the budget entry of a checks section, and its figures on signoff's extracted netlists |
+| `gaunt/plots.py` | pictures of the core's extracted responses |
 | `gaunt/wired.py` | the core's schematic with the Gm emitter wiring measured on its GDS in series with RE |
 | `designs/primitives/` | parameter files of the signed-off primitive cells |
 | `cells/`, `benches/` | generated schematics and testbenches, committed |
