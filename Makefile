@@ -9,6 +9,9 @@ endif
 
 VENV := .venv
 PYTHON := $(VENV)/bin/python
+# klayout-pex 0.6.12 runs on Python 3.12 only, so it has a venv of its own.
+KPEX_VENV := .venv-kpex
+KPEX := $(KPEX_VENV)/bin/kpex
 BUILD := $(PYTHON) -m gaunt.build
 SOURCES := $(wildcard gaunt/*.py gaunt/*/*.py gaunt/templates/*.j2)
 # What a layout is drawn from; netlist templates and measurement scripts are left out, so that a
@@ -29,7 +32,8 @@ CHECKED := $(shell grep -l '^checks:' designs/primitives/*.yaml $(CORE))
 BENCH ?= ac
 CORNER ?= tt
 
-.PHONY: all views netlists layouts signoff test pytest check-layout pending sim levels results pictures hand balance clean
+.PHONY: all views netlists layouts extraction signoff test pytest check-layout pending sim levels results pictures hand \
+  balance kpex clean
 
 all: views signoff
 
@@ -38,8 +42,13 @@ $(VENV)/installed: pyproject.toml
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e '.[test]'
 	touch $@
 
+$(KPEX_VENV)/installed:
+	PYENV_VERSION=3.12.1 python3.12 -m venv $(KPEX_VENV)
+	$(KPEX_VENV)/bin/pip install --quiet --disable-pip-version-check klayout-pex==0.6.12
+	touch $@
+
 # VIEWS
-views: netlists layouts
+views: netlists layouts extraction
 
 netlists: $(SCHEMATICS) $(BENCHES) cells/amux_core.spice $(CORE_BENCHES)
 
@@ -62,6 +71,18 @@ build/gds/%.gds: designs/primitives/%.yaml $(LAYOUT_SOURCES) | $(VENV)/installed
 
 build/gds/amux_core.gds: $(CORE) $(LAYOUT_SOURCES) $(wildcard gaunt/blocks/*.py) | $(VENV)/installed
 	$(PYTHON) -m gaunt.blocks.amux_core layout $< $@
+
+# Second extraction, capacitance only: the resistance modes of klayout-pex 0.6.12 stop on a cell that
+# holds an npn13G2. The old netlist goes first, so that a failed run leaves none behind.
+extraction: build/kpex/amux_core.spice
+
+build/kpex/%.spice: build/gds/%.gds | $(KPEX_VENV)/installed
+	rm -rf $@ build/kpex/$*
+	mkdir -p build/kpex/$*
+	$(KPEX) extract --pdk $(PDK) --2.5D --mode CC --threads 1 --gds $< --cell $* \
+	  --out-dir build/kpex/$* --out-netlist $@ > build/kpex/$*.log 2>&1 \
+	  || { tail -n 40 build/kpex/$*.log; rm -f $@; exit 1; }
+	@test -s $@ || { echo "klayout-pex wrote no netlist of $*"; exit 1; }
 
 # SIGN-OFF
 signoff: views
@@ -102,6 +123,12 @@ balance: views
 	$(PYTHON) -m gaunt.balance $(CORE) build/extracted/amux_core.spice --document doc/amux_core.rst \
 	  --run "signoff extract signoff/amux_core.toml amux_core, commit $$(git rev-parse --short HEAD)"
 
+# klayout-pex's capacitance against Magic's at a split net (e1p) and a single-node net (x_p)
+kpex: views
+	signoff extract signoff/amux_core.toml amux_core
+	$(PYTHON) -m gaunt.kpex cells/amux_core.spice build/extracted/amux_core.spice build/kpex/amux_core.spice \
+	  --net e1p --net x_p
+
 sim: views
 	$(PYTHON) -m gaunt.run $(BENCH) --corner $(CORNER)
 
@@ -128,6 +155,7 @@ test:
 	start=$$SECONDS; $(MAKE) --no-print-directory pytest || status=1; echo "=== pytest: $$((SECONDS - start)) s"; \
 	start=$$SECONDS; $(MAKE) --no-print-directory check-layout || status=1; echo "=== check-layout: $$((SECONDS - start)) s"; \
 	start=$$SECONDS; $(MAKE) --no-print-directory hand || status=1; echo "=== hand: $$((SECONDS - start)) s"; \
+	start=$$SECONDS; $(MAKE) --no-print-directory kpex || status=1; echo "=== kpex: $$((SECONDS - start)) s"; \
 	for config in $(CONFIGS); do \
 	  start=$$SECONDS; signoff run signoff/$$config.toml || status=1; \
 	  echo "=== signoff $$config: $$((SECONDS - start)) s"; \

@@ -262,9 +262,8 @@ def farads(text: str) -> float:
     return value
 
 
-def capacitors(netlist: Path, cell: str = "amux_core",
-               order: list[str] | None = None) -> tuple[list[str], list[tuple[str, str, float]]]:
-    """Ports of the cell in a flat netlist, and each of its capacitors as (node, node, farads)."""
+def flat_cell(netlist: Path, cell: str) -> tuple[list[str], list[tuple[str, list[str], str]], list[str]]:
+    """Ports of the cell in a flat netlist, its X lines as (name, nodes, model), and its other lines."""
     try:
         definitions = clocked.subcircuits(clocked.read_lines(netlist))
     except clocked.MeasureError as error:
@@ -272,19 +271,32 @@ def capacitors(netlist: Path, cell: str = "amux_core",
     if cell not in definitions:
         raise NetlistError(f"{netlist}: no .subckt {cell}")
     ports, lines = definitions[cell]
+
+    calls, others = [], []
+    for line in lines:
+        if not line.startswith("x"):
+            others.append(line)
+            continue
+        try:
+            name, nodes, called = clocked.instance(line)
+        except clocked.MeasureError as error:
+            raise NetlistError(f"{netlist}: {error}") from None
+        if called in definitions:
+            raise NetlistError(f"{netlist}: {name} calls .subckt {called}; only a flat {cell} is read")
+        calls.append((name, nodes, called))
+    return ports, calls, others
+
+
+def capacitors(netlist: Path, cell: str = "amux_core",
+               order: list[str] | None = None) -> tuple[list[str], list[tuple[str, str, float]]]:
+    """Ports of the cell in a flat netlist, and each of its capacitors as (node, node, farads)."""
+    ports, _, lines = flat_cell(netlist, cell)
     if order is not None and ports != [port.lower() for port in order]:
         raise NetlistError(f"{netlist}: the ports of {cell} are {' '.join(ports)}, not {' '.join(order)}")
 
     found = []
     for line in lines:
         words = line.split()
-        if words[0].startswith("x"):
-            try:
-                called = clocked.instance(line)[2]
-            except clocked.MeasureError as error:
-                raise NetlistError(f"{netlist}: {error}") from None
-            if called in definitions:
-                raise NetlistError(f"{netlist}: {words[0]} calls .subckt {called}; only a flat {cell} is read")
         if not words[0].startswith("c"):
             continue
         if len(words) != 4:
@@ -303,6 +315,35 @@ def piece_of(node: str, nets) -> str | None:
         if node == net or node.startswith(net + "__"):
             return net
     return None
+
+
+def floating_nodes(netlist: Path, cell: str = "amux_core") -> set[str]:
+    """Nodes of a flat netlist that reach no port and no device terminal through its resistors.
+
+    An extractor may keep shapes that belong to no net, such as the poly left over at the ends of a
+    resistor, and tie each to ground through a huge resistor, so a resistor to ground is not followed.
+    """
+    ports, calls, lines = flat_cell(netlist, cell)
+    parent: dict[str, str] = {}
+
+    def root(node: str) -> str:
+        while parent.setdefault(node, node) != node:
+            parent[node] = parent[parent[node]]
+            node = parent[node]
+        return node
+
+    live = set(ports) | {node for _, nodes, _ in calls for node in nodes}
+    for line in lines:
+        words = line.split()
+        if words[0][0] not in "cr" or len(words) < 4:
+            raise NetlistError(f"{netlist}: line of {cell} not read: {line}")
+        first, second = words[1:3]
+        for node in (first, second):
+            root(node)
+        if words[0][0] == "r" and not {first, second} & set(clocked.GROUND):
+            parent[root(first)] = root(second)
+    reached = {root(node) for node in live}
+    return {node for node in parent if node not in clocked.GROUND and root(node) not in reached}
 
 
 def wiring_capacitance(netlist: Path, cell: str = "amux_core", order: list[str] | None = None) -> dict[str, float]:
