@@ -1,3 +1,5 @@
+import os
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -43,3 +45,24 @@ def test_split_emitter_net_and_single_node_x_net_agree(netlists):
                                        "1.52 fF in the cascode primitive alone)")
 def test_split_output_net_agrees(netlists):
     assert figures(netlists, ["out_p"]) == []
+
+
+def test_failed_extraction_leaves_no_netlist():
+    root = Path(__file__).resolve().parent.parent
+    layout, netlist = root / "build/gds/kpex_garbled.gds", root / "build/kpex/kpex_garbled.spice"
+    netlist.parent.mkdir(parents=True, exist_ok=True)
+    netlist.write_text("* stale netlist of an earlier run\n")
+    os.utime(netlist, (0, 0))
+    layout.write_text("not a layout\n")
+    try:
+        done = subprocess.run(["make", "--no-print-directory", str(netlist.relative_to(root))], cwd=root,
+                              capture_output=True, text=True)
+
+        assert done.returncode != 0
+        assert "Stream has unknown format" in done.stdout
+        assert not netlist.exists()
+    finally:
+        layout.unlink(missing_ok=True)
+        netlist.unlink(missing_ok=True)
+        netlist.with_suffix(".log").unlink(missing_ok=True)
+        shutil.rmtree(netlist.with_suffix(""), ignore_errors=True)
