@@ -15,7 +15,7 @@ Two commands do all the set-up on a fresh machine. Both create `.venv` when it i
 | command | what it does |
 |---|---|
 | `make` | builds every view from source and runs every signoff configuration |
-| `make test` | builds the views, runs pytest, `make check-layout`, `make hand` and every `signoff run`, and prints `signoff/pending` |
+| `make test` | builds the views, runs pytest, `make check-layout`, `make hand`, `make kpex` and every `signoff run`, and prints `signoff/pending` |
 
 CI runs `.ci/run`, which installs what the project uses and calls `make test`. It needs `PDK_ROOT`
 in the environment, pointing at the folder that holds `ihp-sg13g2`. The Makefile sets
@@ -25,12 +25,13 @@ Other targets:
 
 | target | what it does |
 |---|---|
-| `make views` | netlists, testbenches and GDS, only what is out of date |
+| `make views` | netlists, testbenches, GDS and klayout-pex's capacitance netlist of the core (`build/kpex/`), only what is out of date |
 | `make sim BENCH=ac CORNER=tt` | one testbench of the core on its schematic through spicelib, while designing; it judges nothing |
 | `make levels` | the core's level plan, `doc/level_plan.rst` |
 | `make results` | the result table `doc/results.rst` from the last `signoff run signoff/amux_core.toml` |
 | `make pictures` | a PNG of each cell's GDS under `doc/img/`, for the design notes |
 | `make hand` | the hand bandwidth of the core against its extracted netlist (`signoff extract`), with the output wiring |
+| `make kpex` | klayout-pex's ground and coupling capacitance of the core against Magic's (`signoff extract`) at e1p and x_p, within 20 % |
 | `make parasitics` | the extracted wiring capacitance of the signal nets of the core and its primitives against their budgets, the tables in `doc/amux_core.rst` and `doc/primitives.rst` |
 | `make plots` | Bode plots, settle waveforms and PAM4 eyes of the core at each corner from the last `signoff run signoff/amux_core.toml` (and `build/schematic` when present), shown in `doc/responses.rst` |
 
@@ -43,6 +44,7 @@ The machine must provide these tools. `.ci/run` stops when one is missing.
 | `signoff` | the project's sign-off: DRC with the kit's KLayout deck, LVS, extraction, testbenches over corners, planted faults |
 | ngspice, Magic, netgen, KLayout | run by `signoff` |
 | Python 3.11 with venv, make, patch, git | build and tests |
+| Python 3.12.1 through pyenv (`PYENV_VERSION=3.12.1 python3.12`) | the klayout-pex venv `.venv-kpex` |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every
 failing item is on the pending list `signoff/pending`, which holds everything of the project that
@@ -51,6 +53,9 @@ is not met or not built yet.
 Python packages come from PyPI into `.venv` (see `pyproject.toml`): laygo2 0.6.9, klayout, Jinja2,
 PyYAML, spicelib, scikit-rf, sympy and pytest. laygo2 imports numpy and matplotlib without declaring them, and the kit's PCell
 library imports psutil, so these are listed too.
+
+klayout-pex 0.6.12 comes from PyPI into `.venv-kpex` (Python 3.12), which `make` and `.ci/run` create. It
+brings its own klayout module and SG13G2 technology data.
 
 ## Layout of the repository
 
@@ -68,6 +73,7 @@ library imports psutil, so these are listed too.
 | `gaunt/sim.py`, `gaunt/run.py`, `gaunt/levels.py`, `gaunt/hand.py`, `gaunt/results.py` | plain ngspice runs, one testbench through spicelib, level plan, hand figures, result table |
 | `gaunt/budget.py`, `gaunt/parasitics.py` | the budget entry of a checks section, and its figures on signoff's extracted netlists |
 | `gaunt/plots.py` | pictures of the core's extracted responses |
+| `gaunt/kpex.py` | klayout-pex's capacitance against Magic's, net by net |
 | `gaunt/wired.py` | the core's schematic with the Gm emitter wiring measured on its GDS in series with RE |
 | `designs/primitives/` | parameter files of the signed-off primitive cells |
 | `cells/`, `benches/` | generated schematics and testbenches, committed |
