@@ -12,7 +12,8 @@ from gaunt.tech import current
 
 # Via levels between two metals, bottom up
 LEVELS = {("Metal1", "Metal2"): "Via1", ("Metal2", "Metal3"): "Via2", ("Metal3", "Metal4"): "Via3",
-          ("Metal4", "Metal5"): "Via4"}
+          ("Metal4", "Metal5"): "Via4", ("Metal5", "TopMetal1"): "TopVia1"}
+STACK = [*tech.METALS, "TopMetal1"]
 
 
 class LayoutError(ValueError):
@@ -159,14 +160,14 @@ def cuts(top: Design, cut: str, area: Box, least: int = 1) -> int:
 
 def stack(top: Design, bottom: str, upper: str, area: Box, current_ma: float = 0.0) -> None:
     """Vias from one metal up to another over area, each level with enough cuts for current_ma."""
-    start, stop = tech.METALS.index(bottom), tech.METALS.index(upper)
+    start, stop = STACK.index(bottom), STACK.index(upper)
     if start >= stop:
         raise LayoutError(f"no via from {bottom} up to {upper}")
     for level in range(start, stop):
-        cut = LEVELS[(tech.METALS[level], tech.METALS[level + 1])]
+        cut = LEVELS[(STACK[level], STACK[level + 1])]
         cuts(top, cut, area, current.cuts_for(cut, current_ma) if current_ma else 1)
-        if tech.METALS[level] != bottom:
-            rect(top, tech.METALS[level], area)
+        if STACK[level] != bottom:
+            rect(top, STACK[level], area)
 
 
 def strap(top: Design, metal: str, area: Box, current_ma: float = 0.0, what: str = "strap") -> Box:

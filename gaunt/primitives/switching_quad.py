@@ -12,16 +12,17 @@ from gaunt.primitives.substrate_ring import group_ring
 TERMINALS = ("e_p", "e_n", "b_p_out", "b_p_dummy", "b_n_out", "b_n_dummy", "out_p", "out_n", "dummy_p", "dummy_n",
              "sub")
 BASES = ("b_p_out", "b_p_dummy", "b_n_out", "b_n_dummy")
-COLLECTORS = ("dummy_p", "out_p", "out_n", "dummy_n")  # bus order, from the row outwards
-EMITTERS = ("e_p", "e_n")  # bus order, from the row downwards
 NX_RANGE = (1, 10)
 
 # Row order, left to right: (instance, base, collector, emitter). The p pair's collectors go to
-# the n outputs and the n pair's to the p outputs.
+# the n outputs and the n pair's to the p outputs. The dummies sit at the west end and the out
+# devices at the east end, so the two branches never share a bus.
 DEVICES = (("Qp_dummy", "b_p_dummy", "dummy_n", "e_p"),
+           ("Qn_dummy", "b_n_dummy", "dummy_p", "e_n"),
            ("Qp_out", "b_p_out", "out_n", "e_p"),
-           ("Qn_out", "b_n_out", "out_p", "e_n"),
-           ("Qn_dummy", "b_n_dummy", "dummy_p", "e_n"))
+           ("Qn_out", "b_n_out", "out_p", "e_n"))
+OUT_LEVELS = ("out_p", "out_n")  # out buses, from the row upwards
+EMITTER_LEVELS = ("e_p", "e_n")  # emitter buses, from the row downwards
 
 # PARAMETER FILE
 KEYS = {"nx", "current_ma", "nets", "checks"}  # checks is read by gaunt.checks
@@ -130,9 +131,12 @@ BASE_STRAP = 1000
 BASE_BUS = 600
 COLLECTOR_BUS = 3000  # least; sizing widens it for the current
 EMITTER_BUS = 3000  # least; sizing widens it for the current
+SHIELD = 1000  # vee between the two out buses and between the two emitter buses
+SHIELD_GAP = 600
 ROW_GAP = 600
 BUS_GAP = 400
 EMITTER_GAP = 1200
+PIN = 1000
 GRID_PITCH = 5
 
 
@@ -150,15 +154,17 @@ def sizing(nx: int, current_ma: float) -> dict:
     e_x0, e_y0, e_x1, e_y1 = devices.measure("npn13G2", devices.npn13g2_params(nx))["pins"]["E"][1]
     c_width, e_width = landing.x1 - landing.x0, e_x1 - e_x0
 
-    collector_bus = bus_width("Metal3", current_ma, COLLECTOR_BUS)
+    collector_bus = bus_width("Metal4", current_ma, COLLECTOR_BUS)
     emitter_bus = bus_width("Metal4", current_ma, EMITTER_BUS)
     vias = {"collector_bus": array(c_width, "Via2", collector_bus),
+            "collector_step": array(c_width, "Via3", collector_bus),
             "emitter_pad": array(e_width, "Via2", e_y1 - e_y0),
             "emitter_bus": array(e_width, "Via3", emitter_bus)}
     cuts = {key: columns * rows for key, (columns, rows) in vias.items()}
     pieces += [*landing.pieces,
-               Piece("a switch's collector bus via", "Via2", cuts["collector_bus"], current_ma),
-               Piece("a collector bus", "Metal3", collector_bus, current_ma),
+               Piece("an out device's collector bus via", "Via2", cuts["collector_bus"], current_ma),
+               Piece("an out device's collector bus via", "Via3", cuts["collector_step"], current_ma),
+               Piece("an out bus", "Metal4", collector_bus, current_ma),
                Piece("a switch's emitter pad via", "Via2", cuts["emitter_pad"], current_ma),
                Piece("a switch's emitter strap", "Metal3", e_width, current_ma),
                Piece("a switch's emitter bus via", "Via3", cuts["emitter_bus"], current_ma),
@@ -173,8 +179,7 @@ def switching_quad(name: str, nets: dict[str, str], current_ma: float, nx: int =
 
     The p pair (emitters on e_p) sends its out device's collector to out_n and its dummy's to
     dummy_n, and the n pair (e_n) sends its to out_p and dummy_p. Each device is one npn13G2 of
-    nx emitters (1 to 10, each 0.07 um x 0.9 um). The row is p dummy, p out, n out, n dummy, so
-    the two pairs mirror each other about the row's centre.
+    nx emitters (1 to 10, each 0.07 um x 0.9 um). The row is p dummy, n dummy, p out, n out.
 
     nets maps every terminal (e_p, e_n, b_p_out, b_p_dummy, b_n_out, b_n_dummy, out_p, out_n,
     dummy_p, dummy_n, sub) to the caller's net. Base terminals that share a net share one base
@@ -183,14 +188,17 @@ def switching_quad(name: str, nets: dict[str, str], current_ma: float, nx: int =
     collector or emitter in mA, and sizing checks every piece of the paths against it.
 
     Each collector leaves Metal1 on its own bar, through rows of Via1 cuts, and rises on a Metal2
-    strap to Metal3 buses above the row. Bases come out on Metal1 straps to Metal2 buses below
-    the row, and emitters on Metal3 straps to Metal4 buses below the bases. Every bus spans the
-    row, and every strap of a kind runs to the outermost bus of its kind, so each pair of nets
-    (out_p and out_n, dummy_p and dummy_n, e_p and e_n) has equal lengths and via counts on
-    every layer. Strap centres of an even nx fall on 5 nm, so the routing grids here have a 5 nm
-    pitch. The ring is a quad group's ring from group_ring, whose Activ, pSD and Metal1 are
-    rectangles on no grid, because laygo2 has no ring. Every coordinate of the returned design
-    is in database units of 1 nm.
+    strap to the top of the cell. The dummies' straps end there in their pins, so a caller can
+    take them straight up. The out devices' straps step up to two Metal4 buses that leave by the
+    east side, with a vee shield between them. Bases come out on Metal1 straps to Metal2 buses
+    below the row, and emitters on Metal3 straps to Metal4 buses below the bases: e_p from the
+    first to the third device and e_n from the second to the fourth, with a vee shield between
+    them. The e_p pin sits at the foot of the first device's strap and the e_n pin at the foot of
+    the fourth's. Every strap of a kind runs the same length and each pair of nets has equal
+    lengths and via counts on every layer. Strap centres of an even nx fall on 5 nm, so the
+    routing grids here have a 5 nm pitch. The ring is a quad group's ring from group_ring, whose
+    Activ, pSD and Metal1 are rectangles on no grid, because laygo2 has no ring. Every coordinate
+    of the returned design is in database units of 1 nm.
     """
     check_nx(nx)
     nets = check_nets(nets)
@@ -213,31 +221,42 @@ def switching_quad(name: str, nets: dict[str, str], current_ma: float, nx: int =
         row.append((inst, base, collector, emitter))
     row_right = len(DEVICES) * pitch
 
-    # BUS POSITIONS (lower edges)
-    c_bus = {terminal: row_top + ROW_GAP + k * (collector_bus + BUS_GAP) for k, terminal in enumerate(COLLECTORS)}
+    # LEVELS (lower edges)
+    out_level = {OUT_LEVELS[0]: row_top + ROW_GAP}
+    out_shield = out_level[OUT_LEVELS[0]] + collector_bus + SHIELD_GAP
+    out_level[OUT_LEVELS[1]] = out_shield + SHIELD + SHIELD_GAP
+    c_top = out_level[OUT_LEVELS[1]] + collector_bus
     b_bus = {net: -ROW_GAP - (k + 1) * BASE_BUS - k * BUS_GAP for k, net in enumerate(bases)}
     b_bottom = min(b_bus.values())
-    e_bus = {terminal: b_bottom - EMITTER_GAP - (k + 1) * emitter_bus - k * BUS_GAP
-             for k, terminal in enumerate(EMITTERS)}
-    c_top = c_bus[COLLECTORS[-1]] + collector_bus
-    e_bottom = e_bus[EMITTERS[-1]]
+    e_level = {EMITTER_LEVELS[0]: b_bottom - EMITTER_GAP - emitter_bus}
+    e_shield = e_level[EMITTER_LEVELS[0]] - SHIELD_GAP - SHIELD
+    e_level[EMITTER_LEVELS[1]] = e_shield - SHIELD_GAP - emitter_bus
+    e_bottom = e_level[EMITTER_LEVELS[1]]
 
     sample = row[0][0]
     c_width = landing.x1 - landing.x0
     e_width = int(sample.pins["E"].xy[1][0]) - int(sample.pins["E"].xy[0][0])
-    collector_grid = tech.routing_grid("Metal2", "Metal3", c_width, collector_bus, "Via2", pitch=GRID_PITCH)
+    collector_grid = tech.routing_grid("Metal2", "Metal4", c_width, collector_bus, "Via3", pitch=GRID_PITCH)
     base_grid = tech.routing_grid("Metal1", "Metal2", BASE_STRAP, BASE_BUS, "Via1", pitch=GRID_PITCH)
     emitter_grid = tech.routing_grid("Metal3", "Metal4", e_width, emitter_bus, "Via3", pitch=GRID_PITCH)
 
     # STRAPS
+    centres, feet = {}, {"e_p": [], "e_n": []}
     for inst, base, collector, emitter in row:
         c_pin, b_pin, e_pin = (inst.pins[key].xy for key in ("C", "B", "E"))
         x = (int(c_pin[0][0]) + int(c_pin[1][0])) // 2
+        centres[collector] = x
+        feet[emitter].append(x)
 
         box(design, "Metal1", int(c_pin[0][0]), int(c_pin[0][1]), int(c_pin[1][0]), landing.metal1_top)
         via(design, "Via1", x, landing.y, landing.columns, landing.rows)
         wire(design, collector_grid, (x, landing.metal2_bottom), (x, c_top))
-        via(design, "Via2", x, c_bus[collector] + collector_bus // 2, *size["vias"]["collector_bus"])
+        if collector in OUT_LEVELS:
+            y = out_level[collector] + collector_bus // 2
+            via(design, "Via2", x, y, *size["vias"]["collector_bus"])
+            via(design, "Via3", x, y, *size["vias"]["collector_step"])
+            box(design, "Metal3", x - c_width // 2, out_level[collector], x + c_width // 2,
+                out_level[collector] + collector_bus)
 
         wire(design, base_grid, (x, b_bottom), (x, int(b_pin[1][1])))
         via(design, "Via1", x, b_bus[nets[base]] + BASE_BUS // 2, via_count(BASE_STRAP, "Via1"),
@@ -246,33 +265,49 @@ def switching_quad(name: str, nets: dict[str, str], current_ma: float, nx: int =
         pad_bottom, pad_top = int(e_pin[0][1]), int(e_pin[1][1])
         wire(design, emitter_grid, (x, e_bottom), (x, pad_top))
         via(design, "Via2", x, (pad_bottom + pad_top) // 2, *size["vias"]["emitter_pad"])
-        via(design, "Via3", x, e_bus[emitter] + emitter_bus // 2, *size["vias"]["emitter_bus"])
+        via(design, "Via3", x, e_level[emitter] + emitter_bus // 2, *size["vias"]["emitter_bus"])
         label(design, inst.name, x, (pad_bottom + pad_top) // 2)
 
-    # BUSES AND PINS
-    for terminal in COLLECTORS:
-        y = c_bus[terminal] + collector_bus // 2
-        wire(design, collector_grid, (0, y), (row_right, y))
+    # BUSES
+    out_west = centres["out_n"] - c_width // 2
+    for terminal in OUT_LEVELS:
+        y = out_level[terminal] + collector_bus // 2
+        wire(design, collector_grid, (out_west, y), (row_right, y))
+    for terminal in EMITTER_LEVELS:
+        y = e_level[terminal] + emitter_bus // 2
+        wire(design, emitter_grid, (min(feet[terminal]) - e_width // 2, y), (max(feet[terminal]) + e_width // 2, y))
     for net in bases:
         y = b_bus[net] + BASE_BUS // 2
         wire(design, base_grid, (0, y), (row_right, y))
-    for terminal in EMITTERS:
-        y = e_bus[terminal] + emitter_bus // 2
-        wire(design, emitter_grid, (0, y), (row_right, y))
 
-    # Pins in port order, each net once. The substrate is the last port, on the ring.
+    # SUBSTRATE RING AND SHIELDS
+    # Each shield is tied to the ring through a one-cut stack at every end that reaches the ring.
+    ring = group_ring(design, (0, e_bottom, row_right, c_top), nets["sub"], "quad")
+    west_rail = (ring.outer[0] + ring.hole[0]) // 2
+    east_rail = (ring.outer[2] + ring.hole[2]) // 2
+    for x0, x1, y, ties in ((out_west, east_rail, out_shield, (east_rail,)),
+                            (west_rail, east_rail, e_shield, (west_rail, east_rail))):
+        box(design, "Metal4", x0 - SHIELD // 2 * (x0 in ties), y, x1 + SHIELD // 2, y + SHIELD)
+        for x in ties:
+            for level, metal in enumerate(("Metal2", "Metal3"), 1):
+                via(design, f"Via{level}", x, y + SHIELD // 2)
+                box(design, metal, x - SHIELD // 2, y, x + SHIELD // 2, y + SHIELD)
+            via(design, "Via3", x, y + SHIELD // 2)
+
+    # PINS
+    # Ports in order, each net once; the substrate is the last, on the ring.
     for net in ports(nets)[:-1]:
         terminal = next(t for t in TERMINALS if nets[t] == net)
-        if terminal in COLLECTORS:
-            y = c_bus[terminal]
-            pin(design, "Metal3", net, 0, y, collector_bus, y + collector_bus)
-        elif terminal in EMITTERS:
-            y = e_bus[terminal]
-            pin(design, "Metal4", net, 0, y, emitter_bus, y + emitter_bus)
+        if terminal in OUT_LEVELS:
+            y = out_level[terminal]
+            pin(design, "Metal4", net, row_right - collector_bus, y, row_right, y + collector_bus)
+        elif terminal in ("dummy_p", "dummy_n"):
+            x = centres[terminal]
+            pin(design, "Metal2", net, x - c_width // 2, c_top - PIN, x + c_width // 2, c_top)
+        elif terminal in EMITTER_LEVELS:
+            x = min(feet[terminal]) if terminal == "e_p" else max(feet[terminal])
+            pin(design, "Metal3", net, x - e_width // 2, e_bottom, x + e_width // 2, e_bottom + PIN)
         else:
             y = b_bus[net]
             pin(design, "Metal2", net, 0, y, BASE_BUS, y + BASE_BUS)
-
-    # SUBSTRATE RING
-    group_ring(design, (0, e_bottom, row_right, c_top), nets["sub"], "quad")
     return design

@@ -86,13 +86,15 @@ def rule(name: str) -> int:
 # METAL STACK
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 VIAS = {"Via1": ("Metal1", "Metal2"), "Via2": ("Metal2", "Metal3"), "Via3": ("Metal3", "Metal4"),
-        "Via4": ("Metal4", "Metal5")}
+        "Via4": ("Metal4", "Metal5"), "TopVia1": ("Metal5", "TopMetal1")}
 
 
 def metal_rules(metal: str) -> dict[str, int]:
     """Least width and space of one metal, in database units."""
     if metal == "Metal1":
         return {"width": rule("M1.a"), "space": rule("M1.b")}
+    if metal == "TopMetal1":
+        return {"width": rule("TM1.a"), "space": rule("TM1.b")}
     return {"width": rule("Mn.a"), "space": rule("Mn.b")}
 
 
@@ -102,6 +104,9 @@ def via_rules(via: str) -> dict[str, int]:
     above = (rule("Mn.c"), rule("Mn.c1"))
     if via == "Via1":
         return {"size": rule("V1.a"), "space": rule("V1.b"), "below": (rule("V1.c"), rule("V1.c1")), "above": above}
+    if via == "TopVia1":
+        below, above = (rule("TV1.c"),) * 2, (rule("TV1.d"),) * 2
+        return {"size": rule("TV1.a"), "space": rule("TV1.b"), "below": below, "above": above}
     return {"size": rule("Vn.a"), "space": rule("Vn.b"), "below": (rule("Vn.c"), rule("Vn.c1")), "above": above}
 
 
@@ -183,7 +188,7 @@ def grids() -> GridLibrary:
     library = GridLibrary(name="sg13g2")
     library.append(placement_grid())
     for via, (lower, upper) in VIAS.items():
-        if via == "Via4":
+        if via in ("Via4", "TopVia1"):
             continue
         grid = routing_grid(lower, upper, metal_rules(lower)["width"], metal_rules(upper)["width"], via)
         grid.name = f"route_{lower}_{upper}".lower()
