@@ -191,13 +191,49 @@ def test_paired_nets_have_equal_metal_and_cuts(parameters, tmp_path):
         assert traced.area(nets[first], "Metal2") > 0 or traced.area(nets[first], "Metal4") > 0
 
 
-def test_mirror_about_the_row_centre(tmp_path):
+def test_dummies_lie_west_of_the_out_devices_and_pairs_interleave(tmp_path):
     _, layout = built(QUAD, tmp_path)
     positions = device_labels(_read(layout))
 
-    centre = (positions["Qp_out"].x + positions["Qn_out"].x) / 2
-    assert positions["Qp_out"].x + positions["Qn_out"].x == positions["Qp_dummy"].x + positions["Qn_dummy"].x
-    assert positions["Qp_dummy"].x < positions["Qp_out"].x < centre < positions["Qn_out"].x < positions["Qn_dummy"].x
+    order = sorted(positions, key=lambda name: positions[name].x)
+    assert order == ["Qp_dummy", "Qn_dummy", "Qp_out", "Qn_out"]
+    steps = {positions[b].x - positions[a].x for a, b in zip(order, order[1:])}
+    assert len(steps) == 1
+
+
+@pytest.mark.parametrize("parameters", [QUAD, REVERSED])
+def test_dummy_and_out_nets_never_share_a_column(parameters, tmp_path):
+    _, layout = built(parameters, tmp_path)
+    traced = Traced(layout)
+    nets = yaml.safe_load(Path(parameters).read_text())["nets"]
+
+    def span(terminals):
+        boxes = [traced.l2n.shapes_of_net(traced.net(nets[terminal]), traced.metals[metal], True).bbox()
+                 for terminal in terminals for metal in ROUTED[1:]]
+        boxes = [box for box in boxes if not box.empty()]
+        return min(box.left for box in boxes), max(box.right for box in boxes)
+
+    dummy, out = span(("dummy_p", "dummy_n")), span(("out_p", "out_n"))
+    assert dummy[1] < out[0]
+
+
+@pytest.mark.parametrize("parameters", [QUAD, REVERSED])
+def test_shields_lie_between_each_pair_and_are_tied_to_the_ring(parameters, tmp_path):
+    _, layout = built(parameters, tmp_path)
+    traced = Traced(layout)
+    nets = yaml.safe_load(Path(parameters).read_text())["nets"]
+    shields = traced.l2n.shapes_of_net(traced.net(nets["sub"]), traced.metals["Metal4"], True).merged()
+
+    for first, second in (("out_p", "out_n"), ("e_p", "e_n")):
+        buses = [traced.l2n.shapes_of_net(traced.net(nets[name]), traced.metals["Metal4"], True).merged()
+                 for name in (first, second)]
+        low, high = sorted((max(buses[0].each(), key=lambda p: p.bbox().width()).bbox(),
+                            max(buses[1].each(), key=lambda p: p.bbox().width()).bbox()), key=lambda box: box.bottom)
+        overlap = db.Box(max(low.left, high.left), low.top, min(low.right, high.right), high.bottom)
+        assert overlap.width() > 0
+        between = shields & db.Region(overlap)
+        assert between.area() > 0, (first, second)
+        assert all(polygon.bbox().width() >= overlap.width() for polygon in between.each()), (first, second)
 
 
 @pytest.mark.parametrize("parameters", [QUAD, REVERSED])
@@ -332,8 +368,9 @@ def test_via_counts_on_the_gds_carry_the_current(parameters, tmp_path):
         _, _, collector, emitter = by_name[name]
         column = db.Region(db.Box(position.x - pitch // 2, -height, position.x + pitch // 2, height))
         # The emitter's Via1 cuts are the PCell's own, four rows to an emitter.
-        for terminal, cut, drawn in ((collector, "Via1", True), (collector, "Via2", True), (emitter, "Via1", False),
-                                     (emitter, "Via2", True), (emitter, "Via3", True)):
+        steps = (("Via2", True), ("Via3", True)) if collector.startswith("out") else ()
+        for terminal, cut, drawn in ((collector, "Via1", True), *((collector, *step) for step in steps),
+                                     (emitter, "Via1", False), (emitter, "Via2", True), (emitter, "Via3", True)):
             shapes = traced.l2n.shapes_of_net(traced.net(nets[terminal]), traced.cuts[cut], True).merged() & column
             assert shapes.count() >= current.cuts_for(cut, amps), (name, terminal, cut)
             if drawn:

@@ -41,7 +41,7 @@ def load(path: Path) -> dict:
 # VALUES
 LEAST_GM_DEVICES = 4    # parallel Nx = 1 instances a side, for matching
 LEAST_TAIL_DEVICES = 8
-SWITCH_NODES = {"out": ("x_p", "x_n"), "dummy": ("d_p", "d_n")}
+OUT_NODES = ("x_p", "x_n")
 SWITCH_EMITTERS = {"gm1_p": "g1p", "gm1_n": "g1n", "gm2_p": "g2p", "gm2_n": "g2n"}
 CLOCKS = ("clk_p", "clk_n")
 
@@ -98,7 +98,8 @@ def check(data: dict) -> None:
             raise ValueError(f"switches.{name} must give emitter, out, dummy, out_base and dummy_base")
         if pair["emitter"] != SWITCH_EMITTERS[name]:
             raise ValueError(f"switches.{name}.emitter must be {SWITCH_EMITTERS[name]}")
-        for role, nodes in SWITCH_NODES.items():
+        number = name[2]
+        for role, nodes in (("out", OUT_NODES), ("dummy", (f"d{number}p", f"d{number}n"))):
             if pair[role] not in nodes:
                 raise ValueError(f"switches.{name}.{role} = {pair[role]!r} must be one of {', '.join(nodes)}")
         if {pair["out_base"], pair["dummy_base"]} != set(CLOCKS):
@@ -114,8 +115,9 @@ def check(data: dict) -> None:
 # LAYOUT
 CELLS = {"tail1": "tail_array", "tail2": "tail_array", "bias": "bias_group", "gm1": "degenerated_pair",
          "gm2": "degenerated_pair", "quad1": "switching_quad", "quad2": "switching_quad",
-         "cascode_dummy": "cascode_pair", "cascode_out": "cascode_pair", "load_dm_p": "load_array",
-         "load_out_p": "load_array", "load_out_n": "load_array", "load_dm_n": "load_array"}
+         "cascode_dummy1": "cascode_pair", "cascode_dummy2": "cascode_pair", "cascode_out": "cascode_pair",
+         "load_dm1p": "load_array", "load_dm1n": "load_array", "load_dm2p": "load_array", "load_dm2n": "load_array",
+         "load_out_p": "load_array", "load_out_n": "load_array"}
 EDGES = ("west", "east", "south", "north")
 CURRENTS = ("gm_instance", "re", "switch", "tail", "reference", "divider")
 UM = 1000                       # database units in a micron
@@ -155,15 +157,22 @@ def primitive_parameters(data: dict) -> dict[str, dict]:
     found["bias"] = {**{key: dict(value) for key, value in data["bias"].items()}, "tail": dict(tail),
                      "current_ma": {"reference": amps["reference"], "divider": amps["divider"]},
                      "nets": {"vcc": "vcc", "vbt": "vbt", "vcas": "vcas", "vee": "vee"}}
-    for name, collectors, emitters in (("cascode_out", ("out_p", "out_n"), ("x_p", "x_n")),
-                                       ("cascode_dummy", ("dm_p", "dm_n"), ("d_p", "d_n"))):
+    # Each dummy cascode device stands over the dummy switch whose collector it takes: the quad's
+    # first device (the p pair's, on the _n dummy net) under the cascode's first.
+    emitters = {"cascode_out": ("x_p", "x_n")}
+    for number in ("1", "2"):
+        emitters[f"cascode_dummy{number}"] = (data["switches"][f"gm{number}_p"]["dummy"],
+                                              data["switches"][f"gm{number}_n"]["dummy"])
+    for name, (first, second) in emitters.items():
+        collectors = ("out_p", "out_n") if name == "cascode_out" else ("dm" + first[1:], "dm" + second[1:])
         found[name] = {"nx": data["cascode_nx"], "current_ma": amps["switch"],
-                       "nets": {"c_p": collectors[0], "c_n": collectors[1], "b": "vcas", "e_p": emitters[0],
-                                "e_n": emitters[1], "sub": "vee"}}
-    for name, branch, net in (("load_out_p", "out_p", "out_p"), ("load_out_n", "out_n", "out_n"),
-                              ("load_dm_p", "dummy_p", "dm_p"), ("load_dm_n", "dummy_n", "dm_n")):
+                       "nets": {"c_p": collectors[0], "c_n": collectors[1], "b": "vcas", "e_p": first,
+                                "e_n": second, "sub": "vee"}}
+    for name, branch in (("load_out_p", "out_p"), ("load_out_n", "out_n"), ("load_dm1p", "dummy_p"),
+                         ("load_dm1n", "dummy_n"), ("load_dm2p", "dummy_p"), ("load_dm2n", "dummy_n")):
         found[name] = {"resistor": {**signal, "parallel": data["load"][branch]["parallel"]},
-                       "current_ma": amps["switch"], "nets": {"a": net, "b": "vcc", "sub": "vee"}}
+                       "current_ma": amps["switch"], "nets": {"a": name.removeprefix("load_"), "b": "vcc",
+                                                                "sub": "vee"}}
     return found
 
 
@@ -193,13 +202,20 @@ def check_layout(data: dict) -> None:
     nanometres("layout.rail", plan["rail"], 1.0)
     placed = []
     for number, row in enumerate(plan["rows"], 1):
-        if not isinstance(row, dict) or not {"cells", "space"} <= set(row) <= {"cells", "space", "over"}:
-            raise ValueError(f"layout.rows[{number}] must give cells and space, and may give over")
+        if not isinstance(row, dict) or not {"cells", "space"} <= set(row) <= {"cells", "space", "over", "x"} \
+                or {"over", "x"} <= set(row):
+            raise ValueError(f"layout.rows[{number}] must give cells and space, and may give over or x")
         nanometres(f"layout.rows[{number}].space", row["space"])
         for cell in row["cells"]:
             if cell not in CELLS:
                 raise ValueError(f"layout.rows[{number}]: no cell {cell!r}; the cells are {', '.join(CELLS)}")
             placed.append(cell)
+        if "x" in row:
+            if not isinstance(row["x"], list) or len(row["x"]) != len(row["cells"]):
+                raise ValueError(f"layout.rows[{number}].x must give a centre for each cell")
+            for centre in row["x"]:
+                if isinstance(centre, bool) or not isinstance(centre, (int, float)):
+                    raise ValueError(f"layout.rows[{number}].x: {centre!r} is not a position in um")
         if "over" in row:
             below = plan["rows"][number - 2]["cells"] if number > 1 else []
             if len(row["over"]) != len(row["cells"]) or not set(row["over"]) <= set(below):
@@ -242,11 +258,14 @@ def floorplan(data: dict, drawn: dict[str, Design], top: Design) -> dict[str, wi
     placed = {}
     y = nanometres("layout.rail", plan["rail"])
     for row in plan["rows"]:
-        y += nanometres("space", row["space"])
+        y += nanometres("space", row["space"]) or -RING_OVERLAP
         sizes = [wiring.size(drawn[cell]) for cell in row["cells"]]
         if "over" in row:
             starts = [wiring.snap_down(placed[under].outline.cx - width // 2, tech.PLACEMENT_PITCH)
                       for under, (width, _) in zip(row["over"], sizes)]
+        elif "x" in row:
+            starts = [wiring.snap_down(round(centre * UM) - width // 2, tech.PLACEMENT_PITCH)
+                      for centre, (width, _) in zip(row["x"], sizes)]
         else:
             total = sum(width for width, _ in sizes) - (len(sizes) - 1) * RING_OVERLAP
             x = -wiring.snap_down(total // 2, tech.PLACEMENT_PITCH)
@@ -280,12 +299,9 @@ CLOCK_DROP = 3000               # the east quad's clock runs, below its base bus
 BIAS_LINE = 600                 # vcas and vbt
 VCC_LINE = 1000                 # the bias group's supply, 1.95 mA on Metal5
 VCC_X = -1300                   # its centre
-SPINE = 1000                    # Metal1 that joins the rings of the middle cells
-SPINE_X = -5500
-SHIELD = 2000                   # vee between the x and the d tracks
-FLOOR = 1000                    # vee under the x tracks
-TAP_MARGIN = 2000               # from a cell's edge to the straps beside it
+SHIELD = 1000                   # vee between x_p and x_n across the channel, as in the quads
 RAIL_GAP = 2000                 # from the loads to the vcc rail
+OUT_LANDING = 3000              # Metal2 over each output collector pad, for the stack to TopMetal1
 OUT_LINE = 2000                 # output lines to the north edge, no DC current
 
 
@@ -306,9 +322,15 @@ def rails(top: Design, data: dict, west: int, east: int, north: int) -> dict[str
     return {"vee": vee, "vcc": vcc}
 
 
+LOADS = ("load_dm1n", "load_dm1p", "load_out_p", "load_out_n", "load_dm2p", "load_dm2n")
+
+
 def supplies(top: Design, cells: dict, data: dict, rail: dict[str, Box]) -> None:
-    """The tails' and the bias group's returns to the vee rail, the loads' heads to the vcc rail, and a
-    Metal1 spine that ties the rings of the middle cells to the bias group's."""
+    """The tails' and the bias group's returns to the vee rail and the loads' heads to the vcc rail.
+
+    Every other ring meets a neighbour's: quads on transconductors on tails, cascodes on quads and
+    loads on cascodes.
+    """
     amps = data["currents"]
     for name in ("tail1", "tail2"):
         bus = cells[name].widest("Metal2", below="vbt")
@@ -321,16 +343,10 @@ def supplies(top: Design, cells: dict, data: dict, rail: dict[str, Box]) -> None
     strap(top, "Metal3", Box(ring.x0, rail["vee"].y0, ring.x1, ring.y1))
     stack(top, "Metal1", "Metal3", ring, amps["reference"] + amps["divider"])
 
-    for name in ("load_dm_p", "load_out_p", "load_out_n", "load_dm_n"):
+    for name in LOADS:
         bar = cells[name].pin("vcc")
         strap(top, "Metal3", Box(bar.x0, bar.y0, bar.x1, rail["vcc"].y1))
         wiring.cuts(top, "Via2", bar.grown(-GAP), current.cuts_for("Via2", amps["switch"]))
-
-    # Rings of the middle column meet the next ring up at their upper edge
-    chain = [cells["bias"].outline, cells["cascode_dummy"].outline, cells["cascode_out"].outline,
-             cells["load_out_p"].outline]
-    for lower, upper in zip(chain, chain[1:]):
-        strap(top, "Metal1", Box(SPINE_X - SPINE // 2, lower.y1 - SPINE, SPINE_X + SPINE // 2, upper.y0 + SPINE))
 
 
 def tails(top: Design, cells: dict, data: dict) -> None:
@@ -356,28 +372,26 @@ def tails(top: Design, cells: dict, data: dict) -> None:
 
 
 def collectors(top: Design, cells: dict, data: dict) -> None:
-    """Each transconductor's collector buses out beside the cells and up to its quad's emitter buses."""
+    """Each transconductor's collector buses straight up to its quad, which stands on it.
+
+    The quad's e_p strap at its west end and its e_n strap at its east end continue down on Metal3
+    to the pair's collector buses. Both drops reach the lower bus, so each crosses the other net's
+    bus once and the two are equal.
+    """
     amps = data["currents"]["switch"]
     for number in ("1", "2"):
         pair, quad = cells[f"gm{number}"], cells[f"quad{number}"]
         nets = (f"g{number}p", f"g{number}n")
-        east = pair.instance.transform == "MY"
         low = {net: pair.bus(net) for net in nets}
-        high = {net: quad.bus(net) for net in nets}
-        y0, y1 = pair_span(*low.values(), *high.values())
-        edge = max(pair.outline.x1, quad.outline.x1) if east else min(pair.outline.x0, quad.outline.x0)
-        columns, width = {}, wide(amps)
-        for index, net in enumerate(nets):
-            inner = edge + TAP_MARGIN + index * (width + GAP) if east else edge - TAP_MARGIN - index * (width + GAP)
-            columns[net] = Box(inner, y0, inner + width, y1) if east else Box(inner - width, y0, inner, y1)
-        far = max(column.x1 for column in columns.values()) if east else min(column.x0 for column in columns.values())
+        feet = {net: quad.pin(net) for net in nets}
+        y0, y1 = pair_span(*low.values(), *feet.values())
         for net in nets:
-            strap(top, "Metal3", columns[net], amps, f"collector strap of {net}")
-            for metal, bus, cut in (("Metal2", low[net], "Via2"), ("Metal4", high[net], "Via3")):
-                reach = Box(bus.x1, bus.y0, far, bus.y1) if east else Box(far, bus.y0, bus.x0, bus.y1)
-                strap(top, metal, reach, amps, f"bus of {net}")
-                wiring.cuts(top, cut, Box(columns[net].x0, bus.y0, columns[net].x1, bus.y1),
-                            current.cuts_for(cut, amps))
+            foot, bus = feet[net], low[net]
+            if foot.x0 < bus.x0 or foot.x1 > bus.x1:
+                raise LayoutError(f"the {net} strap of {quad.name} at {foot.x0 * tech.DBU:g} to "
+                                  f"{foot.x1 * tech.DBU:g} um does not stand over {pair.name}'s {net} bus")
+            column = strap(top, "Metal3", Box(foot.x0, y0, foot.x1, y1), amps, f"collector drop of {net}")
+            wiring.cuts(top, "Via2", Box(column.x0, bus.y0, column.x1, bus.y1), current.cuts_for("Via2", amps))
 
 
 def inputs(top: Design, cells: dict, west: int, east: int) -> None:
@@ -432,139 +446,86 @@ def clock(top: Design, cells: dict) -> None:
         wiring.cuts(top, "Via2", Box(x, bus.y0, x + CLOCK, bus.y1))
 
 
+def channel(top: Design, cells: dict, data: dict) -> None:
+    """The x pair straight across between the quads' out buses, and up into the output cascodes.
 
-def switch_collectors(top: Design, cells: dict, data: dict) -> dict[str, Box]:
-    """Taps from both quads' collector buses up to tracks above them, one for each of x_p, x_n, d_p and d_n.
-
-    The tracks run in a fixed order whatever nets a quad gives its buses, the x pair next to the
-    quads and the d pair above a vee shield, so that the deselected input's signal on the d pair
-    reaches x_p and x_n alike. Every strap that crosses the d tracks crosses both. Both taps of a
-    pair span the same height, and the taps sit at each quad's inner end to keep the tracks short.
-    Returns the tracks by net.
-
-    Each x track has vee beside it at the same gap, the shield over x_n and a narrower floor line
-    under x_p, and the d_p tap lies beside x_n's tap in the west quad and beside x_p's in the east
-    one, so that x_p and x_n carry the same wiring capacitance.
+    The tracks continue the quads' Metal4 buses, with the quads' vee shield carried across between
+    them. Each cascode emitter pad comes down on Metal2 to the lower track and takes its own track
+    through a Via2 and Via3 stack, so each net crosses the other's track once.
     """
     amps = data["currents"]["switch"]
-    quads = (cells["quad1"], cells["quad2"])
-    nets = ("x_p", "x_n", "d_p", "d_n")
-    buses = {quad.name: {net: quad.bus(net) for net in nets} for quad in quads}
-    width = wide(amps)
-    levels, y = {}, max(quad.outline.y1 for quad in quads) + GAP
-    levels["floor"] = y
-    y += FLOOR + GAP
-    for net in nets:
-        levels[net] = y
-        y += width + GAP
-        if net == "x_n":
-            levels["shield"] = y
-            y += SHIELD + GAP
-    room = cells["cascode_dummy"].outline.y0 - GAP
-    if y - GAP > room:
-        raise LayoutError(f"the four collector tracks of {width * tech.DBU:g} um and their vee lines reach "
-                          f"{(y - GAP) * tech.DBU:g} um, over the dummy cascodes at "
-                          f"{cells['cascode_dummy'].outline.y0 * tech.DBU:g} um; give that row more space")
-
-    # Taps at each quad's inner end
-    slots = {}
-    for quad in quads:
-        outline, mirrored = quad.outline, quad.instance.transform == "MY"
-        for index, net in enumerate(("d_p", "x_n", "x_p", "d_n")):
-            offset = TAP_MARGIN + index * (width + GAP)
-            x = outline.x0 + offset if mirrored else outline.x1 - offset - width
-            slots[(quad.name, net)] = x
-    west = min(x for x in slots.values())
-    east = max(x for x in slots.values()) + width
-    tracks = {net: Box(west, levels[net], east, levels[net] + width) for net in nets}
-    for net, track in tracks.items():
-        strap(top, "Metal3", track, amps, f"track of {net}")
-    for name, size in (("floor", FLOOR), ("shield", SHIELD)):
-        line = strap(top, "Metal3", Box(west, levels[name], east, levels[name] + size))
-        stack(top, "Metal1", "Metal3", Box(SPINE_X - SPINE // 2, line.y0, SPINE_X + SPINE // 2, line.y1))
-
-    for quad in quads:
-        for pair in (("x_p", "x_n"), ("d_p", "d_n")):
-            y0, y1 = pair_span(*(buses[quad.name][net] for net in pair), *(tracks[net] for net in pair))
-            for net in pair:
-                x = slots[(quad.name, net)]
-                column = strap(top, "Metal4", Box(x, y0, x + width, y1), amps, f"tap of {net}")
-                for area in (buses[quad.name][net], tracks[net]):
-                    wiring.cuts(top, "Via3", Box(column.x0, area.y0, column.x1, area.y1),
-                                current.cuts_for("Via3", amps))
-    return tracks
-
-
-def cascodes(top: Design, cells: dict, data: dict, tracks: dict[str, Box]) -> None:
-    """The dummy cascodes' emitters straight down to their tracks on Metal2, and the output cascodes'
-    emitters down beside the dummy pair on Metal4, after a Metal3 step under the output pair."""
-    amps = data["currents"]["switch"]
-    dummy, output = cells["cascode_dummy"], cells["cascode_out"]
-    low = min(tracks[net].y0 for net in ("d_p", "d_n"))
-    for net in ("d_p", "d_n"):
-        pad = dummy.pin(net)
-        column = strap(top, "Metal2", Box(pad.x0, low, pad.x1, pad.y1), amps, f"emitter strap of {net}")
-        wiring.cuts(top, "Via2", Box(column.x0, tracks[net].y0, column.x1, tracks[net].y1),
-                    current.cuts_for("Via2", amps))
-
-    width = wide(amps)
-    step_top = output.outline.y0 - GAP
-    step = Box(0, step_top - width, 0, step_top)
-    if step.y0 < dummy.outline.y1 + GAP:
-        raise LayoutError(f"the output cascodes' emitter step of {width * tech.DBU:g} um does not fit over the dummy "
-                          "cascodes; give the output cascodes' row more space")
-    low = min(tracks[net].y0 for net in ("x_p", "x_n"))
+    west, east, output = cells["quad1"], cells["quad2"], cells["cascode_out"]
+    tracks = {}
     for net in ("x_p", "x_n"):
-        pad = output.pin(net)
-        west = pad.cx < 0
-        outer = dummy.outline.x0 - TAP_MARGIN if west else dummy.outline.x1 + TAP_MARGIN
-        column = Box(outer - width, low, outer, step.y1) if west else Box(outer, low, outer + width, step.y1)
-        strap(top, "Metal2", Box(pad.x0, step.y0, pad.x1, pad.y1), amps, f"emitter strap of {net}")
-        wiring.cuts(top, "Via2", Box(pad.x0, step.y0, pad.x1, step.y1), current.cuts_for("Via2", amps))
-        span = Box(column.x0, step.y0, pad.x1, step.y1) if west else Box(pad.x0, step.y0, column.x1, step.y1)
-        strap(top, "Metal3", span, amps, f"step of {net}")
-        strap(top, "Metal4", column, amps, f"emitter column of {net}")
-        wiring.cuts(top, "Via3", Box(column.x0, step.y0, column.x1, step.y1), current.cuts_for("Via3", amps))
-        wiring.cuts(top, "Via3", Box(column.x0, tracks[net].y0, column.x1, tracks[net].y1),
-                    current.cuts_for("Via3", amps))
+        start, stop = west.bus(net), east.bus(net)
+        if (start.y0, start.y1) != (stop.y0, stop.y1):
+            raise LayoutError(f"the quads' {net} buses lie at different heights")
+        tracks[net] = strap(top, "Metal4", Box(start.x1, start.y0, stop.x0, start.y1), amps, f"track of {net}")
+    lower, upper = sorted(tracks.values(), key=lambda track: track.y0)
+    middle = (lower.y1 + upper.y0) // 2
+    strap(top, "Metal4", Box(west.outline.x1 - LEAST_STRAP, middle - SHIELD // 2, east.outline.x0 + LEAST_STRAP,
+                             middle + SHIELD // 2))
+
+    pads = {net: output.pin(net) for net in tracks}
+    y0, y1 = pair_span(*tracks.values(), *pads.values())
+    for net, track in tracks.items():
+        pad = pads[net]
+        strap(top, "Metal2", Box(pad.x0, y0, pad.x1, y1), amps, f"emitter strap of {net}")
+        stack(top, "Metal2", "Metal4", Box(pad.x0, track.y0, pad.x1, track.y1), amps)
+
+
+def dummies(top: Design, cells: dict, data: dict) -> None:
+    """Each dummy switch's collector strap straight up into the dummy cascode emitter over it."""
+    amps = data["currents"]["switch"]
+    for number in ("1", "2"):
+        quad, cascode = cells[f"quad{number}"], cells[f"cascode_dummy{number}"]
+        for net in (f"d{number}p", f"d{number}n"):
+            foot, pad = quad.pin(net), cascode.pin(net)
+            strap(top, "Metal2", Box(max(foot.x0, pad.x0), foot.y0, min(foot.x1, pad.x1), pad.y1), amps,
+                  f"collector strap of {net}")
 
 
 def loads(top: Design, cells: dict, data: dict, north: int) -> None:
-    """Output cascodes up into their loads on Metal2, the outputs on Metal4 to the north edge, and the dummy
-    cascodes out to their loads on Metal5."""
+    """The output collectors up to TopMetal1, over to their loads and on to the north edge, and each dummy
+    cascode's collectors into its loads, straight up or over on Metal5."""
     amps = data["currents"]["switch"]
     width = wide(amps)
-    output, dummy = cells["cascode_out"], cells["cascode_dummy"]
+    output = cells["cascode_out"]
     for net in ("out_p", "out_n"):
         pad = output.pin(net)
         bar = cells[f"load_{net}"].pin(net)
-        west = pad.cx < 0
-        if west:
-            joint = Box(min(pad.x0, bar.x1 - width), pad.y0, pad.x1, bar.y1)
-        else:
-            joint = Box(pad.x0, pad.y0, max(pad.x1, bar.x0 + width), bar.y1)
-        strap(top, "Metal2", joint, amps, f"collector of {net}")
+        # The current enters the landing across the pad's width, which the cascode's strap already carries.
+        landing = strap(top, "Metal2", Box(pad.x0, pad.y0, pad.x1, pad.y0 + OUT_LANDING))
+        stack(top, "Metal2", "TopMetal1", landing, amps)
+        strap(top, "TopMetal1", Box(pad.x0, pad.y0, pad.x1, bar.y1), amps, f"collector of {net}")
+        strap(top, "TopMetal1", bar, amps, f"load joint of {net}")
+        stack(top, "Metal2", "TopMetal1", bar, amps)
         line = Box(bar.cx - OUT_LINE // 2, bar.y0, bar.cx + OUT_LINE // 2, north)
-        stack(top, "Metal2", "Metal4", Box(line.x0, bar.y0, line.x1, bar.y1))
-        strap(top, "Metal4", line)
-        label_pin(top, "Metal4", net, Box(line.x0, north - OUT_LINE, line.x1, north))
+        strap(top, "TopMetal1", line)
+        label_pin(top, "TopMetal1", net, Box(line.x0, north - OUT_LINE, line.x1, north))
 
-    for net in ("dm_p", "dm_n"):
-        pad = dummy.pin(net)
-        bar = cells[f"load_{net}"].pin(net)
-        west = pad.cx < 0
-        level = Box(pad.x0, pad.cy - width // 2, pad.x1, pad.cy + width // 2)
-        stack(top, "Metal2", "Metal5", Box(pad.x0, pad.y0, pad.x1, pad.y1), amps)
-        column = Box(bar.cx - width // 2, level.y0, bar.cx + width // 2, bar.y1)
-        run = Box(column.x0, level.y0, pad.x1, level.y1) if west else Box(pad.x0, level.y0, column.x1, level.y1)
-        strap(top, "Metal5", run, amps, f"collector run of {net}")
-        strap(top, "Metal5", column, amps, f"collector column of {net}")
-        stack(top, "Metal2", "Metal5", Box(column.x0, bar.y0, column.x1, bar.y1), amps)
+    for number in ("1", "2"):
+        dummy = cells[f"cascode_dummy{number}"]
+        for net in (f"dm{number}p", f"dm{number}n"):
+            pad = dummy.pin(net)
+            bar = cells[f"load_{net}"].pin(net)
+            if min(pad.x1, bar.x1) - max(pad.x0, bar.x0) >= width:
+                strap(top, "Metal2", Box(max(pad.x0, bar.x0), pad.y0, min(pad.x1, bar.x1), bar.y1), amps,
+                      f"collector of {net}")
+                continue
+            level = Box(pad.x0, pad.cy - width // 2, pad.x1, pad.cy + width // 2)
+            stack(top, "Metal2", "Metal5", pad, amps)
+            column = Box(bar.cx - width // 2, level.y0, bar.cx + width // 2, bar.y1)
+            run = Box(min(column.x0, level.x0), level.y0, max(column.x1, level.x1), level.y1)
+            strap(top, "Metal5", run, amps, f"collector run of {net}")
+            strap(top, "Metal5", column, amps, f"collector column of {net}")
+            stack(top, "Metal2", "Metal5", Box(column.x0, bar.y0, column.x1, bar.y1), amps)
 
 
 def bias_lines(top: Design, cells: dict, data: dict, rail: dict[str, Box]) -> None:
-    """vbt out to both tails' base buses on Metal4, vcas up the centre line on Metal5 to both cascode
-    pairs' bases, and the bias group's vcc up beside it to the vcc rail."""
+    """vbt out to both tails' base buses on Metal4, vcas up the centre line on Metal5 to the output
+    cascodes and across on Metal4 to the dummy cascodes, and the bias group's vcc up beside it to the
+    vcc rail."""
     bias = cells["bias"]
     pin = bias.pin("vbt")
     level = Box(pin.x0, pin.cy - BIAS_LINE // 2, pin.x1, pin.cy + BIAS_LINE // 2)
@@ -580,11 +541,16 @@ def bias_lines(top: Design, cells: dict, data: dict, rail: dict[str, Box]) -> No
     stack(top, "Metal2", "Metal4", Box(pin.x0, pin.y0, pin.x1, pin.y1))
     jog = Box(-BIAS_LINE // 2, pin.y0, pin.x1, pin.y1)
     strap(top, "Metal4", jog)
-    bases = [cells[name].pin("vcas") for name in ("cascode_dummy", "cascode_out")]
-    strap(top, "Metal5", Box(-BIAS_LINE // 2, pin.y0, BIAS_LINE // 2, max(base.y1 for base in bases)))
+    base = cells["cascode_out"].pin("vcas")
+    strap(top, "Metal5", Box(-BIAS_LINE // 2, pin.y0, BIAS_LINE // 2, base.y1))
     stack(top, "Metal4", "Metal5", Box(-BIAS_LINE // 2, pin.y0, BIAS_LINE // 2, pin.y1))
-    for base in bases:
-        stack(top, "Metal1", "Metal5", Box(-BIAS_LINE // 2, base.y0, BIAS_LINE // 2, base.y1))
+    stack(top, "Metal1", "Metal5", Box(-BIAS_LINE // 2, base.y0, BIAS_LINE // 2, base.y1))
+    sides = [cells[name].pin("vcas") for name in ("cascode_dummy1", "cascode_dummy2")]
+    strap(top, "Metal4", Box(min(side.x0 for side in sides), base.y0, max(side.x1 for side in sides), base.y1))
+    for side in sides:
+        if (side.y0, side.y1) != (base.y0, base.y1):
+            raise LayoutError("the cascodes' bases lie at different heights")
+        stack(top, "Metal1", "Metal4", Box(side.cx - BIAS_LINE // 2, side.y0, side.cx + BIAS_LINE // 2, side.y1))
 
     amps = data["currents"]["reference"] + data["currents"]["divider"]
     bar = bias.pin("vcc")
@@ -612,8 +578,8 @@ def layout(data: dict, out: Path) -> Path:
         collectors(top, cells, data)
         inputs(top, cells, west, east)
         clock(top, cells)
-        tracks = switch_collectors(top, cells, data)
-        cascodes(top, cells, data, tracks)
+        channel(top, cells, data)
+        dummies(top, cells, data)
         loads(top, cells, data, rail["vcc"].y1)
         bias_lines(top, cells, data, rail)
     except LayoutError as error:
@@ -625,9 +591,10 @@ def layout(data: dict, out: Path) -> Path:
 
 def core_nets(data: dict) -> set[str]:
     """Every net of the core's schematic."""
-    found = set(PORTS) | {"vbt", "vcas", "x_p", "x_n", "d_p", "d_n", "dm_p", "dm_n"}
+    found = set(PORTS) | {"vbt", "vcas", "x_p", "x_n"}
     for number in ("1", "2"):
-        found |= {f"g{number}p", f"g{number}n", f"e{number}p", f"e{number}n"}
+        found |= {f"g{number}p", f"g{number}n", f"e{number}p", f"e{number}n", f"d{number}p", f"d{number}n",
+                  f"dm{number}p", f"dm{number}n"}
     return found
 
 

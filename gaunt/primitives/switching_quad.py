@@ -280,20 +280,6 @@ def switching_quad(name: str, nets: dict[str, str], current_ma: float, nx: int =
         y = b_bus[net] + BASE_BUS // 2
         wire(design, base_grid, (0, y), (row_right, y))
 
-    # SUBSTRATE RING AND SHIELDS
-    # Each shield is tied to the ring through a one-cut stack at every end that reaches the ring.
-    ring = group_ring(design, (0, e_bottom, row_right, c_top), nets["sub"], "quad")
-    west_rail = (ring.outer[0] + ring.hole[0]) // 2
-    east_rail = (ring.outer[2] + ring.hole[2]) // 2
-    for x0, x1, y, ties in ((out_west, east_rail, out_shield, (east_rail,)),
-                            (west_rail, east_rail, e_shield, (west_rail, east_rail))):
-        box(design, "Metal4", x0 - SHIELD // 2 * (x0 in ties), y, x1 + SHIELD // 2, y + SHIELD)
-        for x in ties:
-            for level, metal in enumerate(("Metal2", "Metal3"), 1):
-                via(design, f"Via{level}", x, y + SHIELD // 2)
-                box(design, metal, x - SHIELD // 2, y, x + SHIELD // 2, y + SHIELD)
-            via(design, "Via3", x, y + SHIELD // 2)
-
     # PINS
     # Ports in order, each net once; the substrate is the last, on the ring.
     for net in ports(nets)[:-1]:
@@ -310,4 +296,18 @@ def switching_quad(name: str, nets: dict[str, str], current_ma: float, nx: int =
         else:
             y = b_bus[net]
             pin(design, "Metal2", net, 0, y, BASE_BUS, y + BASE_BUS)
+
+    # SUBSTRATE RING AND SHIELDS
+    # Each shield is tied to the ring through a one-cut stack at every end that reaches the ring.
+    ring = group_ring(design, (0, e_bottom, row_right, c_top), nets["sub"], "quad")
+    west_rail = (ring.outer[0] + ring.hole[0]) // 2
+    east_rail = (ring.outer[2] + ring.hole[2]) // 2
+    for x0, x1, y, ties in ((out_west, east_rail, out_shield, (east_rail,)),
+                            (west_rail, east_rail, e_shield, (west_rail, east_rail))):
+        box(design, "Metal4", x0 - SHIELD // 2 * (x0 in ties), y, x1 + SHIELD // 2, y + SHIELD)
+        for x in ties:
+            for level, metal in enumerate(("Metal2", "Metal3"), 1):
+                via(design, f"Via{level}", x, y + SHIELD // 2)
+                box(design, metal, x - SHIELD // 2, y, x + SHIELD // 2, y + SHIELD)
+            via(design, "Via3", x, y + SHIELD // 2)
     return design

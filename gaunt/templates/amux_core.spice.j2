@@ -22,9 +22,11 @@
 {{ q('Qs' ~ name ~ 'd', pair.dummy, pair.dummy_base, pair.emitter, switch_nx) }}
 {% endfor %}
 * CASCODES AND LOADS
-{% for branch, emitter, collector in (('out_p', 'x_p', 'out_p'), ('out_n', 'x_n', 'out_n'), ('dummy_p', 'd_p', 'dm_p'), ('dummy_n', 'd_n', 'dm_n')) %}
+{% for branch, array, emitter, collector in (('out_p', 'out_p', 'x_p', 'out_p'), ('out_n', 'out_n', 'x_n', 'out_n'),
+    ('dummy1_p', 'dummy_p', 'd1p', 'dm1p'), ('dummy1_n', 'dummy_n', 'd1n', 'dm1n'),
+    ('dummy2_p', 'dummy_p', 'd2p', 'dm2p'), ('dummy2_n', 'dummy_n', 'd2n', 'dm2n')) %}
 {{ q('Qc' ~ branch, collector, 'vcas', emitter, cascode_nx) }}
-{% for k in range(load[branch].parallel) %}
+{% for k in range(load[array].parallel) %}
 {{ r('Rl' ~ branch ~ k, 'vcc', collector, units.signal) }}
 {% endfor %}
 {% endfor %}
