@@ -10,7 +10,7 @@ from gaunt.blocks import amux_core
 
 NODES = [("in1_p, in1_n", "in1_p"), ("Gm emitter e1p", "xdut.e1p"), ("Gm emitter e1n", "xdut.e1n"),
          ("Gm collector g1p", "xdut.g1p"), ("Gm collector g1n", "xdut.g1n"), ("switch collector x_p", "xdut.x_p"),
-         ("switch collector x_n", "xdut.x_n"), ("out_p", "out_p"), ("out_n", "out_n"), ("dummy dm_p", "xdut.dm_p"),
+         ("switch collector x_n", "xdut.x_n"), ("out_p", "out_p"), ("out_n", "out_n"), ("dummy dm2p", "xdut.dm2p"),
          ("cascode base vcas", "xdut.vcas"), ("tail base vbt", "xdut.vbt"), ("tail emitter t1p0", "xdut.t1p0")]
 GROUPS = [("Qg1p", "Gm1, p side"), ("Qg1n", "Gm1, n side"), ("Qg2p", "Gm2, p side"), ("Qg2n", "Gm2, n side"),
           ("Qt1", "tails of Gm1"), ("Qt2", "tails of Gm2"), ("Qsgm1_", "switches of Gm1"),
@@ -28,15 +28,15 @@ CURRENTS = [("Gm1, p side", r"Qg1p\d+", "each"), ("Gm1, n side", r"Qg1n\d+", "ea
             ("tail devices of Gm1", r"Qt1[pn]\d+", "each"), ("tail of Gm1, one side", r"Qt1([pn])\d+", "side"),
             ("tail devices of Gm2", r"Qt2[pn]\d+", "each"), ("tail of Gm2, one side", r"Qt2([pn])\d+", "side"),
             ("switches of Gm1", r"Qsgm1_\w+", "each"), ("switches of Gm2", r"Qsgm2_\w+", "each"),
-            ("output cascodes", r"Qcout_\w+", "each"), ("dummy cascodes", r"Qcdummy_\w+", "each"),
+            ("output cascodes", r"Qcout_\w+", "each"), ("dummy cascodes", r"Qcdummy\d_\w+", "each"),
             ("reference", r"Qref", "each"),
             ("RE units of Gm1", r"Re1[pn]\d+", "each"), ("RE array of Gm1, one side", r"Re1([pn])\d+", "side"),
             ("RE units of Gm2", r"Re2[pn]\d+", "each"), ("RE array of Gm2, one side", r"Re2([pn])\d+", "side"),
             ("tail units of Gm1", r"Rt1[pn]\d+", "each"), ("tail units of Gm2", r"Rt2[pn]\d+", "each"),
             ("RL units of the outputs", r"Rlout_[pn]\d+", "each"),
             ("RL array of an output", r"Rlout_([pn])\d+", "side"),
-            ("RL units of the dummies", r"Rldummy_[pn]\d+", "each"),
-            ("RL array of a dummy", r"Rldummy_([pn])\d+", "side"),
+            ("RL units of the dummies", r"Rldummy\d_[pn]\d+", "each"),
+            ("RL array of a dummy", r"Rldummy(\d_[pn])\d+", "side"),
             ("Rref", r"Rref", "each"), ("Rtref", r"Rtref", "each"), ("Rcas1", r"Rcas1", "each"),
             ("Rcas2", r"Rcas2", "each")]
 INSTANCE = re.compile(r"^X(\w+)\s+(.*)$", re.IGNORECASE)

@@ -44,7 +44,7 @@ def test_every_port_is_labelled_on_metal_in_the_top_cell(built):
     layout.read(str(built))
     top = layout.top_cell()
     found = set()
-    for metal in tech.METALS:
+    for metal in [*tech.METALS, "TopMetal1"]:
         index = layout.find_layer(*tech.layer(metal, "text"))
         if index is None:
             continue
@@ -76,8 +76,8 @@ def test_layout_is_mirror_symmetric_in_its_cells(built):
     outlines = {instance.property(61): instance.bbox() for instance in layout.top_cell().each_inst()
                 if instance.property(61) in amux_core.CELLS}
 
-    for west, east in (("tail1", "tail2"), ("gm1", "gm2"), ("quad1", "quad2"), ("load_dm_p", "load_dm_n"),
-                       ("load_out_p", "load_out_n")):
+    for west, east in (("tail1", "tail2"), ("gm1", "gm2"), ("quad1", "quad2"), ("cascode_dummy1", "cascode_dummy2"),
+                       ("load_dm1n", "load_dm2n"), ("load_dm1p", "load_dm2p"), ("load_out_p", "load_out_n")):
         assert outlines[west].left == -outlines[east].right
         assert (outlines[west].bottom, outlines[west].top) == (outlines[east].bottom, outlines[east].top)
 
@@ -113,10 +113,34 @@ def test_pin_missing_is_refused(tmp_path, capsys):
 
 def test_cell_placed_twice_or_not_at_all_is_refused(tmp_path, capsys):
     def change(data):
-        data["layout"]["rows"][3]["cells"] = ["cascode_out"]
+        data["layout"]["rows"][3]["cells"] = ["cascode_out", "cascode_out", "cascode_dummy2"]
 
     message = refused(tmp_path, capsys, change)
-    assert "missing ['cascode_dummy']" in message and "twice ['cascode_out']" in message
+    assert "missing ['cascode_dummy1']" in message and "twice ['cascode_out']" in message
+
+
+@pytest.mark.parametrize("given, problem", [([-76.55, 0.0], "layout.rows[4].x must give a centre for each cell"),
+                                            ([-76.55, "middle", 76.55], "layout.rows[4].x: 'middle' is not a position")])
+def test_row_centres_that_do_not_fit_the_cells_are_refused(given, problem, tmp_path, capsys):
+    def change(data):
+        data["layout"]["rows"][3]["x"] = given
+
+    assert problem in refused(tmp_path, capsys, change)
+
+
+def test_row_both_over_and_at_centres_is_refused(tmp_path, capsys):
+    def change(data):
+        data["layout"]["rows"][2]["x"] = [-60.0, 60.0]
+
+    assert "layout.rows[3] must give cells and space, and may give over or x" in refused(tmp_path, capsys, change)
+
+
+def test_dummy_cascodes_off_their_switches_are_refused(tmp_path, capsys):
+    def change(data):
+        data["layout"]["rows"][3]["x"] = [-72.0, 0.0, 72.0]
+
+    message = refused(tmp_path, capsys, change)
+    assert "cascode_dummy1's d1p pad does not stand over quad1's d1p strap" in message
 
 
 # The npn13G2 PCell's own emitter vias carry 12.8 mA at Nx = 4, under the 14 mA of ICMAX.
@@ -128,18 +152,9 @@ def test_switch_current_just_over_the_emitter_vias_is_refused(tmp_path, capsys):
     assert "cell quad1 (switching_quad)" in message and "32 Via1 cuts and carries at most 12.8 mA" in message
 
 
-def test_wider_collector_tracks_that_do_not_fit_are_refused(tmp_path, capsys):
+def test_switch_current_up_to_the_emitter_vias_builds(tmp_path):
     def change(data):
         data["currents"].update(switch=12.8, gm_instance=3.2)
-
-    assert "the four collector tracks of 6.4 um" in refused(tmp_path, capsys, change)
-
-
-def test_wider_collector_tracks_build_with_more_room(tmp_path):
-    def change(data):
-        data["currents"].update(switch=12.8, gm_instance=3.2)
-        data["layout"]["rows"][3]["space"] = 34.0
-        data["layout"]["rows"][4]["space"] = 12.0
 
     assert amux_core.main(["layout", str(variant(tmp_path, change)), str(tmp_path / "core.gds")]) == 0
 

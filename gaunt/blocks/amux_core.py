@@ -292,6 +292,7 @@ def floorplan(data: dict, drawn: dict[str, Design], top: Design) -> dict[str, wi
 # WIRING
 # Widths and gaps of the block's own wires, database units
 LEAST_STRAP = 3000              # straps sized for a current are at least this wide
+FOOT = 2000                     # the quads' emitter straps that the transconductors' collectors join
 GAP = 600
 CLOCK = 600                     # clock and input lines, as wide as the primitives' base buses
 CLOCK_X = 4000                  # clock lines on each side of the centre line
@@ -302,12 +303,22 @@ VCC_X = -1300                   # its centre
 SHIELD = 1000                   # vee between x_p and x_n across the channel, as in the quads
 RAIL_GAP = 2000                 # from the loads to the vcc rail
 OUT_LANDING = 3000              # Metal2 over each output collector pad, for the stack to TopMetal1
+OUT_TAP = 6000                  # length of a load's bar that the stack to TopMetal1 takes
 OUT_LINE = 2000                 # output lines to the north edge, no DC current
 
 
 def pair_span(*boxes: Box) -> tuple[int, int]:
     """The vertical extent that both straps of a pair take, so that their lengths are equal."""
     return min(area.y0 for area in boxes), max(area.y1 for area in boxes)
+
+
+def riser(top: Design, metal: str, area: Box, current_ma: float, what: str) -> Box:
+    """A vertical wire over area, checked against current_ma across its width however short it is."""
+    try:
+        current.check_wire(what, metal, area.width, current_ma)
+    except ValueError as error:
+        raise LayoutError(str(error)) from None
+    return strap(top, metal, area)
 
 
 def wide(amps: float) -> int:
@@ -374,24 +385,29 @@ def tails(top: Design, cells: dict, data: dict) -> None:
 def collectors(top: Design, cells: dict, data: dict) -> None:
     """Each transconductor's collector buses straight up to its quad, which stands on it.
 
-    The quad's e_p strap at its west end and its e_n strap at its east end continue down on Metal3
-    to the pair's collector buses. Both drops reach the lower bus, so each crosses the other net's
-    bus once and the two are equal.
+    The quad's e_p strap at its west end and its e_n strap at its east end continue down on Metal4,
+    so that they pass the other net's Metal2 bus with Metal3 between. Both drops reach the lower
+    bus, so each crosses the other net's bus once and the two are equal.
     """
     amps = data["currents"]["switch"]
+    width = wide(amps)
     for number in ("1", "2"):
         pair, quad = cells[f"gm{number}"], cells[f"quad{number}"]
         nets = (f"g{number}p", f"g{number}n")
         low = {net: pair.bus(net) for net in nets}
+        # Each foot is the lowest 2 um of the quad's strap, which no other Metal4 of the quad reaches.
         feet = {net: quad.pin(net) for net in nets}
+        feet = {net: Box(foot.x0, foot.y0, foot.x1, foot.y0 + FOOT) for net, foot in feet.items()}
         y0, y1 = pair_span(*low.values(), *feet.values())
         for net in nets:
             foot, bus = feet[net], low[net]
-            if foot.x0 < bus.x0 or foot.x1 > bus.x1:
+            column = Box(foot.cx - width // 2, y0, foot.cx + width // 2, y1)
+            if column.x0 < bus.x0 or column.x1 > bus.x1:
                 raise LayoutError(f"the {net} strap of {quad.name} at {foot.x0 * tech.DBU:g} to "
                                   f"{foot.x1 * tech.DBU:g} um does not stand over {pair.name}'s {net} bus")
-            column = strap(top, "Metal3", Box(foot.x0, y0, foot.x1, y1), amps, f"collector drop of {net}")
-            wiring.cuts(top, "Via2", Box(column.x0, bus.y0, column.x1, bus.y1), current.cuts_for("Via2", amps))
+            riser(top, "Metal4", column, amps, f"collector drop of {net}")
+            wiring.cuts(top, "Via3", Box(column.x0, foot.y0, column.x1, foot.y1), current.cuts_for("Via3", amps))
+            stack(top, "Metal2", "Metal4", Box(column.x0, bus.y0, column.x1, bus.y1), amps)
 
 
 def inputs(top: Design, cells: dict, west: int, east: int) -> None:
@@ -481,7 +497,9 @@ def dummies(top: Design, cells: dict, data: dict) -> None:
         quad, cascode = cells[f"quad{number}"], cells[f"cascode_dummy{number}"]
         for net in (f"d{number}p", f"d{number}n"):
             foot, pad = quad.pin(net), cascode.pin(net)
-            strap(top, "Metal2", Box(max(foot.x0, pad.x0), foot.y0, min(foot.x1, pad.x1), pad.y1), amps,
+            if min(foot.x1, pad.x1) - max(foot.x0, pad.x0) < wide(amps):
+                raise LayoutError(f"{cascode.name}'s {net} pad does not stand over {quad.name}'s {net} strap")
+            riser(top, "Metal2", Box(max(foot.x0, pad.x0), foot.y0, min(foot.x1, pad.x1), pad.y1), amps,
                   f"collector strap of {net}")
 
 
@@ -497,10 +515,14 @@ def loads(top: Design, cells: dict, data: dict, north: int) -> None:
         # The current enters the landing across the pad's width, which the cascode's strap already carries.
         landing = strap(top, "Metal2", Box(pad.x0, pad.y0, pad.x1, pad.y0 + OUT_LANDING))
         stack(top, "Metal2", "TopMetal1", landing, amps)
-        strap(top, "TopMetal1", Box(pad.x0, pad.y0, pad.x1, bar.y1), amps, f"collector of {net}")
-        strap(top, "TopMetal1", bar, amps, f"load joint of {net}")
-        stack(top, "Metal2", "TopMetal1", bar, amps)
-        line = Box(bar.cx - OUT_LINE // 2, bar.y0, bar.cx + OUT_LINE // 2, north)
+        # The load's bar is taken at its end over the pad, to keep the output net short.
+        near = Box(bar.x1 - OUT_TAP, bar.y0, bar.x1, bar.y1) if pad.cx > bar.cx else \
+            Box(bar.x0, bar.y0, bar.x0 + OUT_TAP, bar.y1)
+        riser(top, "TopMetal1", Box(pad.x0, pad.y0, pad.x1, bar.y1), amps, f"collector of {net}")
+        strap(top, "TopMetal1", Box(min(near.x0, pad.x0), near.y0, max(near.x1, pad.x1), near.y1), amps,
+              f"load joint of {net}")
+        stack(top, "Metal2", "TopMetal1", near, amps)
+        line = Box(near.cx - OUT_LINE // 2, bar.y0, near.cx + OUT_LINE // 2, north)
         strap(top, "TopMetal1", line)
         label_pin(top, "TopMetal1", net, Box(line.x0, north - OUT_LINE, line.x1, north))
 
