@@ -24,7 +24,7 @@ def pairs():
 def test_route_pairs_other_than_the_inputs_balance(pairs):
     others = {key: found for key, found in pairs.items() if key not in INPUTS}
 
-    assert len(others) == 6
+    assert len(others) == 7
     assert [balance.describe(found) for found in others.values() if not found.passes] == []
 
 

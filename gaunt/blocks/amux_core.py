@@ -301,9 +301,13 @@ BIAS_LINE = 600                 # vcas and vbt
 VCC_LINE = 1000                 # the bias group's supply, 1.95 mA on Metal5
 VCC_X = -1300                   # its centre
 SHIELD = 1000                   # vee between x_p and x_n across the channel, as in the quads
+CROSSING = 2000                 # gaps where crossed x tracks change places
 RAIL_GAP = 2000                 # from the loads to the vcc rail
 OUT_LANDING = 3000              # Metal2 over each output collector pad, for the stack to TopMetal1
 OUT_TAP = 6000                  # length of a load's bar that the stack to TopMetal1 takes
+PLANE_TAP = 4000                # vias between the vcc rail and its planes, every PLANE_PITCH
+PLANE_PITCH = 16000
+PLANE_CLEAR = 5000              # from an output line to the vcc plane's TopMetal1
 OUT_LINE = 2000                 # output lines to the north edge, no DC current
 
 
@@ -331,6 +335,35 @@ def rails(top: Design, data: dict, west: int, east: int, north: int) -> dict[str
     vee = strap(top, "Metal3", Box(west, 0, east, width))
     vcc = strap(top, "Metal3", Box(west, north, east, north + width))
     return {"vee": vee, "vcc": vcc}
+
+
+def vcc_planes(top: Design, rail: Box, crossings: list[Box]) -> None:
+    """Metal4, Metal5 and TopMetal1 over the vcc rail, joined to it every PLANE_PITCH.
+
+    The selected input's dummy draws its 9.8 mA along the rail past one output load only, and on
+    Metal3 alone that drop gave an output offset of 1 mV that changed sign with the selection. The
+    TopMetal1 stays PLANE_CLEAR from each output line that crosses the rail.
+    """
+    for metal in ("Metal4", "Metal5"):
+        strap(top, metal, rail)
+    x = rail.x0
+    while x + PLANE_TAP <= rail.x1:
+        for cut in ("Via3", "Via4"):
+            wiring.cuts(top, cut, Box(x, rail.y0, x + PLANE_TAP, rail.y1))
+        x += PLANE_PITCH
+
+    edges = sorted((line.x0 - PLANE_CLEAR, line.x1 + PLANE_CLEAR) for line in crossings)
+    starts = [rail.x0] + [stop for _, stop in edges]
+    stops = [start for start, _ in edges] + [rail.x1]
+    for start, stop in zip(starts, stops):
+        if stop - start < PLANE_TAP:
+            continue
+        piece = strap(top, "TopMetal1", Box(start, rail.y0, stop, rail.y1))
+        count = max(1, piece.width // PLANE_PITCH)
+        step = (piece.width - PLANE_TAP) // max(1, count - 1) if count > 1 else 0
+        for index in range(count):
+            x = piece.x0 + index * step if count > 1 else piece.cx - PLANE_TAP // 2
+            wiring.cuts(top, "TopVia1", Box(x, rail.y0, x + PLANE_TAP, rail.y1))
 
 
 LOADS = ("load_dm1n", "load_dm1p", "load_out_p", "load_out_n", "load_dm2p", "load_dm2n")
@@ -467,25 +500,56 @@ def channel(top: Design, cells: dict, data: dict) -> None:
 
     The tracks continue the quads' Metal4 buses, with the quads' vee shield carried across between
     them. Each cascode emitter pad comes down on Metal2 to the lower track and takes its own track
-    through a Via2 and Via3 stack, so each net crosses the other's track once.
+    through a Via2 and Via3 stack, so each net crosses the other's track once. A quad whose
+    collectors are crossed (the gm2_polarity fault) puts the pair the other way up; the tracks then
+    change places west of the cascodes, one over the shield on Metal5 and the other under it on
+    Metal3.
     """
     amps = data["currents"]["switch"]
+    width = wide(amps)
     west, east, output = cells["quad1"], cells["quad2"], cells["cascode_out"]
-    tracks = {}
-    for net in ("x_p", "x_n"):
-        start, stop = west.bus(net), east.bus(net)
-        if (start.y0, start.y1) != (stop.y0, stop.y1):
-            raise LayoutError(f"the quads' {net} buses lie at different heights")
-        tracks[net] = strap(top, "Metal4", Box(start.x1, start.y0, stop.x0, start.y1), amps, f"track of {net}")
-    lower, upper = sorted(tracks.values(), key=lambda track: track.y0)
+    starts = {net: west.bus(net) for net in ("x_p", "x_n")}
+    stops = {net: east.bus(net) for net in ("x_p", "x_n")}
+    levels = sorted({(bus.y0, bus.y1) for bus in starts.values()})
+    if levels != sorted({(bus.y0, bus.y1) for bus in stops.values()}) or len(levels) != 2:
+        raise LayoutError("the quads' out buses do not lie at the same two heights")
+    lower, upper = (Box(0, y0, 0, y1) for y0, y1 in levels)
     middle = (lower.y1 + upper.y0) // 2
     strap(top, "Metal4", Box(west.outline.x1 - LEAST_STRAP, middle - SHIELD // 2, east.outline.x0 + LEAST_STRAP,
                              middle + SHIELD // 2))
+
+    tracks = {}
+    if all(starts[net].y0 == stops[net].y0 for net in starts):
+        for net in starts:
+            start, stop = starts[net], stops[net]
+            tracks[net] = strap(top, "Metal4", Box(start.x1, start.y0, stop.x0, start.y1), amps, f"track of {net}")
+    else:
+        rising = next(net for net in starts if starts[net].y0 == lower.y0)
+        falling = next(net for net in starts if net != rising)
+        left = west.outline.x1 + CROSSING
+        over = Box(left, lower.y0, left + width, upper.y1)
+        under = Box(over.x1 + CROSSING, lower.y0, over.x1 + CROSSING + width, upper.y1)
+        resume = under.x1 + CROSSING
+        strap(top, "Metal4", Box(starts[rising].x1, lower.y0, over.x1, lower.y1), amps, f"track of {rising}")
+        riser(top, "Metal5", over, amps, f"crossing of {rising}")
+        strap(top, "Metal5", Box(over.x0, upper.y0, resume + width, upper.y1), amps, f"crossing of {rising}")
+        wiring.cuts(top, "Via4", Box(over.x0, lower.y0, over.x1, lower.y1), current.cuts_for("Via4", amps))
+        wiring.cuts(top, "Via4", Box(resume, upper.y0, resume + width, upper.y1), current.cuts_for("Via4", amps))
+        tracks[rising] = strap(top, "Metal4", Box(resume, upper.y0, stops[rising].x0, upper.y1), amps,
+                               f"track of {rising}")
+        strap(top, "Metal4", Box(starts[falling].x1, upper.y0, under.x1, upper.y1), amps, f"track of {falling}")
+        riser(top, "Metal3", under, amps, f"crossing of {falling}")
+        for y in (lower, upper):
+            wiring.cuts(top, "Via3", Box(under.x0, y.y0, under.x1, y.y1), current.cuts_for("Via3", amps))
+        tracks[falling] = strap(top, "Metal4", Box(under.x0, lower.y0, stops[falling].x0, lower.y1), amps,
+                                f"track of {falling}")
 
     pads = {net: output.pin(net) for net in tracks}
     y0, y1 = pair_span(*tracks.values(), *pads.values())
     for net, track in tracks.items():
         pad = pads[net]
+        if pad.x0 < track.x0:
+            raise LayoutError(f"the output cascodes' {net} pad lies west of the crossing of the x pair")
         strap(top, "Metal2", Box(pad.x0, y0, pad.x1, y1), amps, f"emitter strap of {net}")
         stack(top, "Metal2", "Metal4", Box(pad.x0, track.y0, pad.x1, track.y1), amps)
 
@@ -503,12 +567,12 @@ def dummies(top: Design, cells: dict, data: dict) -> None:
                   f"collector strap of {net}")
 
 
-def loads(top: Design, cells: dict, data: dict, north: int) -> None:
+def loads(top: Design, cells: dict, data: dict, north: int) -> list[Box]:
     """The output collectors up to TopMetal1, over to their loads and on to the north edge, and each dummy
-    cascode's collectors into its loads, straight up or over on Metal5."""
+    cascode's collectors into its loads, straight up or over on Metal5. Returns the output lines."""
     amps = data["currents"]["switch"]
     width = wide(amps)
-    output = cells["cascode_out"]
+    output, lines = cells["cascode_out"], []
     for net in ("out_p", "out_n"):
         pad = output.pin(net)
         bar = cells[f"load_{net}"].pin(net)
@@ -525,6 +589,7 @@ def loads(top: Design, cells: dict, data: dict, north: int) -> None:
         line = Box(near.cx - OUT_LINE // 2, bar.y0, near.cx + OUT_LINE // 2, north)
         strap(top, "TopMetal1", line)
         label_pin(top, "TopMetal1", net, Box(line.x0, north - OUT_LINE, line.x1, north))
+        lines.append(line)
 
     for number in ("1", "2"):
         dummy = cells[f"cascode_dummy{number}"]
@@ -542,6 +607,7 @@ def loads(top: Design, cells: dict, data: dict, north: int) -> None:
             strap(top, "Metal5", run, amps, f"collector run of {net}")
             strap(top, "Metal5", column, amps, f"collector column of {net}")
             stack(top, "Metal2", "Metal5", Box(column.x0, bar.y0, column.x1, bar.y1), amps)
+    return lines
 
 
 def bias_lines(top: Design, cells: dict, data: dict, rail: dict[str, Box]) -> None:
@@ -567,21 +633,28 @@ def bias_lines(top: Design, cells: dict, data: dict, rail: dict[str, Box]) -> No
     strap(top, "Metal5", Box(-BIAS_LINE // 2, pin.y0, BIAS_LINE // 2, base.y1))
     stack(top, "Metal4", "Metal5", Box(-BIAS_LINE // 2, pin.y0, BIAS_LINE // 2, pin.y1))
     stack(top, "Metal1", "Metal5", Box(-BIAS_LINE // 2, base.y0, BIAS_LINE // 2, base.y1))
+    # The line spans both dummy pairs whole, so that it lies over both devices of each alike.
     sides = [cells[name].pin("vcas") for name in ("cascode_dummy1", "cascode_dummy2")]
-    strap(top, "Metal4", Box(min(side.x0 for side in sides), base.y0, max(side.x1 for side in sides), base.y1))
+    ends = [cells[name].outline for name in ("cascode_dummy1", "cascode_dummy2")]
+    strap(top, "Metal4", Box(min(end.x0 for end in ends) + GAP, base.y0, max(end.x1 for end in ends) - GAP, base.y1))
     for side in sides:
         if (side.y0, side.y1) != (base.y0, base.y1):
             raise LayoutError("the cascodes' bases lie at different heights")
         stack(top, "Metal1", "Metal4", Box(side.cx - BIAS_LINE // 2, side.y0, side.cx + BIAS_LINE // 2, side.y1))
 
+    # The supply steps onto the centre line over the output cascodes' bases, so that it passes
+    # both outputs alike.
     amps = data["currents"]["reference"] + data["currents"]["divider"]
     bar = bias.pin("vcc")
-    line = Box(VCC_X - VCC_LINE // 2, bar.y0, VCC_X + VCC_LINE // 2, rail["vcc"].y1)
+    step = base.y1 + GAP
+    line = Box(VCC_X - VCC_LINE // 2, bar.y0, VCC_X + VCC_LINE // 2, step + VCC_LINE)
     plate = Box(line.x0, bar.y0, bar.x1 - GAP, bar.y0 + 3 * bar.height)
     strap(top, "Metal4", plate)
     stack(top, "Metal2", "Metal4", Box(max(plate.x0, bar.x0), bar.y0, plate.x1, bar.y1), amps)
     strap(top, "Metal5", line, amps, "bias supply")
     wiring.cuts(top, "Via4", Box(line.x0, plate.y0, line.x1, plate.y1), current.cuts_for("Via4", amps))
+    strap(top, "Metal5", Box(line.x0, step, VCC_LINE // 2, step + VCC_LINE), amps, "bias supply")
+    line = strap(top, "Metal5", Box(-VCC_LINE // 2, step, VCC_LINE // 2, rail["vcc"].y1), amps, "bias supply")
     stack(top, "Metal3", "Metal5", Box(line.x0, rail["vcc"].y0, line.x1, rail["vcc"].y1), amps)
 
 
@@ -602,7 +675,8 @@ def layout(data: dict, out: Path) -> Path:
         clock(top, cells)
         channel(top, cells, data)
         dummies(top, cells, data)
-        loads(top, cells, data, rail["vcc"].y1)
+        lines = loads(top, cells, data, rail["vcc"].y1)
+        vcc_planes(top, rail["vcc"], lines)
         bias_lines(top, cells, data, rail)
     except LayoutError as error:
         raise ParameterError(f"layout: {error}") from None
