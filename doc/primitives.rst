@@ -32,8 +32,10 @@ is named by its cell. Labels of the top cell keep their own names, so a flat cel
    * - ``switching_quad``
      - quad, quad_reversed
      - two switch pairs (Nx = 4) with crossed collectors, so the p pair's out device reaches the n
-       output; the base net of every device is the caller's, and quad_reversed swaps one pair's;
-       collector and emitter paths sized for the caller's current, 9.8 mA in both cells
+       output; dummies at the west end with their straps out at the top, out devices at the east end
+       with their buses out of the east side; the base net of every device is the caller's, and
+       quad_reversed swaps one pair's; collector and emitter paths sized for the caller's current,
+       9.8 mA in both cells
    * - ``cascode_pair``
      - cascode
      - two npn13G2 (Nx = 4) on one base strap, collector and emitter paths sized for the caller's
@@ -76,9 +78,11 @@ width, so it is checked as a piece of its own. Where the strap's Metal2 would co
 device's emitter Metal2 than Mn.e (Mn.f past 10 um), the rows move up. This happens at Nx = 1 and
 from Nx = 6, and a first row that leaves the bar puts the whole current on the pad.
 
-The quad's collector straps reach Metal3 buses over Via2, and its emitters go up from the E pin over
-Via2 to Metal3 straps and over Via3 to Metal4 buses. The cascode's emitter runs on Metal2 from its E
-pin to its pad. A bus is widened for the current from its least width of 3 um, in steps of 0.1 um.
+The quad's out devices step from their collector straps over Via2 and Via3 to Metal4 buses, and its
+emitters go up from the E pin over Via2 to Metal3 straps and over Via3 to Metal4 buses. The dummies'
+collector straps stay on Metal2 up to the cell's top edge. The cascode's emitter runs on Metal2 from
+its E pin to its pad. A bus is widened for the current from its least width of 3 um, in steps of
+0.1 um.
 
 The guard runs when a parameter file is read. It checks each emitter against ICMAX and every piece
 against its limit, in the order of the table below, and the build stops with the name of the first
@@ -111,12 +115,12 @@ piece that cannot carry the current. The table gives the pieces of an Nx = 4 dev
      - Metal2
      - 7.4 um
      - 14.8
-   * - collector bus via (quad)
-     - Via2
-     - 54 cuts, 3 rows of 18
+   * - out bus vias (quad)
+     - Via2, Via3
+     - 54 cuts each, 3 rows of 18
      - 21.6
-   * - collector bus (quad)
-     - Metal3
+   * - out bus (quad)
+     - Metal4
      - 4.9 um
      - 9.8
    * - emitter pad via (quad)
@@ -150,6 +154,59 @@ Notes on the current paths:
 - The base straps carry the collector current over beta and are not checked.
 - The limits are those of the SG13G2 Process Specification, section 2.15 for wires and cuts and
   section 3.1 for ICMAX.
+
+Switching quad
+--------------
+
+The quad's row is p dummy, n dummy, p out, n out, so the dummy branch and the output branch of the
+core each take one end. The dummies' collector straps run straight up to pins on the cell's top edge,
+where the core's dummy cascodes stand over them. The out devices' straps step up to two Metal4 buses
+that leave by the east side, x_p under x_n, with a 1 um vee shield between them that is tied to the
+ring at the east end. Every collector strap runs to the top of the upper bus, so each out strap
+crosses the other net's bus once.
+
+The pairs interleave, so each emitter bus spans three device pitches: e_p from the first to the third
+device over e_n from the second to the fourth, with a vee shield between them across the whole row,
+tied to the ring at both ends. Every emitter strap runs down to the lower bus, and each pair of
+nets keeps equal lengths and via counts on every layer. The e_p pin sits at the foot of the first
+device's strap and the e_n pin at the foot of the fourth's, which is where the core's transconductor
+collectors join.
+
+We extracted the quad on its own with ``signoff extract signoff/primitives.toml quad`` at commit
+bfb0a76 and summed each net's capacitors over its pieces. The first drawing's figures are those of
+the design review record (DR18).
+
+.. list-table:: Wiring capacitance of the quad alone (fF)
+   :header-rows: 1
+
+   * - between
+     - first drawing
+     - this drawing
+   * - d_p and x_p
+     - 11.5
+     - 0.0
+   * - d_n and x_n
+     - 11.2
+     - 0.0
+   * - d_p and x_n
+     -
+     - 0.2
+   * - x_p and x_n
+     - 11.3
+     - 2.4
+   * - g_p and g_n
+     - 18.0
+     - 6.5
+   * - x_p, whole net
+     -
+     - 11.8
+   * - g_p, whole net
+     -
+     - 26.0
+
+What is left between g_p and g_n lies where each pair's emitter strap passes the other pair's bus
+(the second and third devices). The shields move about 11 fF of each g net onto vee, and the
+emitter straps pass under both clock buses, 2.4 fF to each.
 
 Degenerated pair at the core's currents
 ---------------------------------------

@@ -159,6 +159,23 @@ def test_switch_current_up_to_the_emitter_vias_builds(tmp_path):
     assert amux_core.main(["layout", str(variant(tmp_path, change)), str(tmp_path / "core.gds")]) == 0
 
 
+def test_quad_with_crossed_collectors_builds_with_the_x_tracks_changing_places(built, tmp_path):
+    def change(data):
+        for side, net, dummy in (("p", "x_p", "d2p"), ("n", "x_n", "d2n")):
+            data["switches"][f"gm2_{side}"].update(out=net, dummy=dummy)
+
+    def crossing(path: Path) -> bool:
+        layout = db.Layout()
+        layout.read(str(path))
+        index = layout.find_layer(*tech.layer("Metal5"))
+        west_of_the_cascodes = db.Region(db.Box(-36000, 120000, -20000, 135000))
+        return not db.Region(layout.top_cell().shapes(index)).interacting(west_of_the_cascodes).is_empty()
+
+    out = tmp_path / "core.gds"
+    assert amux_core.main(["layout", str(variant(tmp_path, change)), str(out)]) == 0
+    assert crossing(out) and not crossing(built)
+
+
 def test_unknown_cell_in_a_row_is_refused(tmp_path, capsys):
     def change(data):
         data["layout"]["rows"][0]["cells"] = ["tail1", "bias", "tail3"]
