@@ -52,6 +52,8 @@ LOAD_F = 30e-15
 BOLTZMANN_OVER_Q = 8.617333262e-5  # V/K
 SEARCH_HZ = (1e8, 1e13)
 OUTPUTS = ("out_p", "out_n")
+# The half circuit's inner nodes and the pair of nets that each is in the layout, input 1 selected
+NODES = {"emitter": ("e1p", "e1n"), "switch_emitter": ("g1p", "g1n"), "cascode_emitter": ("x_p", "x_n")}
 
 
 class Disagreement(RuntimeError):
@@ -167,18 +169,24 @@ def figures(design: dict, values: dict, temp: float) -> dict[str, float]:
 
 
 def capacitances(design: dict, values: dict, wiring: dict[str, float] | None = None) -> dict[str, float]:
-    """Node capacitances of the half circuit. The wiring of the output that has more is taken."""
+    """Node capacitances of the half circuit. The wiring of the output that has more is taken, and so is
+    that of each inner node's pair where the wiring gives it (see NODES)."""
     usable(values, ("c_unit", "c_tail", "c_gm_collector", "c_idle_emitter", "c_switch_collector", "cout"))
+    given = [*OUTPUTS, *(net for pair in NODES.values() if wiring and set(pair) & set(wiring) for net in pair)]
     if wiring is not None:
-        for net in OUTPUTS:
+        for net in given:
             if net not in wiring or not math.isfinite(wiring[net]) or wiring[net] < 0:
                 raise Disagreement(f"no usable wiring capacitance on {net}")
+    inner = {node: max(wiring[net] for net in pair) if wiring and all(net in wiring for net in pair) else 0.0
+             for node, pair in NODES.items()}
     return {"re_array": values["c_unit"] * design["gm"]["re"]["gm1_p"]["parallel"],
-            "emitter": values["c_tail"] + values["c_unit"] * design["gm"]["re"]["gm1_p"]["parallel"],
-            "switch_emitter": values["c_gm_collector"] + values["c_idle_emitter"],
-            "cascode_emitter": values["c_switch_collector"],
+            "emitter": values["c_tail"] + values["c_unit"] * design["gm"]["re"]["gm1_p"]["parallel"]
+            + inner["emitter"],
+            "switch_emitter": values["c_gm_collector"] + values["c_idle_emitter"] + inner["switch_emitter"],
+            "cascode_emitter": values["c_switch_collector"] + inner["cascode_emitter"],
             "load_array": values["c_unit"] * design["load"]["out_n"]["parallel"],
-            "wiring": max(wiring[net] for net in OUTPUTS) if wiring is not None else 0.0}
+            "wiring": max(wiring[net] for net in OUTPUTS) if wiring is not None else 0.0,
+            **{f"{node}_wiring": value for node, value in inner.items()}}
 
 
 def corner_frequency(response) -> float:
@@ -305,10 +313,12 @@ def piece_of(node: str, nets) -> str | None:
     return None
 
 
-def wiring_capacitance(netlist: Path, cell: str = "amux_core", order: list[str] | None = None) -> dict[str, float]:
-    """Capacitance of the capacitors on out_p and on out_n in a flat netlist of the cell.
+def wiring_capacitance(netlist: Path, cell: str = "amux_core", order: list[str] | None = None,
+                       inner: bool = False) -> dict[str, float]:
+    """Capacitance of the capacitors on out_p and on out_n in a flat netlist of the cell, and with inner
+    on each net of NODES too, which must then carry at least one capacitor.
 
-    A capacitor from out_p to out_n counts twice on each side, because the outputs move in opposite
+    A capacitor between the two nets of a pair counts twice on each, because they move in opposite
     directions. Device capacitances are in the models and are not read here.
     """
     ports, found = capacitors(netlist, cell, order)
@@ -316,12 +326,20 @@ def wiring_capacitance(netlist: Path, cell: str = "amux_core", order: list[str] 
     if missing:
         raise NetlistError(f"{netlist}: .subckt {cell} has no port {', '.join(missing)}")
 
-    total = dict.fromkeys(OUTPUTS, 0.0)
+    pairs = [OUTPUTS, *NODES.values()] if inner else [OUTPUTS]
+    nets = [net for pair in pairs for net in pair]
+    partner = {net: pair[1 - index] for pair in pairs for index, net in enumerate(pair)}
+    total = dict.fromkeys(nets, 0.0)
+    touched = set()
     for first, second, value in found:
-        first, second = piece_of(first, OUTPUTS), piece_of(second, OUTPUTS)
+        first, second = piece_of(first, nets), piece_of(second, nets)
         for net, other in ((first, second), (second, first)):
             if net in total and other != net:
-                total[net] += 2 * value if other in total else value
+                touched.add(net)
+                total[net] += 2 * value if other == partner[net] else value
+    bare = [net for pair in pairs[1:] for net in pair if net not in touched]
+    if bare:
+        raise NetlistError(f"{netlist}: no capacitor on {', '.join(bare)}")
     return total
 
 
@@ -365,14 +383,15 @@ def main(argv=None) -> int:
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--run", type=Path, default=Path("build/hand"))
     parser.add_argument("--extracted", type=Path,
-                        help="extracted netlist of the core: its wiring capacitance on out_p and out_n is added to "
-                             "the hand bandwidth, which is then compared with an AC run of this netlist")
+                        help="extracted netlist of the core: its wiring capacitance on out_p and out_n and on the "
+                             "half circuit's inner nodes is added to the hand bandwidth, which is then compared "
+                             "with an AC run of this netlist")
     args = parser.parse_args(argv)
     status = 0
     try:
         design = amux_core.load(args.design)
         corner = sim.corners()[args.corner]
-        wiring = wiring_capacitance(args.extracted, order=design["ports"]) if args.extracted else None
+        wiring = wiring_capacitance(args.extracted, order=design["ports"], inner=True) if args.extracted else None
         values = sim.run(deck(design, args.netlist, corner), args.run / args.corner)
         hand = figures(design, values, corner["temp"])
         estimate = bandwidth(design, values)
@@ -385,6 +404,9 @@ def main(argv=None) -> int:
             with_wiring = bandwidth(design, values, wiring)
             print(f"wiring out_p {femto(wiring['out_p'])} fF, out_n {femto(wiring['out_n'])} fF, "
                   f"output {femto(with_wiring['output'])} fF, pole {with_wiring['output_pole_hz'] / 1e9:.1f} GHz")
+            print(f"wiring Ce {femto(with_wiring['emitter_wiring'])} fF, Cg {femto(with_wiring['switch_emitter_wiring'])} "
+                  f"fF, Cx {femto(with_wiring['cascode_emitter_wiring'])} fF, zero {with_wiring['zero_hz'] / 1e9:.1f} GHz, "
+                  f"response zeros {gigahertz(with_wiring['zeros_hz'])} GHz, poles {gigahertz(with_wiring['poles_hz'])} GHz")
             checks += [("extracted gain", hand["gain"], extracted.get("gain_sim", math.nan), GAIN_TOLERANCE),
                        ("extracted bandwidth", with_wiring["bandwidth_hz"], extracted.get("bw_sim", math.nan),
                         POLE_TOLERANCE)]

@@ -133,9 +133,46 @@ def test_unusable_wiring_fails(wiring):
         hand.bandwidth(amux_core.load(DESIGN), BANDWIDTH_POINT, wiring)
 
 
+def test_inner_wiring_adds_to_its_node_and_the_larger_side_counts():
+    design = amux_core.load(DESIGN)
+    wiring = {"out_p": 1e-15, "out_n": 1e-15, "e1p": 80e-15, "e1n": 120e-15, "g1p": 7e-15, "g1n": 3e-15,
+              "x_p": 2e-15, "x_n": 5e-15}
+    bare = hand.bandwidth(design, BANDWIDTH_POINT, {"out_p": 1e-15, "out_n": 1e-15})
+    estimate = hand.bandwidth(design, BANDWIDTH_POINT, wiring)
+
+    assert estimate["emitter"] - bare["emitter"] == pytest.approx(120e-15)
+    assert estimate["switch_emitter"] - bare["switch_emitter"] == pytest.approx(7e-15)
+    assert estimate["cascode_emitter"] - bare["cascode_emitter"] == pytest.approx(5e-15)
+    assert estimate["zero_hz"] < bare["zero_hz"] / 4
+
+
+@pytest.mark.parametrize("wiring", [{"out_p": 1e-15, "out_n": 1e-15, "e1p": -1e-15, "e1n": 1e-15},
+                                    {"out_p": 1e-15, "out_n": 1e-15, "g1p": float("nan"), "g1n": 1e-15},
+                                    {"out_p": 1e-15, "out_n": 1e-15, "x_p": 1e-15}])
+def test_unusable_inner_wiring_fails(wiring):
+    with pytest.raises(hand.Disagreement):
+        hand.bandwidth(amux_core.load(DESIGN), BANDWIDTH_POINT, wiring)
+
+
 # WIRING CAPACITANCE
 def test_schematic_has_no_wiring_capacitance():
     assert hand.wiring_capacitance(Path("cells/amux_core.spice")) == {"out_p": 0.0, "out_n": 0.0}
+
+
+def test_inner_nets_count_their_pieces_and_their_pair_twice(cases):
+    wiring = hand.wiring_capacitance(cases / "hand" / "inner.spice", inner=True)
+
+    assert wiring["e1p"] == pytest.approx(2 * 3e-15 + 2e-15)
+    assert wiring["e1n"] == pytest.approx(2 * 3e-15 + 1e-15)
+    assert wiring["g1p"] == pytest.approx(2 * 1e-15 + 4e-15)
+    assert wiring["g1n"] == pytest.approx(2 * 1e-15 + 5e-15)
+    assert wiring["x_p"] == pytest.approx(2 * 0.5e-15 + 6e-15)
+    assert wiring["x_n"] == pytest.approx(2 * 0.5e-15 + 6e-15)
+
+
+def test_inner_net_without_a_capacitor_fails(cases):
+    with pytest.raises(hand.NetlistError, match="no capacitor on e1p, e1n, g1p, g1n, x_n$"):
+        hand.wiring_capacitance(cases / "hand" / "several.spice", inner=True)
 
 
 def test_capacitors_to_several_nets_are_summed(cases):
@@ -240,13 +277,11 @@ def test_single_output_pole_alone_misses(typical):
         hand.compare("bandwidth", figures["pole_hz"], values["bw_sim"], hand.POLE_TOLERANCE)
 
 
-def test_command_line_with_the_schematic_as_extracted_netlist(tmp_path, capsys):
+def test_command_line_with_the_schematic_as_extracted_netlist_fails(tmp_path, capsys):
     code = hand.main([DESIGN, "cells/amux_core.spice", "--run", str(tmp_path), "--extracted", "cells/amux_core.spice"])
-    printed = capsys.readouterr()
 
-    assert code == 0, printed.err
-    assert "wiring out_p 0.00 fF, out_n 0.00 fF" in printed.out
-    assert "extracted bandwidth" in printed.out and "within 30 %" in printed.out
+    assert code == 1
+    assert "no capacitor on e1p, e1n, g1p, g1n, x_p, x_n" in capsys.readouterr().err
 
 
 def test_command_line_with_a_garbled_extracted_netlist_fails(tmp_path, cases, capsys):
