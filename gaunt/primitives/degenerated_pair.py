@@ -62,16 +62,16 @@ def _milliamps(key: str, value) -> float:
 
 # Wire widths and gaps, database units
 COLLECTOR_STRAP = 3600  # Metal1, wider than ICMAX needs
-EMITTER_STRAP = 1950  # Metal2, for the 3.9 mA of the emitter path
 BASE_STRAP = 600
 BASE_OFFSET = 1600  # base strap from the device's centre, away from the axis
 BASE_BUS = 600
 COLLECTOR_BUS_LEAST = 2000
-EMITTER_BUS_LEAST = 6000
 MIDPOINT_BAR_LEAST = 5000
 GAP = 600
 BUS_GAP = 600
-EMITTER_GAP = 800  # base buses to the emitter buses
+EMITTER_GAP = 2000  # base buses to the emitter buses
+EMITTER_SPACE = 2000  # between the two emitter buses, which must not run as neighbours
+EMITTER_TAP = 3000  # each emitter bus's pin from the axis, e_p to the west; the caller takes the bus there
 RESISTOR_GAP = 1000  # emitter buses to the top of the resistors
 ROW_GAP = 600  # between series rows of resistor units
 RISER_CLEARANCE = 350  # riser to an emitter strap
@@ -197,16 +197,18 @@ def plan(units: int, re_p: ResistorArray, re_n: ResistorArray, current_ma: float
     pins = {name: shape for name, (_, shape) in measured["pins"].items()}
 
     collector_bus = max(COLLECTOR_BUS_LEAST, _width(units * current_ma, "Metal2"))
-    emitter_bus = max(EMITTER_BUS_LEAST, _width(units * current_ma, "Metal3"))
+    emitter_strap = _width(current_ma, "Metal2")
+    emitter_bus = _width(bus_current(units, current_ma, re_ma), "Metal3")
     midpoint_bar = max(MIDPOINT_BAR_LEAST, _width(re_ma, "Metal2"))
     collector_levels = {"A": height + GAP, "B": height + GAP + collector_bus + BUS_GAP}
-    base_levels = {"A": -GAP - BASE_BUS, "B": -GAP - 2 * BASE_BUS - BUS_GAP}
-    emitter_top = base_levels["B"] - EMITTER_GAP
-    emitter_levels = {"A": emitter_top - emitter_bus, "B": emitter_top - 2 * emitter_bus - BUS_GAP}
+    # b_n lies next to the row and b_p next to e_p, so no base bus runs beside the other side's emitter bus
+    base_levels = {"B": -GAP - BASE_BUS, "A": -GAP - 2 * BASE_BUS - BUS_GAP}
+    emitter_top = base_levels["A"] - EMITTER_GAP
+    emitter_levels = {"A": emitter_top - emitter_bus, "B": emitter_top - 2 * emitter_bus - EMITTER_SPACE}
     resistor_top = emitter_levels["B"] - RESISTOR_GAP
 
     axis = units * pitch
-    room = pitch - EMITTER_STRAP - 2 * RISER_CLEARANCE
+    room = pitch - emitter_strap - 2 * RISER_CLEARANCE
     sides = {}
     for name, array, mirrored in (("p", re_p, False), ("n", re_n, True)):
         if array.parallel > units - 1:
@@ -224,21 +226,37 @@ def plan(units: int, re_p: ResistorArray, re_n: ResistorArray, current_ma: float
             lefts.append(2 * axis - left - width if mirrored else left)
         rows = tuple(resistor_top - unit_height - row * (unit_height + ROW_GAP) for row in range(array.series))
         head_width = heads["2"][2] - heads["2"][0]
-        riser = min(head_width, room // (2 * tech.RESOLUTION) * 2 * tech.RESOLUTION)
+        # Risers of units * strap / parallel give a side's straps and risers one resistance per um, so the
+        # stretch by which one side's straps outrun the other's is made up by its risers.
+        step = 4 * tech.RESOLUTION
+        matched = -(-units * emitter_strap // (array.parallel * step)) * step
+        riser = min(head_width, room // step * step, max(matched, _width(re_ma / array.parallel, "Metal2")))
         sides[name] = Side(array=array, lefts=tuple(lefts), rows=rows, heads=heads, riser=riser,
                            riser_vias=Vias("Via2", via_count(riser, "Via2"), min(3, via_count(emitter_bus, "Via2"))),
-                           head_vias=Vias("Via1", via_count(riser, "Via1"), HEAD_ROWS))
+                           head_vias=Vias("Via1", via_count(head_width, "Via1"), HEAD_ROWS))
 
     result = Plan(units=units, pitch=pitch, pins=pins, collector_strap=COLLECTOR_STRAP,
                   collector_vias=Vias("Via1", via_count(COLLECTOR_STRAP, "Via1"),
                                       min(3, via_count(collector_bus, "Via1"))),
-                  collector_bus=collector_bus, emitter_strap=EMITTER_STRAP,
-                  emitter_vias=Vias("Via2", via_count(EMITTER_STRAP, "Via2"), min(3, via_count(emitter_bus, "Via2"))),
+                  collector_bus=collector_bus, emitter_strap=emitter_strap,
+                  emitter_vias=Vias("Via2", via_count(emitter_strap, "Via2"), min(3, via_count(emitter_bus, "Via2"))),
                   emitter_bus=emitter_bus, midpoint_bar=midpoint_bar, collector_levels=collector_levels,
                   base_levels=base_levels, emitter_levels=emitter_levels, sides=sides)
     check_currents(result, current_ma, re_ma)
     check_path(result)
     return result
+
+
+def bus_current(units: int, current_ma: float, re_ma: float) -> float:
+    """The most that one half of an emitter bus carries to its pin, in mA.
+
+    The pin sits between the two halves of the row, so each half takes the devices of its half:
+    current_ma each on the side that is on, or RE's current and what the tail leaves each device
+    on the side that is off (the states of the density check's design currents).
+    """
+    half = units // 2
+    rest = max(0.0, (units * current_ma - 2 * re_ma) / units)
+    return max(half * current_ma, re_ma + half * rest)
 
 
 # CURRENT GUARD
@@ -251,7 +269,7 @@ def check_currents(pair: Plan, current_ma: float, re_ma: float) -> None:
     current.check_wire("a collector bus", "Metal2", pair.collector_bus, side_ma)
     current.check_wire("an emitter strap", "Metal2", pair.emitter_strap, current_ma)
     current.check_cuts("an emitter strap at its bus", pair.emitter_vias.name, pair.emitter_vias.cuts, current_ma)
-    current.check_wire("an emitter bus", "Metal3", pair.emitter_bus, side_ma)
+    current.check_wire("an emitter bus", "Metal3", pair.emitter_bus, bus_current(pair.units, current_ma, re_ma))
     for name, side in pair.sides.items():
         try:
             unit_sizing(side.array, re_ma)
@@ -285,13 +303,14 @@ class Piece:
 def emitter_path(pair: Plan) -> dict[str, list[Piece]]:
     """The wiring from the Gm emitters to RE and from RE to the midpoint, piece by piece, for each side.
 
-    Every strap, riser and bus is taken at its whole drawn length with the whole current of its
-    side, and the midpoint bar from the outermost unit to the axis. This overstates the path, but
-    it reads the same on both sides of a mirrored pair even though the ABBA row puts the two
-    sides' devices in different places. The device's own metal and vias are left out.
+    Every strap is taken down to the outer bus and every riser up to the inner one, with the whole
+    current of its side, and the emitter bus and the midpoint bar from the outermost unit to the
+    axis. Each side has a strap within one pitch of the axis and one beyond its outermost unit, so
+    no riser draws its current along more bus than that. This overstates the path, but it reads
+    the same on both sides of a mirrored pair even though the ABBA row puts the two sides' devices
+    in different places. The device's own metal and vias are left out.
     """
     emitter_levels = pair.emitter_levels
-    bus_left, bus_right = pair.span(pair.emitter_strap)
     paths = {}
     for name, side in pair.sides.items():
         parallel = side.array.parallel
@@ -299,7 +318,7 @@ def emitter_path(pair: Plan) -> dict[str, list[Piece]]:
         pieces = [
             Piece("emitter straps", "Metal2", pair.units, pair.emitter_top - emitter_levels["B"], pair.emitter_strap),
             Piece("emitter straps at the bus", "Via2", pair.units * pair.emitter_vias.cuts),
-            Piece("emitter bus", "Metal3", 1, bus_right - bus_left, pair.emitter_bus),
+            Piece("emitter bus", "Metal3", 1, abs(pair.axis - outermost), pair.emitter_bus),
             Piece("risers at the bus", "Via2", parallel * side.riser_vias.cuts),
             Piece("risers", "Metal2", parallel, emitter_levels["A"] + pair.emitter_bus - side.start_bottom, side.riser),
             Piece("start heads", "Via1", parallel * side.head_vias.cuts),
@@ -377,9 +396,10 @@ def degenerated_pair(name: str, re_p: ResistorArray, re_n: ResistorArray, units:
     pitch, axis = pair.pitch, pair.axis
     collector_levels, base_levels, emitter_levels = pair.collector_levels, pair.base_levels, pair.emitter_levels
     collector_top = collector_levels["B"] + pair.collector_bus
-    base_bottom = base_levels["B"]
+    base_bottom = min(base_levels.values())
     emitter_bottom = emitter_levels["B"]
     emitter_reach = emitter_levels["A"] + pair.emitter_bus  # top edge of the bus farthest from RE
+    stub = tech.metal_rules("Metal2")["width"]
 
     # DEVICE ROW
     for index, side in enumerate(centroid_pattern(units)):
@@ -403,7 +423,11 @@ def degenerated_pair(name: str, re_p: ResistorArray, re_n: ResistorArray, units:
         box(design, "Metal1", base_x - BASE_STRAP // 2, base_bottom, base_x + BASE_STRAP // 2, int(base[1][1]))
         via_stack(design, "Metal1", "Metal3", base_x, base_levels[side] + BASE_BUS // 2, 1, 2)
 
-        box(design, "Metal2", x - pair.emitter_strap // 2, emitter_bottom, x + pair.emitter_strap // 2, pad_top)
+        # Each strap ends at its own bus. A stub of least width runs on to the outer bus's lower edge, so
+        # both nets keep one length on Metal2 without a second strap of full width under the other bus.
+        box(design, "Metal2", x - pair.emitter_strap // 2, emitter_levels[side], x + pair.emitter_strap // 2, pad_top)
+        if emitter_levels[side] > emitter_bottom:
+            box(design, "Metal2", x - stub // 2, emitter_bottom, x + stub // 2, emitter_levels[side])
         via(design, "Via2", x, emitter_levels[side] + pair.emitter_bus // 2, pair.emitter_vias.columns,
             pair.emitter_vias.rows)
 
@@ -421,7 +445,10 @@ def degenerated_pair(name: str, re_p: ResistorArray, re_n: ResistorArray, units:
             x = side.head_centre(unit)
             start = side.head("2", unit, 0)
             _head_vias(design, start, x, side.head_vias, outward=1)
-            box(design, "Metal2", x - side.riser // 2, start[1], x + side.riser // 2, emitter_reach)
+            own = emitter_levels[bus] + pair.emitter_bus
+            box(design, "Metal2", x - side.riser // 2, start[1], x + side.riser // 2, own)
+            if own < emitter_reach:
+                box(design, "Metal2", x - stub // 2, own, x + stub // 2, emitter_reach)
             via(design, "Via2", x, emitter_levels[bus] + pair.emitter_bus // 2, side.riser_vias.columns,
                 side.riser_vias.rows)
             for row in range(last):
@@ -448,7 +475,11 @@ def degenerated_pair(name: str, re_p: ResistorArray, re_n: ResistorArray, units:
         for bus, terminal in zip(("A", "B"), terminals):
             y = levels[bus]
             box(design, metal, x0, y, x1, y + width)
-            pin(design, metal, nets[terminal], x0, y, x0 + width, y + width)
+            if terminal in ("e_p", "e_n"):
+                tap = axis + (-EMITTER_TAP if terminal == "e_p" else EMITTER_TAP)
+                pin(design, metal, nets[terminal], tap - width // 2, y, tap + width // 2, y + width)
+            else:
+                pin(design, metal, nets[terminal], x0, y, x0 + width, y + width)
 
     hole = (-RING_MARGIN, bottom - RING_MARGIN, pair.right + RING_MARGIN, collector_top + RING_MARGIN)
     substrate_ring(design, hole, nets["sub"])
