@@ -9,6 +9,7 @@ from laygo2.object.physical import Text
 from gaunt import devices, tech
 from gaunt.primitives.common import (ResistorArray, box, label, parse_nets, parse_resistor, pin, via, via_count,
                                      wire)
+from gaunt.primitives.degenerated_pair import EMITTER_TAP
 from gaunt.primitives.load_array import _contact_length, parse_current
 from gaunt.primitives.substrate_ring import RING_WIDTH, group_ring
 from gaunt.tech import current
@@ -88,15 +89,16 @@ def check_unit(unit) -> ResistorArray:
 VIA_ROWS = 3  # larger arrays need the wider cut space of V1.b1
 BUS_LEAST = 1200  # the least bus that holds three rows of Via1 cuts
 BUS_STEP = 100
+LEAST_STRAP = 760  # two columns of Via1 cuts
 
 
-def limits(unit: ResistorArray) -> list[tuple[str, float]]:
+def limits(unit: ResistorArray, share_ma: float) -> list[tuple[str, float]]:
     """Every piece of one device's path, with the largest current that it carries in mA.
 
     Both heads of a unit are alike, so one row stands for the upper head, which takes the emitter
-    strap, and the lower one, which takes the vee bus.
+    strap, and the lower one, which takes the vee bus. share_ma sizes the collector strap.
     """
-    collector, emitter = _strap("C"), _strap("E")
+    collector, emitter = collector_strap(share_ma), _strap("E")
     head = _head(unit)
     size, space = tech.rule("Cnt.a"), tech.rule("Cnt.b")
     contacts = (_contact_length(unit.kind, unit.w, unit.l) + space) // (size + space)
@@ -118,9 +120,23 @@ def limits(unit: ResistorArray) -> list[tuple[str, float]]:
 def check_current(count: int, unit: ResistorArray, current_ma: float) -> None:
     """Refuses a tail current that any piece of a device's path cannot carry, naming every such piece."""
     share = current_ma / count
-    over = [f"{what} carries at most {most:g} mA" for what, most in limits(unit) if share > most + 1e-9]
+    over = [f"{what} carries at most {most:g} mA" for what, most in limits(unit, share) if share > most + 1e-9]
     if over:
         raise ValueError(f"{current_ma:g} mA a tail is {share:g} mA in each of {count} devices: " + "; ".join(over))
+
+
+def collector_strap(share_ma: float) -> int:
+    """A Metal1 collector strap for one device's share, never wider than the device's collector pin."""
+    step = 4 * tech.RESOLUTION
+    needed = share_ma / current.METAL_MA_PER_UM["Metal1"] / tech.DBU
+    return min(_strap("C"), max(LEAST_STRAP, int(math.ceil(needed / step - 1e-9)) * step))
+
+
+def tap_share(order: str, side: str, tap: int, pitch: int) -> int:
+    """The most devices of one side on either side of a bus's tap, which that part of the bus carries."""
+    centres = [index * pitch + pitch // 2 for index, letter in enumerate(order) if letter == side]
+    west = sum(x < tap for x in centres)
+    return max(west, len(centres) - west)
 
 
 def bus_width(current_ma: float) -> int:
@@ -144,7 +160,7 @@ def _head(unit: ResistorArray) -> tuple[int, int, int, int]:
 # LAYOUT
 # Wire widths and gaps, database units
 ROW_GAP = 600
-BUS_GAP = 400
+BUS_SPACE = 2000  # between the two collector buses, which must not run as neighbours
 BASE_STRAP = 600
 BASE_BUS = 600
 UNIT_GAP = 600
@@ -155,18 +171,22 @@ def tail_array(name: str, unit: ResistorArray, current_ma: float, count: int = 8
     """Two tails of `count` npn13G2 (Nx = 1) each, interleaved ABBA in one row, in a ptap ring.
 
     Each device sits over its own rppd unit, which runs from its emitter to the vee bus, and all
-    bases hang on one Metal1 bus between the row and the units. The p tail's collectors go to the
-    inner of two Metal2 buses above the row and the n tail's to the outer one. Every collector strap
-    runs to the outer bus, so both collector nets have equal lengths and via counts on every layer.
-    Emitter straps fall on Metal2 across the base bus to the units' upper heads, and the lower
-    heads sit on the vee bus, which reaches over the ring's sides and is tied to them.
+    bases hang on one Metal1 bus between the row and the units. The n tail's collectors go to the
+    inner of two Metal2 buses above the row and the p tail's to the outer one, 2 um further up, so
+    the two collector nets never run side by side. Each collector strap is as wide as its share
+    needs and ends at its own bus, and an n strap goes on to the outer bus's upper edge as a stub
+    of least width, so both nets have equal lengths and via counts on every layer. Emitter straps
+    fall on Metal2 across the base bus to the units' upper heads, and the lower heads sit on the
+    vee bus, which reaches over the ring's sides and is tied to them.
 
-    current_ma is the largest continuous current of one tail in mA. It sizes the collector buses
-    and the vee bus, which carries both tails, so the caller may tie vee anywhere along that bus.
-    Every other piece is checked against its share. The bus's own pin sits in its middle, where the
-    drop along the bus is symmetric about the row's centre. The caller must not take the return
-    current through the ring, whose Metal1 carries only a tap's current. nets maps c_p, c_n, b and
-    sub to the caller's nets. Every coordinate of the returned design is in database units of 1 nm.
+    current_ma is the largest continuous current of one tail in mA. Each collector bus has its pin
+    EMITTER_TAP from the row's centre, c_p to the west, as the degenerated pair has its emitter
+    pins, and is sized for the devices on the wider side of that pin. The caller takes the tail
+    there. The vee bus carries both tails, so the caller may tie vee anywhere along it. Every other
+    piece is checked against its share. The vee bus's own pin sits in its middle, where the drop
+    along the bus is symmetric about the row's centre. The caller must not take the return current
+    through the ring, whose Metal1 carries only a tap's current. nets maps c_p, c_n, b and sub to
+    the caller's nets. Every coordinate of the returned design is in database units of 1 nm.
     """
     count = check_devices(count)
     unit = check_unit(unit)
@@ -185,15 +205,17 @@ def tail_array(name: str, unit: ResistorArray, current_ma: float, count: int = 8
     row_right = len(order) * pitch
 
     # BUS POSITIONS (lower edges)
-    collector_bus = bus_width(current_ma)
+    share = current_ma / count
+    taps = {"A": row_right // 2 - EMITTER_TAP, "B": row_right // 2 + EMITTER_TAP}
+    collector_bus = bus_width(share * max(tap_share(order, side, taps[side], pitch) for side in taps))
     return_bus = bus_width(2 * current_ma)
-    c_bus = {"A": row_top + ROW_GAP, "B": row_top + ROW_GAP + collector_bus + BUS_GAP}
-    c_top = c_bus["B"] + collector_bus
+    c_bus = {"B": row_top + ROW_GAP, "A": row_top + ROW_GAP + collector_bus + BUS_SPACE}
+    c_top = c_bus["A"] + collector_bus
     b_bus = -ROW_GAP - BASE_BUS
     unit_bottom = b_bus - UNIT_GAP - unit_height
 
-    c_strap, e_strap = _strap("C"), _strap("E")
-    collector_grid = tech.routing_grid("Metal1", "Metal2", c_strap, collector_bus, "Via1")
+    c_strap, e_strap = collector_strap(share), _strap("E")
+    stub = tech.metal_rules("Metal1")["width"]
     emitter_grid = tech.routing_grid("Metal2", "Metal3", e_strap, tech.metal_rules("Metal3")["width"], "Via2")
     c_cuts = (via_count(c_strap, "Via1"), min(VIA_ROWS, via_count(collector_bus, "Via1")))
 
@@ -211,7 +233,10 @@ def tail_array(name: str, unit: ResistorArray, current_ma: float, count: int = 8
         emitter_bottom, emitter_top = int(emitter[0][1]), int(emitter[1][1])
         label(design, device.name, x, (emitter_bottom + emitter_top) // 2)
 
-        wire(design, collector_grid, (x, int(collector[0][1])), (x, c_top))
+        own = c_bus[side] + collector_bus
+        box(design, "Metal1", x - c_strap // 2, int(collector[0][1]), x + c_strap // 2, own)
+        if own < c_top:
+            box(design, "Metal1", x - stub // 2, own, x + stub // 2, c_top)
         via(design, "Via1", x, c_bus[side] + collector_bus // 2, *c_cuts)
 
         box(design, "Metal1", x - BASE_STRAP // 2, b_bus, x + BASE_STRAP // 2, int(base[1][1]))
@@ -230,8 +255,9 @@ def tail_array(name: str, unit: ResistorArray, current_ma: float, count: int = 8
     # BUSES AND PINS
     for side, terminal in (("A", "c_p"), ("B", "c_n")):
         y = c_bus[side]
-        wire(design, collector_grid, (0, y + collector_bus // 2), (row_right, y + collector_bus // 2))
-        pin(design, "Metal2", nets[terminal], 0, y, collector_bus, y + collector_bus)
+        box(design, "Metal2", pitch // 2 - c_strap // 2, y, row_right - pitch // 2 + c_strap // 2, y + collector_bus)
+        pin(design, "Metal2", nets[terminal], taps[side] - collector_bus // 2, y, taps[side] + collector_bus // 2,
+            y + collector_bus)
     box(design, "Metal1", 0, b_bus, row_right, b_bus + BASE_BUS)
     pin(design, "Metal1", nets["b"], 0, b_bus, BASE_BUS, b_bus + BASE_BUS)
 
