@@ -334,25 +334,22 @@ def supplies(top: Design, cells: dict, data: dict, rail: dict[str, Box]) -> None
 
 
 def tails(top: Design, cells: dict, data: dict) -> None:
-    """Each tail's collector bus up to its transconductor's emitter bus, on Metal4 over the pair's resistors."""
+    """Each tail's collector bus up to its transconductor's emitter bus, on Metal4 over the pair's resistors.
+
+    Each net rises at the pair's pin of that net, from its own tail bus to its own emitter bus, so the
+    two columns of a pair keep the pins' distance and neither reaches past the other net's bus.
+    """
     amps = data["currents"]["tail"]
+    width = wide(amps)
     for number in ("1", "2"):
         tail, pair = cells[f"tail{number}"], cells[f"gm{number}"]
-        nets = (f"e{number}p", f"e{number}n")
-        low = {net: tail.bus(net) for net in nets}
-        high = {net: pair.bus(net) for net in nets}
-        y0, y1 = pair_span(*low.values(), *high.values())
-        centre = pair.outline.cx
-        sign = -1 if pair.instance.transform == "MY" else 1
-        width = wide(amps)
-        for offset, net in zip((-1, 1), nets):
-            x = centre + sign * offset * (width // 2 + GAP)
-            column = Box(x - width // 2, y0, x + width // 2, y1)
+        for net in (f"e{number}p", f"e{number}n"):
+            low, high = tail.bus(net), pair.bus(net)
+            x = pair.pin(net).cx
+            column = Box(x - width // 2, low.y0, x + width // 2, high.y1)
             strap(top, "Metal4", column, amps, f"tail strap of {net}")
-            below = Box(column.x0, low[net].y0, column.x1, low[net].y1)
-            stack(top, "Metal2", "Metal4", below, amps)
-            wiring.cuts(top, "Via3", Box(column.x0, high[net].y0, column.x1, high[net].y1),
-                        current.cuts_for("Via3", amps))
+            stack(top, "Metal2", "Metal4", Box(column.x0, low.y0, column.x1, low.y1), amps)
+            wiring.cuts(top, "Via3", Box(column.x0, high.y0, column.x1, high.y1), current.cuts_for("Via3", amps))
 
 
 def collectors(top: Design, cells: dict, data: dict) -> None:
