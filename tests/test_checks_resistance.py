@@ -230,8 +230,9 @@ def test_degpair_core_below_the_hand_sum_that_overstates_it(tmp_path):
 
     sides = paths.degeneration(found, paths.networks(found), matched, ("e_p", "e_n"), "mid")
 
-    # The sum takes every strap and bus at its whole length with the whole current of its side.
-    assert hand == {"p": pytest.approx(2.06, abs=0.005), "n": pytest.approx(2.06, abs=0.005)}
+    # The sum takes every strap and riser out to the farther bus, and the bus from the outermost unit to
+    # the axis, with the whole current of its side.
+    assert hand == {"p": pytest.approx(2.37, abs=0.005), "n": pytest.approx(2.37, abs=0.005)}
     for name, ohm in (("p", sides["e_p"].ohm), ("n", sides["e_n"].ohm)):
         assert 0.5 * hand[name] < ohm < hand[name]
 

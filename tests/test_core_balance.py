@@ -28,7 +28,5 @@ def test_route_pairs_other_than_the_inputs_balance(pairs):
     assert [balance.describe(found) for found in others.values() if not found.passes] == []
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss gaunt:balance:input_pairs: degpair_core's base buses lie b_p, b_n, "
-                                       "e_p, e_n, so b_n runs beside the e_p bus and the input pairs differ by about 7 %")
 def test_input_pairs_balance(pairs):
     assert [balance.describe(pairs[key]) for key in sorted(INPUTS) if not pairs[key].passes] == []

@@ -9,6 +9,7 @@ import klayout.db as db
 import pytest
 
 from gaunt import build, params, tech
+from gaunt.checks.layout import texts
 from gaunt.checks.routes import Nets
 from gaunt.primitives.common import ResistorArray
 from gaunt.tech import resistance
@@ -69,7 +70,7 @@ PIECES = [
     ("emitter_strap", 1230, 1220, "an emitter strap on Metal2 is 1.22 um wide and carries at most 2.44 mA"),
     ("emitter_vias", pair.Vias("Via2", 7, 1), pair.Vias("Via2", 6, 1),
      "an emitter strap at its bus has 6 Via2 cuts and carries at most 2.4 mA"),
-    ("emitter_bus", 4900, 4890, "an emitter bus on Metal3 is 4.89 um wide and carries at most 9.78 mA"),
+    ("emitter_bus", 2450, 2440, "an emitter bus on Metal3 is 2.44 um wide and carries at most 4.88 mA"),
     ("midpoint_bar", 1930, 1920, "the midpoint bar on Metal2 is 1.92 um wide and carries at most 3.84 mA"),
 ]
 
@@ -101,6 +102,25 @@ def test_side_piece_just_too_small_is_refused_on_either_side(core_plan, name, fi
         pair.check_currents(with_side(core_plan, name, **{field: over}), 2.45, 3.85)
 
 
+# Each half of an emitter bus carries its half's devices on the side that is on, or RE and what the
+# tail leaves them on the side that is off, whichever is more.
+@pytest.mark.parametrize("units, each, through, carried", [
+    (4, 2.45, 3.85, 4.9),  # the core's currents, where both states load a half alike
+    (4, 2.45, 6.0, 6.0),  # RE over half the side: the off side's state is larger
+    (4, 2.45, 1.0, 4.9),  # RE small: the on side's state is larger
+    (6, 1.0, 4.0, 4.0),
+])
+def test_emitter_bus_carries_the_larger_state_of_its_half(units, each, through, carried):
+    assert pair.bus_current(units, each, through) == pytest.approx(carried)
+
+
+def test_emitter_bus_is_sized_for_its_half_not_the_side(core_plan):
+    assert core_plan.emitter_bus == 2460
+    with pytest.raises(ValueError, match=re.escape("an emitter bus on Metal3 is 2.46 um wide and carries at most "
+                                                   "4.92 mA")):
+        pair.check_currents(core_plan, 2.45, 5.0)
+
+
 # EMITTER PATH
 def test_core_path_is_under_three_ohm_and_equal_on_both_sides(core_plan):
     ohms = pair.path_resistance(core_plan)
@@ -108,18 +128,26 @@ def test_core_path_is_under_three_ohm_and_equal_on_both_sides(core_plan):
     assert ohms["p"] == ohms["n"]
     assert ohms["p"] <= pair.PATH_OHM
     # The hand sum in doc/primitives.rst.
-    assert round(ohms["p"], 2) == 2.06
+    assert round(ohms["p"], 2) == 2.37
 
 
 def test_core_path_pieces_match_the_hand_sum(core_plan):
     pieces = {piece.what: piece for piece in pair.emitter_path(core_plan)["p"]}
 
     assert {what: round(piece.ohm, 3) for what, piece in pieces.items()} == {
-        "emitter straps": 0.225, "emitter straps at the bus": 0.15, "emitter bus": 0.716,
-        "risers at the bus": 0.125, "risers": 0.116, "start heads": 0.188, "end heads": 0.188,
+        "emitter straps": 0.274, "emitter straps at the bus": 0.25, "emitter bus": 0.719,
+        "risers at the bus": 0.25, "risers": 0.148, "start heads": 0.188, "end heads": 0.188,
         "midpoint bar": 0.354}
     assert [pieces[what].count for what in ("emitter straps at the bus", "risers at the bus", "start heads",
-                                            "end heads")] == [60, 72, 48, 48]
+                                            "end heads")] == [36, 36, 48, 48]
+    # The bus is taken from the outermost unit's head to the axis, as the midpoint bar is.
+    assert pieces["emitter bus"].length == pieces["midpoint bar"].length == 20100
+
+
+def test_risers_make_up_the_longer_straps_of_the_outer_bus(core_plan):
+    # Four straps of 1.24 um against three risers of 1.66 um: one resistance per um on both.
+    assert core_plan.emitter_strap == 1240
+    assert core_plan.sides["p"].riser == core_plan.sides["n"].riser == 1660
 
 
 def test_uneven_pair_may_differ_between_sides():
@@ -140,16 +168,16 @@ def test_shallower_side_drops_to_the_midpoint_bar(deeper):
     assert plan.midpoint_top == plan.sides[deeper].end_top < plan.sides[shallower].end_top
     assert [piece.what for piece in paths[shallower]][-2] == "drop to the midpoint bar"
     assert "drop to the midpoint bar" not in [piece.what for piece in paths[deeper]]
-    assert pair.path_resistance(plan)[shallower] == pytest.approx(2.762, abs=1e-3)
+    assert pair.path_resistance(plan)[shallower] == pytest.approx(2.185, abs=1e-3)
 
 
 def test_path_just_over_three_ohm_is_refused(core_plan):
     # The midpoint bar's width changes its own squares and nothing else.
-    fits, over = (dataclasses.replace(core_plan, midpoint_bar=width) for width in (1370, 1360))
+    fits, over = (dataclasses.replace(core_plan, midpoint_bar=width) for width in (1800, 1790))
     pair.check_path(fits)
-    assert pair.path_resistance(fits)["p"] == pytest.approx(2.998, abs=1e-3)
+    assert pair.path_resistance(fits)["p"] == pytest.approx(2.999, abs=1e-3)
 
-    with pytest.raises(ValueError, match=r"emitter path p: 3\.008 ohm of wiring, over 3 ohm"):
+    with pytest.raises(ValueError, match=r"emitter path p: 3\.004 ohm of wiring, over 3 ohm"):
         pair.check_path(over)
 
 
@@ -253,6 +281,44 @@ def test_drawn_emitter_nets_have_the_vias_and_bus_of_the_sum(core_layout, core_p
         left, right = core_plan.span(core_plan.emitter_strap)
         assert [(shape.bbox().width(), shape.bbox().height(), shape.is_box()) for shape in bus.each()] == [
             (right - left, core_plan.emitter_bus, True)]
+
+
+def _net_shapes(nets: Nets, name: str, metal: str) -> db.Region:
+    net, problem = nets.net(name)
+    assert problem is None
+    return nets.extractor.shapes_of_net(net, nets.layers[metal], True).merged()
+
+
+def test_emitter_buses_are_never_neighbours(core_layout, core_plan):
+    nets = Nets(core_layout.top_cell())
+    buses = {name: _net_shapes(nets, name, "Metal3").bbox() for name in ("e_p", "e_n", "b_p", "b_n")}
+
+    # From the row down: b_n, b_p, e_p, e_n, with 2 um between the emitter buses and between b_p and e_p.
+    assert buses["b_n"].bottom > buses["b_p"].top > buses["b_p"].bottom > buses["e_p"].top
+    assert buses["e_p"].top == core_plan.base_levels["A"] - pair.EMITTER_GAP
+    assert buses["e_p"].bottom - buses["e_n"].top == pair.EMITTER_SPACE
+    assert buses["e_p"].height() == buses["e_n"].height() == core_plan.emitter_bus
+
+
+def test_only_the_needed_crossings_run_at_full_width(core_layout, core_plan):
+    # The n straps cross the e_p bus and the p risers the e_n bus on their way to their own bus. The
+    # other straps and risers end at their own bus and go on under the other one only as stubs.
+    nets = Nets(core_layout.top_cell())
+    stub = tech.metal_rules("Metal2")["width"]
+    crossings = {}
+    for name, other in (("e_p", "e_n"), ("e_n", "e_p")):
+        under = _net_shapes(nets, name, "Metal2") & _net_shapes(nets, other, "Metal3")
+        crossings[name] = sorted(polygon.bbox().width() for polygon in under.each())
+
+    assert crossings["e_p"] == [stub] * 4 + [core_plan.sides["p"].riser] * 3
+    assert crossings["e_n"] == [stub] * 3 + [core_plan.emitter_strap] * 4
+
+
+def test_emitter_pins_sit_either_side_of_the_axis(core_layout, core_plan):
+    top = core_layout.top_cell()
+    found = {name: at.x for name, at in texts(top, "Metal3", "text") if name in ("e_p", "e_n")}
+
+    assert found == {"e_p": core_plan.axis - pair.EMITTER_TAP, "e_n": core_plan.axis + pair.EMITTER_TAP}
 
 
 def test_resistor_units_mirror_about_the_axis(core_layout, core_plan):

@@ -11,9 +11,12 @@ from laygo2.object.database import Design
 
 from gaunt import build, params, tech
 from gaunt.checks.__main__ import main as check_layout
+from gaunt.checks.layout import texts
+from gaunt.checks.routes import Nets
 from gaunt.primitives import substrate_ring, tail_array
 from gaunt.primitives.common import ResistorArray
-from gaunt.primitives.tail_array import TERMINALS, bus_width, check_current, limits
+from gaunt.primitives.degenerated_pair import EMITTER_TAP
+from gaunt.primitives.tail_array import TERMINALS, bus_width, check_current, collector_strap, limits, tap_share
 from gaunt.tech import current
 
 DESIGN = "designs/primitives/tail_array.yaml"
@@ -44,7 +47,7 @@ BAD_PARAMETERS = {
 # Each piece of a device's path at the core's unit, and its limit in mA
 PIECES = [
     ("an npn13G2 emitter (ICMAX)", 3.5),
-    ("the collector strap (Metal1, 1.85 um wide)", 1.85),
+    ("the collector strap (Metal1, at most 1.85 um wide)", 1.85),
     ("the collector's 12 Via1 cuts", 4.8),
     ("the emitter strap (Metal2, 1.49 um wide)", 2.98),
     ("an rppd unit 2 um wide", 2.4),
@@ -188,6 +191,30 @@ def test_bus_takes_the_least_width_or_the_current_whichever_is_wider(amps, width
     assert current.wire_ma("Metal2", width) >= amps
 
 
+# A bus carries the devices of its side on the wider side of its pin, in either order.
+@pytest.mark.parametrize("order, side, tap, most", [
+    ("ABBA" * 4, "A", 8 * 6700 - 3000, 4),  # the core's tail, pins 3 um off the centre
+    ("ABBA" * 4, "B", 8 * 6700 + 3000, 4),
+    ("ABBA" * 4, "A", 3 * 6700, 7),  # more devices east of the pin
+    ("ABBA" * 4, "A", 13 * 6700, 7),  # more devices west of it
+    ("ABBA", "B", 0, 2),
+])
+def test_bus_takes_the_wider_side_of_its_pin(order, side, tap, most):
+    assert tap_share(order, side, tap, 6700) == most
+
+
+@pytest.mark.parametrize("share, width", [(0.3, 760), (0.7425, 760), (0.7625, 780), (1.84, 1840), (3.0, 1850)])
+def test_collector_strap_is_as_narrow_as_its_share_allows(share, width):
+    assert collector_strap(share) == width
+
+
+def test_share_just_past_the_collector_pin_names_the_strap():
+    # The strap stops at the pin's width, 1.85 um, so 1.8501 mA a device is over it.
+    with pytest.raises(ValueError, match=re.escape("the collector strap (Metal1, at most 1.85 um wide) carries at "
+                                                   "most 1.85 mA")):
+        check_current(2, ResistorArray(w=2.0, l=3.46), 3.7002)
+
+
 # RING
 def test_tail_ring_keeps_its_clearance():
     group = (0, 0, 20000, 10000)
@@ -217,6 +244,36 @@ def test_tails_have_equal_counts_and_a_common_centroid(parameters, tmp_path_fact
     first, second = tails.values()
     assert sum(point.x for point in first) == sum(point.x for point in second)
     assert sum(point.y for point in first) == sum(point.y for point in second)
+
+
+def test_collector_buses_are_never_neighbours(tmp_path_factory):
+    cell = built(DESIGN, tmp_path_factory)
+    layout = db.Layout()
+    layout.read(str(cell["gds"]))
+    nets = Nets(layout.top_cell())
+    shapes = {}
+    for name in ("e1p", "e1n"):
+        net, problem = nets.net(name)
+        assert problem is None
+        shapes[name] = {metal: nets.extractor.shapes_of_net(net, nets.layers[metal], True).merged()
+                        for metal in ("Metal1", "Metal2")}
+    bus = {name: found["Metal2"].bbox() for name, found in shapes.items()}
+
+    # The n bus lies next to the row and the p bus 2 um above it.
+    assert bus["e1p"].bottom - bus["e1n"].top == tail_array.BUS_SPACE
+    # The p straps cross the n bus at their full width, and the n straps go on under the p bus as stubs.
+    crossings = {name: sorted(polygon.bbox().width() for polygon in (found["Metal1"] & shapes[other]["Metal2"]).each())
+                 for (name, found), other in zip(shapes.items(), ("e1n", "e1p"))}
+    assert crossings == {"e1p": [collector_strap(5.94 / 8)] * 8, "e1n": [tech.metal_rules("Metal1")["width"]] * 8}
+
+
+def test_collector_pins_sit_either_side_of_the_centre(tmp_path_factory):
+    cell = built(DESIGN, tmp_path_factory)
+    layout = db.Layout()
+    layout.read(str(cell["gds"]))
+    found = {name: at.x for name, at in texts(layout.top_cell(), "Metal2", "text") if name in ("e1p", "e1n")}
+
+    assert found == {"e1p": 8 * 6700 - EMITTER_TAP, "e1n": 8 * 6700 + EMITTER_TAP}
 
 
 @pytest.mark.parametrize("parameters", BUILT)
@@ -267,11 +324,16 @@ def test_buses_and_heads_carry_the_given_current(parameters, tmp_path_factory):
     labels = {shape.text_string: shape.text.position() for shape in traced.layout.top_cell().shapes(
         traced.layout.layer(*tech.layer("Metal2", "text"))).each()}
 
-    for terminal, amps in (("c_p", data["current_ma"]), ("c_n", data["current_ma"]), ("sub", 2 * data["current_ma"])):
+    share = data["current_ma"] / data["devices"]
+    # Each collector bus carries the devices on the wider side of its pin; vee carries both tails.
+    order = "ABBA" * (data["devices"] // 2)
+    pitch = 6700
+    half = {side: tail_array.tap_share(order, side, len(order) * pitch // 2 + offset, pitch)
+            for side, offset in (("A", -EMITTER_TAP), ("B", EMITTER_TAP))}
+    for terminal, amps in (("c_p", half["A"] * share), ("c_n", half["B"] * share), ("sub", 2 * data["current_ma"])):
         at = labels[data["nets"][terminal]]
         bus = next(polygon.bbox() for polygon in metal2.merged().each() if polygon.bbox().contains(at))
         assert bus.height() * tech.DBU * current.METAL_MA_PER_UM["Metal2"] >= amps - 1e-9, terminal
-    share = data["current_ma"] / data["devices"]
     for body in traced.bodies():
         for end in (db.Box(body.left, body.top, body.right, body.top + 600),
                     db.Box(body.left, body.bottom - 600, body.right, body.bottom)):
