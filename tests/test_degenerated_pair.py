@@ -300,18 +300,28 @@ def test_emitter_buses_are_never_neighbours(core_layout, core_plan):
     assert buses["e_p"].height() == buses["e_n"].height() == core_plan.emitter_bus
 
 
-def test_only_the_needed_crossings_run_at_full_width(core_layout, core_plan):
-    # The n straps cross the e_p bus and the p risers the e_n bus on their way to their own bus. The
-    # other straps and risers end at their own bus and go on under the other one only as stubs.
+def test_only_the_needed_crossings_are_drawn(core_layout, core_plan):
+    # The n straps cross the e_p bus and the p risers the e_n bus on their way to their own bus. Every
+    # other strap and riser ends at its own bus, and the balance piece lies under e_p's own bus.
     nets = Nets(core_layout.top_cell())
-    stub = tech.metal_rules("Metal2")["width"]
     crossings = {}
     for name, other in (("e_p", "e_n"), ("e_n", "e_p")):
         under = _net_shapes(nets, name, "Metal2") & _net_shapes(nets, other, "Metal3")
         crossings[name] = sorted(polygon.bbox().width() for polygon in under.each())
 
-    assert crossings["e_p"] == [stub] * 4 + [core_plan.sides["p"].riser] * 3
-    assert crossings["e_n"] == [stub] * 3 + [core_plan.emitter_strap] * 4
+    assert crossings == {"e_p": [core_plan.sides["p"].riser] * 3, "e_n": [core_plan.emitter_strap] * 4}
+
+
+def test_balance_piece_makes_up_one_bus_pitch_in_the_core_pair(core_plan):
+    # Four n straps outrun three p risers by one pitch of the emitter buses (2.46 um and 2 um apart).
+    assert pair.metal2_shortfall(core_plan) == {"A": 4460, "B": 0}
+
+
+def test_balance_piece_makes_up_three_bus_pitches_with_one_riser_a_side():
+    one = ResistorArray(4.5, 0.55, series=2)
+    plan = pair.plan(4, one, one)
+
+    assert pair.metal2_shortfall(plan) == {"A": 3 * (plan.emitter_bus + pair.EMITTER_SPACE), "B": 0}
 
 
 def test_emitter_pins_sit_either_side_of_the_axis(core_layout, core_plan):

@@ -261,10 +261,14 @@ def test_collector_buses_are_never_neighbours(tmp_path_factory):
 
     # The n bus lies next to the row and the p bus 2 um above it.
     assert bus["e1p"].bottom - bus["e1n"].top == tail_array.BUS_SPACE
-    # The p straps cross the n bus at their full width, and the n straps go on under the p bus as stubs.
+    # The p straps cross the n bus, and nothing of the n net lies under the p bus.
     crossings = {name: sorted(polygon.bbox().width() for polygon in (found["Metal1"] & shapes[other]["Metal2"]).each())
                  for (name, found), other in zip(shapes.items(), ("e1n", "e1p"))}
-    assert crossings == {"e1p": [collector_strap(5.94 / 8)] * 8, "e1n": [tech.metal_rules("Metal1")["width"]] * 8}
+    assert crossings == {"e1p": [collector_strap(5.94 / 8)] * 8, "e1n": []}
+    # The n net's balance pieces under its own bus make up the p straps' extra run, 8 x 3.5 um.
+    inside = shapes["e1n"]["Metal1"] & db.Region(bus["e1n"])
+    straps = 8 * collector_strap(5.94 / 8)
+    assert inside.area() - straps * bus["e1n"].height() == 8 * 3500 * bus["e1n"].height()
 
 
 def test_collector_pins_sit_either_side_of_the_centre(tmp_path_factory):

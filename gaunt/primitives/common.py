@@ -125,3 +125,35 @@ def parse_whole(key: str, value, least: int = 1, even: bool = False) -> int:
         kind = "an even whole number" if even else "a whole number"
         raise ValueError(f"{key} = {value!r}; it must be {kind}, at least {least}")
     return value
+
+
+def balance_pieces(span: tuple[int, int], anchors: list[tuple[int, int]], obstacles: list[tuple[int, int]],
+                   length: int, space: int, centre: int) -> list[tuple[int, int]]:
+    """Stretches along a bus, length in all, each touching one wire of the bus's own net at one end.
+
+    span is the bus's extent, anchors the x extents of the own net's wires that cross the bus and
+    obstacles those of other nets. A stretch keeps space from every other wire, so it is a dead end
+    that carries no current, and the gaps nearest centre are taken first. Raises ValueError when the
+    bus has no room for length.
+    """
+    walls = sorted([(x0, x1, True) for x0, x1 in anchors] + [(x0, x1, False) for x0, x1 in obstacles])
+    walls = [(span[0] - space, span[0] - space, False), *walls, (span[1] + space, span[1] + space, False)]
+    gaps = []
+    for (_, left, own_left), (right, _, own_right) in zip(walls, walls[1:]):
+        if own_left:
+            gaps.append((left, right - space, "left"))
+        elif own_right:
+            gaps.append((left + space, right, "right"))
+
+    pieces, remaining = [], length
+    for x0, x1, touching in sorted(gaps, key=lambda gap: min(abs(gap[0] - centre), abs(gap[1] - centre))):
+        if remaining <= 0:
+            break
+        take = min(remaining, x1 - x0)
+        if take <= 0:
+            continue
+        pieces.append((x0, x0 + take) if touching == "left" else (x1 - take, x1))
+        remaining -= take
+    if remaining > 0:
+        raise ValueError(f"the bus has no room for {remaining * tech.DBU:g} um of balance piece")
+    return pieces

@@ -6,8 +6,8 @@ from dataclasses import dataclass
 from laygo2.object.database import Design
 
 from gaunt import devices, tech
-from gaunt.primitives.common import (ResistorArray, box, label, parse_nets, parse_resistor, parse_whole, pin, snap, via,
-                                     via_count, via_stack)
+from gaunt.primitives.common import (ResistorArray, balance_pieces, box, label, parse_nets, parse_resistor, parse_whole,
+                                     pin, snap, via, via_count, via_stack)
 from gaunt.primitives.load_array import parse_current
 from gaunt.primitives.load_array import sizing as unit_sizing
 from gaunt.primitives.substrate_ring import substrate_ring
@@ -399,7 +399,7 @@ def degenerated_pair(name: str, re_p: ResistorArray, re_n: ResistorArray, units:
     base_bottom = min(base_levels.values())
     emitter_bottom = emitter_levels["B"]
     emitter_reach = emitter_levels["A"] + pair.emitter_bus  # top edge of the bus farthest from RE
-    stub = tech.metal_rules("Metal2")["width"]
+    straps = {"A": [], "B": []}
 
     # DEVICE ROW
     for index, side in enumerate(centroid_pattern(units)):
@@ -423,11 +423,8 @@ def degenerated_pair(name: str, re_p: ResistorArray, re_n: ResistorArray, units:
         box(design, "Metal1", base_x - BASE_STRAP // 2, base_bottom, base_x + BASE_STRAP // 2, int(base[1][1]))
         via_stack(design, "Metal1", "Metal3", base_x, base_levels[side] + BASE_BUS // 2, 1, 2)
 
-        # Each strap ends at its own bus. A stub of least width runs on to the outer bus's lower edge, so
-        # both nets keep one length on Metal2 without a second strap of full width under the other bus.
         box(design, "Metal2", x - pair.emitter_strap // 2, emitter_levels[side], x + pair.emitter_strap // 2, pad_top)
-        if emitter_levels[side] > emitter_bottom:
-            box(design, "Metal2", x - stub // 2, emitter_bottom, x + stub // 2, emitter_levels[side])
+        straps[side].append(x)
         via(design, "Via2", x, emitter_levels[side] + pair.emitter_bus // 2, pair.emitter_vias.columns,
             pair.emitter_vias.rows)
 
@@ -445,16 +442,38 @@ def degenerated_pair(name: str, re_p: ResistorArray, re_n: ResistorArray, units:
             x = side.head_centre(unit)
             start = side.head("2", unit, 0)
             _head_vias(design, start, x, side.head_vias, outward=1)
-            own = emitter_levels[bus] + pair.emitter_bus
-            box(design, "Metal2", x - side.riser // 2, start[1], x + side.riser // 2, own)
-            if own < emitter_reach:
-                box(design, "Metal2", x - stub // 2, own, x + stub // 2, emitter_reach)
+            box(design, "Metal2", x - side.riser // 2, start[1], x + side.riser // 2,
+                emitter_levels[bus] + pair.emitter_bus)
             via(design, "Via2", x, emitter_levels[bus] + pair.emitter_bus // 2, side.riser_vias.columns,
                 side.riser_vias.rows)
             for row in range(last):
                 upper, lower = side.head("1", unit, row), side.head("2", unit, row + 1)
                 box(design, "Metal1", upper[0], lower[1], upper[2], upper[3])
             _head_vias(design, side.head("1", unit, last), x, side.head_vias, outward=-1)
+
+    # LENGTH BALANCE
+    # The n straps run on past the e_p bus and the p risers past the e_n bus, and the two do not cancel.
+    # Pieces of Metal2 under the shorter net's own bus make up the rest, so both nets keep one length
+    # on Metal2 and neither has metal under the other's bus that it does not need.
+    space = tech.metal_rules("Metal2")["space"]
+    own_risers = {"A": pair.sides["p"], "B": pair.sides["n"]}
+    for bus, length in metal2_shortfall(pair).items():
+        if length <= 0:
+            continue
+        other = "B" if bus == "A" else "A"
+        anchors = [(x - pair.emitter_strap // 2, x + pair.emitter_strap // 2) for x in straps[bus]]
+        anchors += [(own_risers[bus].head_centre(unit) - own_risers[bus].riser // 2,
+                     own_risers[bus].head_centre(unit) + own_risers[bus].riser // 2)
+                    for unit in range(len(own_risers[bus].lefts))]
+        if bus == "A":
+            crossing = [(x - pair.emitter_strap // 2, x + pair.emitter_strap // 2) for x in straps[other]]
+        else:
+            crossing = [(own_risers[other].head_centre(unit) - own_risers[other].riser // 2,
+                         own_risers[other].head_centre(unit) + own_risers[other].riser // 2)
+                        for unit in range(len(own_risers[other].lefts))]
+        y = emitter_levels[bus]
+        for x0, x1 in balance_pieces(pair.span(pair.emitter_strap), anchors, crossing, length, space, axis):
+            box(design, "Metal2", x0, y, x1, y + min(pair.emitter_bus, x1 - x0))
 
     # MIDPOINT
     top, bottom = pair.midpoint_top, pair.midpoint_bottom
@@ -484,6 +503,20 @@ def degenerated_pair(name: str, re_p: ResistorArray, re_n: ResistorArray, units:
     hole = (-RING_MARGIN, bottom - RING_MARGIN, pair.right + RING_MARGIN, collector_top + RING_MARGIN)
     substrate_ring(design, hole, nets["sub"])
     return design
+
+
+def metal2_shortfall(pair: Plan) -> dict[str, int]:
+    """How much Metal2 each emitter net lacks against the other, by bus (A for e_p, B for e_n), in database units.
+
+    Each strap ends at its own bus and each riser at its own bus, so the n straps and the p risers
+    are the longer ones by the distance between the two buses' lower and upper edges.
+    """
+    levels, width, top = pair.emitter_levels, pair.emitter_bus, pair.emitter_top
+    straps = {bus: pair.units * (top - levels[bus]) for bus in levels}
+    risers = {bus: sum(len(side.lefts) * (levels[bus] + width - side.start_bottom)
+                       for name, side in pair.sides.items() if {"p": "A", "n": "B"}[name] == bus) for bus in levels}
+    totals = {bus: straps[bus] + risers[bus] for bus in levels}
+    return {bus: max(totals.values()) - totals[bus] for bus in levels}
 
 
 def _head_vias(design, head: tuple[int, int, int, int], x: int, vias: Vias, outward: int) -> None:

@@ -7,8 +7,8 @@ from laygo2.object.database import Design
 from laygo2.object.physical import Text
 
 from gaunt import devices, tech
-from gaunt.primitives.common import (ResistorArray, box, label, parse_nets, parse_resistor, pin, via, via_count,
-                                     wire)
+from gaunt.primitives.common import (ResistorArray, balance_pieces, box, label, parse_nets, parse_resistor, pin, via,
+                                     via_count, wire)
 from gaunt.primitives.degenerated_pair import EMITTER_TAP
 from gaunt.primitives.load_array import _contact_length, parse_current
 from gaunt.primitives.substrate_ring import RING_WIDTH, group_ring
@@ -92,13 +92,14 @@ BUS_STEP = 100
 LEAST_STRAP = 760  # two columns of Via1 cuts
 
 
-def limits(unit: ResistorArray, share_ma: float) -> list[tuple[str, float]]:
+def limits(unit: ResistorArray) -> list[tuple[str, float]]:
     """Every piece of one device's path, with the largest current that it carries in mA.
 
     Both heads of a unit are alike, so one row stands for the upper head, which takes the emitter
-    strap, and the lower one, which takes the vee bus. share_ma sizes the collector strap.
+    strap, and the lower one, which takes the vee bus. The collector strap is drawn as narrow as
+    its share allows, up to the width of the device's collector pin, so the pin's width is its limit.
     """
-    collector, emitter = collector_strap(share_ma), _strap("E")
+    collector, emitter = _strap("C"), _strap("E")
     head = _head(unit)
     size, space = tech.rule("Cnt.a"), tech.rule("Cnt.b")
     contacts = (_contact_length(unit.kind, unit.w, unit.l) + space) // (size + space)
@@ -107,7 +108,8 @@ def limits(unit: ResistorArray, share_ma: float) -> list[tuple[str, float]]:
     head_width = (head[2] - head[0]) * tech.DBU
     return [
         ("an npn13G2 emitter (ICMAX)", current.ICMAX_MA),
-        (f"the collector strap (Metal1, {collector * tech.DBU:g} um wide)", current.wire_ma("Metal1", collector)),
+        (f"the collector strap (Metal1, at most {collector * tech.DBU:g} um wide)",
+         current.wire_ma("Metal1", collector)),
         (f"the collector's {collector_cuts} Via1 cuts", collector_cuts * current.CUT_MA["Via1"]),
         (f"the emitter strap (Metal2, {emitter * tech.DBU:g} um wide)", current.wire_ma("Metal2", emitter)),
         (f"an rppd unit {unit.w:g} um wide", current.RPPD_MA_PER_UM * unit.w),
@@ -120,7 +122,7 @@ def limits(unit: ResistorArray, share_ma: float) -> list[tuple[str, float]]:
 def check_current(count: int, unit: ResistorArray, current_ma: float) -> None:
     """Refuses a tail current that any piece of a device's path cannot carry, naming every such piece."""
     share = current_ma / count
-    over = [f"{what} carries at most {most:g} mA" for what, most in limits(unit, share) if share > most + 1e-9]
+    over = [f"{what} carries at most {most:g} mA" for what, most in limits(unit) if share > most + 1e-9]
     if over:
         raise ValueError(f"{current_ma:g} mA a tail is {share:g} mA in each of {count} devices: " + "; ".join(over))
 
@@ -174,8 +176,9 @@ def tail_array(name: str, unit: ResistorArray, current_ma: float, count: int = 8
     bases hang on one Metal1 bus between the row and the units. The n tail's collectors go to the
     inner of two Metal2 buses above the row and the p tail's to the outer one, 2 um further up, so
     the two collector nets never run side by side. Each collector strap is as wide as its share
-    needs and ends at its own bus, and an n strap goes on to the outer bus's upper edge as a stub
-    of least width, so both nets have equal lengths and via counts on every layer. Emitter straps
+    needs and ends at its own bus. The p straps cross the n bus, and pieces of Metal1 under the n
+    bus make up their extra length, so both nets have equal lengths and via counts on every layer
+    and neither has metal under the other's bus that it does not need. Emitter straps
     fall on Metal2 across the base bus to the units' upper heads, and the lower heads sit on the
     vee bus, which reaches over the ring's sides and is tied to them.
 
@@ -215,7 +218,7 @@ def tail_array(name: str, unit: ResistorArray, current_ma: float, count: int = 8
     unit_bottom = b_bus - UNIT_GAP - unit_height
 
     c_strap, e_strap = collector_strap(share), _strap("E")
-    stub = tech.metal_rules("Metal1")["width"]
+    straps = {"A": [], "B": []}
     emitter_grid = tech.routing_grid("Metal2", "Metal3", e_strap, tech.metal_rules("Metal3")["width"], "Via2")
     c_cuts = (via_count(c_strap, "Via1"), min(VIA_ROWS, via_count(collector_bus, "Via1")))
 
@@ -233,10 +236,8 @@ def tail_array(name: str, unit: ResistorArray, current_ma: float, count: int = 8
         emitter_bottom, emitter_top = int(emitter[0][1]), int(emitter[1][1])
         label(design, device.name, x, (emitter_bottom + emitter_top) // 2)
 
-        own = c_bus[side] + collector_bus
-        box(design, "Metal1", x - c_strap // 2, int(collector[0][1]), x + c_strap // 2, own)
-        if own < c_top:
-            box(design, "Metal1", x - stub // 2, own, x + stub // 2, c_top)
+        box(design, "Metal1", x - c_strap // 2, int(collector[0][1]), x + c_strap // 2, c_bus[side] + collector_bus)
+        straps[side].append((x - c_strap // 2, x + c_strap // 2))
         via(design, "Via1", x, c_bus[side] + collector_bus // 2, *c_cuts)
 
         box(design, "Metal1", x - BASE_STRAP // 2, b_bus, x + BASE_STRAP // 2, int(base[1][1]))
@@ -251,6 +252,13 @@ def tail_array(name: str, unit: ResistorArray, current_ma: float, count: int = 8
         via(design, "Via1", x, (upper[1] + upper[3]) // 2, cuts, 1)
         via(design, "Via1", x, (lower[1] + lower[3]) // 2, cuts, 1)
         lower_heads.append(lower)
+
+    # LENGTH BALANCE
+    extra = len(straps["A"]) * (c_bus["A"] - c_bus["B"])
+    span = (pitch // 2 - c_strap // 2, row_right - pitch // 2 + c_strap // 2)
+    for x0, x1 in balance_pieces(span, straps["B"], straps["A"], extra, tech.metal_rules("Metal1")["space"],
+                                 row_right // 2):
+        box(design, "Metal1", x0, c_bus["B"], x1, c_bus["B"] + min(collector_bus, x1 - x0))
 
     # BUSES AND PINS
     for side, terminal in (("A", "c_p"), ("B", "c_n")):
