@@ -6,9 +6,12 @@ grids, routes them and closes a ptap ring around them. The caller gives every ne
 a planted fault in a parameter file still builds a clean layout. Each module also gives the keys of
 its parameter file and its schematic and testbench, and ``gaunt.build`` finds it by name.
 
-Routes of a net pair are drawn alike: every strap of a pair runs to the outer bus, so both nets have
-the same length on every metal and the same via count, which ``make check-layout`` measures on the
-GDS. Device names are written on the TEXT layer at each npn13G2's centre for the ring check.
+Routes of a net pair are drawn alike, so both nets have the same length on every metal and the same
+via count, which ``make check-layout`` measures on the GDS. Most pairs get this by running every strap
+to the outer bus. The Gm emitter nets (the pair's emitters and the tail array's collectors) must not
+lie under each other's bus, so there every strap ends at its own bus and a piece under the shorter
+net's own bus makes up the difference (Emitter nets, below). Device names are written on the TEXT
+layer at each npn13G2's centre for the ring check.
 
 A block places primitives as subcells: ``gaunt.gds.template`` turns a design into a laygo2 template,
 and ``gaunt.gds.write`` takes the placed designs as its cells and writes one cell for each, however
@@ -27,8 +30,8 @@ is named by its cell. Labels of the top cell keep their own names, so a flat cel
    * - ``degenerated_pair``
      - degpair_eq, degpair_uneq, degpair_core
      - two npn13G2 devices of parallel Nx = 1 instances in ABBA order, RE from each emitter to the
-       midpoint as an rppd array given per side, emitters out for split tails, every piece checked
-       against the caller's currents and the emitter path against 3 ohm a side
+       midpoint as an rppd array given per side, emitters out for split tails on buses 2 um apart,
+       every piece checked against the caller's currents and the emitter path against 3 ohm a side
    * - ``switching_quad``
      - quad, quad_reversed
      - two switch pairs (Nx = 4) with crossed collectors, so the p pair's out device reaches the n
@@ -52,8 +55,8 @@ is named by its cell. Labels of the top cell keep their own names, so a flat cel
    * - ``tail_array``
      - tail_array
      - two split tails of npn13G2 (Nx = 1) interleaved ABBA in one row, each device over its own rppd
-       emitter unit to the vee bus, all bases on one bus, and every piece sized or checked against
-       the caller's tail current
+       emitter unit to the vee bus, all bases on one bus, collector buses 2 um apart, and every piece
+       sized or checked against the caller's tail current
    * - ``bias_group``
      - bias_group
      - the core's whole bias in one ring: Rref over the diode-connected reference device and its tail
@@ -160,19 +163,19 @@ units of 3.6 um by 2.85 um in parallel a side (75 ohm). Its design currents are 
 3.85 mA in RE (``re_ma``). Both keys default to these values, so ``degpair_eq`` and ``degpair_uneq``
 are built to the same currents.
 
-Each collector rises on a 3.6 um Metal1 strap to a Metal2 bus above the row. Each base leaves its bar
-sideways and falls on Metal1 beside the emitter strap, then steps up to a Metal3 bus below the row.
-Each emitter falls from the device's own Metal2 pad on a 1.95 um Metal2 strap to a Metal3 bus under
-the base buses. The RE units sit below the emitter buses, each in the gap between two devices of
-its own half of the row, and RE_n mirrors RE_p about the row's centre. Series units of one side are
-stacked below each other and joined on Metal1. Every start head and end head carries two full rows
-of Via1 under Metal2. A Metal2 riser as wide as the head (at most 4.05 um, to clear the emitter
-straps) climbs from each start head to its emitter bus, and one Metal2 bar under both arrays joins
-all end heads as the midpoint. Every via array has at most three rows, so the wider cut spacing of
-rules V1.b1 and Vn.b1, which applies to arrays of more than three rows and more than three columns,
-never applies. Every strap and riser runs to the far edge of the bus farthest from where it starts,
-and both buses of a pair are drawn alike, so both sides have equal lengths on every metal and equal
-via counts.
+The cell is 57.8 um by 43.2 um. Each collector rises on a 3.6 um Metal1 strap to a Metal2 bus above
+the row. Each base leaves its bar sideways and falls on Metal1 beside the emitter strap, then steps
+up to a Metal3 bus below the row. The b_n bus lies next to the row and the b_p bus under it, so the
+base bus beside the emitter buses is e_p's own side. Each emitter falls from the device's own Metal2
+pad on a 1.24 um Metal2 strap, sized for one instance, to its own Metal3 bus. The e_p bus lies 2 um
+under the base buses and the e_n bus 2 um under the e_p bus. The RE units sit below the emitter
+buses, each in the gap between two devices of its own half of the row, and RE_n mirrors RE_p about
+the row's centre. Series units of one side are stacked below each other and joined on Metal1. Every
+start head and end head carries two full rows of Via1 under Metal2. A 1.66 um Metal2 riser climbs
+from each start head to its own emitter bus, and one Metal2 bar under both arrays joins all end
+heads as the midpoint. Every via array has at most three rows, so the wider cut spacing of rules
+V1.b1 and Vn.b1, which applies to arrays of more than three rows and more than three columns, never
+applies.
 
 .. list-table:: Current guard of degpair_core
    :header-rows: 1
@@ -198,24 +201,24 @@ via counts.
      - 9.8 mA
      - 9.8 mA (four instances)
    * - emitter strap
-     - Metal2, 1.95 um
-     - 3.9 mA
+     - Metal2, 1.24 um
+     - 2.48 mA
      - 2.45 mA
    * - emitter strap at its bus
-     - 15 Via2 cuts
-     - 6.0 mA
+     - 9 Via2 cuts
+     - 3.6 mA
      - 2.45 mA
    * - emitter bus
-     - Metal3, 6.0 um
-     - 12 mA
-     - 9.8 mA (four instances)
+     - Metal3, 2.46 um
+     - 4.92 mA
+     - 4.9 mA (two instances, or RE and what the tail leaves two)
    * - RE unit
      - rppd 3.6 um, heads of 10 contacts
      - 3.0 mA (contacts)
      - 1.28 mA
    * - riser
-     - Metal2, 3.56 um, 24 Via2 cuts at its bus
-     - 7.1 mA, 9.6 mA
+     - Metal2, 1.66 um, 12 Via2 cuts at its bus
+     - 3.32 mA, 4.8 mA
      - 1.28 mA
    * - start or end head
      - 16 Via1 cuts
@@ -226,12 +229,37 @@ via counts.
      - 10 mA
      - 3.85 mA
 
-The buses and the midpoint bar are sized from the currents, so they grow where the caller asks for
-more. The RE unit is checked by the load array's own sizing (body, head contacts, head Metal1 and
-one Via1 row). The first limits that a larger current meets are ICMAX at 3.5 mA for ``current_ma``
-and the head contacts at 9.0 mA for ``re_ma``. The base pieces carry the base current, under 1 % of
+The straps, buses, risers and the midpoint bar are sized from the currents, so they grow where the
+caller asks for more. Each emitter bus has its pin 3 um from the axis, e_p to the west, and the
+caller takes the tail current there, so each half of a bus carries its half of the row: the side
+that is on puts 2.45 mA into it from each of its two instances, and the side that is off puts in RE's
+3.85 mA and what the tail leaves its two instances (``bus_current()``).
+
+The RE unit is checked by the load array's own sizing (body, head contacts, head Metal1 and one Via1
+row). The first limits that a larger current meets are ICMAX at 3.5 mA for ``current_ma`` and the
+head contacts at 9.0 mA for ``re_ma``. The base pieces carry the base current, under 1 % of
 ``current_ma`` at the devices' beta, and are not checked. A build that any piece cannot carry is
 refused with the piece, its size and its limit in the message.
+
+Emitter nets
+~~~~~~~~~~~~
+
+Capacitance between e_p and e_n lies across RE and puts a zero in the transconductor's response.
+Capacitance from either net to a rail lies across RE too, at half the weight, because the RE
+midpoint is a differential ground. So the two emitter buses are kept apart with nothing between
+them, and each net's metal is kept as short and narrow as its current allows.
+
+- Each strap ends at its own bus, and so does each riser. The n straps cross the e_p bus and the p
+  risers cross the e_n bus, and these seven crossings are the only places where the two nets meet.
+- The riser is as wide as the strap times the instances of a side over the parallel units
+  (1.24 um x 4 / 3, or 1.66 um on the 20 nm step). The n straps then run past the p straps by as
+  much as the p risers run past the n risers, at one resistance per um on both sides.
+- The four n straps still outrun the three p risers by one bus pitch (4.46 um). A piece of Metal2
+  of that length under the e_p bus makes it up, so both nets have one length on Metal2
+  (``metal2_shortfall()``). The piece touches one p strap and keeps the Metal2 space from every
+  other wire (``balance_pieces()`` in ``gaunt/primitives/common.py``), so it carries no current.
+
+The figures of both cells and of the core are given under Tail array, below.
 
 Emitter path
 ~~~~~~~~~~~~
@@ -241,16 +269,16 @@ signoff cannot see the wiring from the Gm emitters to RE. We hold it to at most 
 on both sides, with at least 12 cuts on every via level, by a hand sum that ``plan()`` in
 ``gaunt/primitives/degenerated_pair.py`` runs (``path_resistance()`` gives it). The sum reads the
 same sizes that the layout is drawn from, and every build refuses a pair that fails it. The gain
-falls by 0.08 dB an ohm, so 2.06 ohm costs at most 0.16 dB, where the pair drawn before had about
-11.5 ohm.
+falls by 0.08 dB an ohm, so 2.37 ohm costs at most 0.19 dB.
 
 Each metal piece is its squares times the sheet resistance, divided by the number of like pieces in
-parallel, and each via level is 9 ohm a cut over its cuts in parallel. Every strap, riser and bus
-counts at its whole drawn length with the whole current of its side, and the midpoint bar counts
-from the outermost unit to the centre. This overstates the path, but it reads the same on both
-sides, although the ABBA row puts the two sides' devices in different places. The devices' own metal
-and vias and the resistor heads' contacts are left out, because the npn13G2 and rppd models hold
-them.
+parallel, and each via level is 9 ohm a cut over its cuts in parallel. Every strap counts down to
+the outer bus and every riser up to the inner one, with the whole current of its side. The emitter
+bus and the midpoint bar count from the outermost unit to the centre. Each side has a strap within
+one pitch of the centre and one beyond its outermost unit, so no riser draws its current along more
+of the bus than that. This overstates the path, but it reads the same on both sides, although the
+ABBA row puts the two sides' devices in different places. The devices' own metal and vias and the
+resistor heads' contacts are left out, because the npn13G2 and rppd models hold them.
 
 .. list-table:: Hand sum of the emitter path of degpair_core, one side
    :header-rows: 1
@@ -259,20 +287,20 @@ them.
      - geometry
      - ohm
    * - emitter straps
-     - Metal2, 19.90 um by 1.95 um (10.21 squares), 4 in parallel
-     - 0.225
+     - Metal2, 15.42 um by 1.24 um (12.44 squares), 4 in parallel
+     - 0.274
    * - straps to the emitter bus
-     - Via2, 4 x 15 = 60 cuts
-     - 0.150
+     - Via2, 4 x 9 = 36 cuts
+     - 0.250
    * - emitter bus
-     - Metal3, 48.85 um by 6.00 um (8.14 squares)
-     - 0.716
+     - Metal3, 20.10 um by 2.46 um (8.17 squares)
+     - 0.719
    * - emitter bus to the risers
-     - Via2, 3 x 24 = 72 cuts
-     - 0.125
+     - Via2, 3 x 12 = 36 cuts
+     - 0.250
    * - risers
-     - Metal2, 14.08 um by 3.56 um (3.96 squares), 3 in parallel
-     - 0.116
+     - Metal2, 8.40 um by 1.66 um (5.06 squares), 3 in parallel
+     - 0.148
    * - start heads
      - Via1, 3 x 16 = 48 cuts
      - 0.188
@@ -284,17 +312,18 @@ them.
      - 0.354
    * - sum
      -
-     - 2.06
+     - 2.37
 
-The same sum gives 2.72 ohm a side for ``degpair_eq`` and 2.72 and 2.76 ohm for ``degpair_uneq``,
+The same sum gives 2.14 ohm a side for ``degpair_eq`` and 2.14 and 2.18 ohm for ``degpair_uneq``,
 whose n side drops one series row further to the midpoint bar.
 
 ``make check-layout`` measures the same path on each pair's GDS, from the emitter pins tied
 together to the midpoint, with the current where the wiring puts it (AMUX core note, Current
-density and path resistance). It reads 1.109 and 1.130 ohm for ``degpair_core``, 1.945 and
-1.883 ohm for ``degpair_eq`` and 1.942 and 1.920 ohm for ``degpair_uneq``, p side first, at commit
-ea557f9. The sides differ because the ABBA row puts the p and n devices and buses in different
-places.
+density and path resistance). It reads 1.494 and 1.484 ohm for ``degpair_core``, 1.952 and
+1.952 ohm for ``degpair_eq`` and 1.951 and 1.989 ohm for ``degpair_uneq``, p side first, at commit
+188c234. The sides differ because the ABBA row puts the p and n devices and buses in different
+places. The narrower straps, risers and buses of the redrawn pair raise ``degpair_core``'s figure
+from the 1.109 and 1.130 ohm of the pair drawn before (commit ea557f9).
 
 The sheet resistances (Metal1 0.110 ohm, Metal2 to Metal5 0.088 ohm, TopMetal1 0.018 ohm and TopMetal2
 0.011 ohm a square) and the cut resistances (Via1 to Via4 9 ohm, TopVia1 2.2 ohm, TopVia2 1.1 ohm)
@@ -314,11 +343,12 @@ commit f83c746. The midpoint net touches no npn13G2, so Magic extracts it in ful
   cuts at 9 ohm, as in the sum, 1.5 ohm is the head's ten poly contacts at 15 ohm, which the sum
   leaves to the rppd card's head term, and 7 mohm is the head's metal.
 
-On ``e_p`` and ``e_n`` Magic puts every npn13G2 emitter on the port node, which lies at the pin at
-the left end of the buses. From there it reads 0.98 ohm to the three RE_p heads and 1.31 ohm to the
-three RE_n heads, of which about 0.5 ohm is the heads' poly contacts. The two differ because RE_n
-lies farther from the pin. Neither figure holds the emitter straps or the bus between the devices
-and the risers, which is what the hand sum stands in for.
+On ``e_p`` and ``e_n`` Magic puts every npn13G2 emitter on the port node, which in that drawing lay
+at the pin at the left end of the buses. From there it read 0.98 ohm to the three RE_p heads and
+1.31 ohm to the three RE_n heads, of which about 0.5 ohm is the heads' poly contacts. The two differ
+because RE_n lies farther from the pin. Neither figure holds the emitter straps or the bus between
+the devices and the risers, which is what the hand sum stands in for. We have not repeated this
+comparison on the redrawn pair.
 
 - The bias group is 17.4 um by 44.3 um. Its design currents are those of the core's fast corner
   (0.745 mA in the reference and 1.19 mA in the divider, from an operating point of
@@ -328,14 +358,106 @@ and the risers, which is what the hand sum stands in for.
   held at VCC by a source of its own. That copy's Rcas1 has no voltage across it, so its supply carries
   the reference current alone, and the divider current is the first copy's supply less that.
 
+Tail array
+----------
+
+``tail_array`` holds the two split tails of one transconductor: 8 npn13G2 (Nx = 1) a tail in one ABBA
+row, each over its own rppd unit of 2 um by 3.46 um to the vee bus. At the core's 5.94 mA a tail the
+cell is 111.4 um by 28.9 um. In the core its collectors are the Gm emitter nets, so they are drawn
+as the pair's emitters are.
+
+- Each collector rises on a Metal1 strap as narrow as its share allows (0.76 um for 0.74 mA, two
+  columns of Via1), and never wider than the device's 1.85 um collector pin, which is the strap's
+  limit in the current guard.
+- The c_n bus lies 0.6 um over the row and the c_p bus 2 um above it. The p straps cross the c_n
+  bus, and four pieces of Metal1 under the c_n bus, 28 um in all, make up their extra run, so both
+  nets have one length on Metal1 and nothing of c_n lies under the c_p bus.
+- Each bus has its pin 3 um from the row's centre, c_p to the west, under the pair's emitter pins.
+  The core's tail column of each net lands there, so a bus carries the devices of its net on the
+  wider side of its pin, four of them, 2.97 mA on 1.5 um of Metal2.
+
+The row keeps its ABBA pattern. Only the straps and buses above the row changed, so both tails keep
+their common centroid at the row's centre.
+
+Each Gm emitter net is budgeted at 10 fF a side, counted as its capacitance to every other net with
+e_p to e_n taken twice. The table gives that figure for both cells alone and for the core, read from
+the flat netlists of ``signoff extract signoff/primitives.toml CELL`` and ``signoff extract
+signoff/amux_core.toml amux_core``. Each capacitor with one end on the net or on one of its pieces
+counts, and one between two pieces of the net does not, as in ``gaunt.balance``. The drawing before
+is that of commit 111d2de and the drawing after that of commit 188c234.
+
+.. list-table:: Capacitance of the Gm emitter nets (fF)
+   :header-rows: 1
+
+   * - net
+     - total, before
+     - to the other emitter net, before
+     - budget figure, before
+     - total, after
+     - to the other emitter net, after
+     - budget figure, after
+   * - degpair_core e_p
+     - 48.6
+     - 28.0
+     - 76.6
+     - 20.2
+     - 5.5
+     - 25.7
+   * - degpair_core e_n
+     - 45.9
+     - 28.0
+     - 73.9
+     - 19.7
+     - 5.5
+     - 25.3
+   * - tail_array c_p (e1p)
+     - 42.7
+     - 22.1
+     - 64.8
+     - 21.9
+     - 4.7
+     - 26.6
+   * - tail_array c_n (e1n)
+     - 44.2
+     - 22.1
+     - 66.2
+     - 20.3
+     - 4.7
+     - 25.0
+   * - amux_core e1p and e2p
+     - 99.0
+     - 56.1
+     - 155.1
+     - 45.4
+     - 11.9
+     - 57.3
+   * - amux_core e1n and e2n
+     - 97.6
+     - 56.1
+     - 153.7
+     - 43.4
+     - 11.9
+     - 55.4
+
+The budget is not met. Of e1p's 45.4 fF in the core, 25.5 fF is to vee, and most of that is the
+fringe of the tail array's 104 um collector bus and the pair's 48 um emitter bus to the substrate.
+In the kit's Magic extraction rules a Metal2 or Metal3 wire has about 0.07 fF/um of fringe to the
+substrate whatever its width, so the fringe of the two buses alone is about 10 fF a side. A row of 16
+tail devices tied by one bus, under a row of 8 Gm instances tied by another, cannot reach 10 fF. By
+the same rules, the coupling between the two nets is mostly the seven crossings of the pair (about
+0.5 fF each), the eight crossings of the tail array (about 0.25 fF each) and the side walls of the
+buses 2 um apart.
+
 Results
 -------
 
 Each cell is DRC-clean on the kit's deck and LVS-clean, and its testbench is judged on Magic's
 extracted netlist. The table gives the figures of ``signoff run signoff/primitives.toml`` at commit
-3e5a171, against windows set from hand values in ``signoff/primitives.limits.toml``. The testbenches
-of the quads and the cascode keep 5 mA tails and emitters, and the extracted netlists carry no wire
-resistance, so their figures did not move when the cells were drawn for 9.8 mA.
+3e5a171, against windows set from hand values in ``signoff/primitives.limits.toml``. The same run at
+commit 188c234, with the redrawn tail array and pairs, gave the same figures to the digits shown.
+The testbenches of the quads and the cascode keep 5 mA tails and emitters, and the extracted
+netlists carry no wire resistance, so their figures did not move when the cells were drawn for 9.8
+mA.
 
 .. list-table:: Primitive figures on the extracted netlists
    :header-rows: 1
@@ -518,8 +640,7 @@ Notes
   which states them for 105 C.
 - The transconductance of a degenerated pair is 7 % to 10 % under its hand value, because the hand
   value leaves out the devices' own emitter and base resistance.
-- The tail array at the core's size (8 devices a tail, 5.94 mA a tail) is 111.4 um by 30.3 um. Its
-  vee bus is sized for both tails and tied to the ring at its ends, and the caller connects vee to
-  that bus, because the ring's 1 um of Metal1 carries only a tap's current. The testbench drives the
-  bases from a diode-connected npn13G2 over one unit through a unity buffer, so each tail carries
-  N alpha Iref and the corners' spread of rppd and VBE cancels.
+- The tail array's vee bus is sized for both tails and tied to the ring at its ends, and the caller
+  connects vee to that bus, because the ring's 1 um of Metal1 carries only a tap's current. The
+  testbench drives the bases from a diode-connected npn13G2 over one unit through a unity buffer, so
+  each tail carries N alpha Iref and the corners' spread of rppd and VBE cancels.
