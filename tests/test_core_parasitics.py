@@ -10,25 +10,19 @@ PRIMITIVES = ("quad", "cascode", "degpair_core", "tail_array", "load_rppd")
 INPUTS = [(Path("designs/amux_core/design.yaml"), Path("build/extracted/amux_core.spice")),
           *((Path(f"designs/primitives/{cell}.yaml"), Path(f"build/extracted/{cell}.spice")) for cell in PRIMITIVES)]
 
-# Worst figure of each line that misses, from make parasitics on the layout of step 5.
+# Worst figure of each line that misses, from make parasitics on the layout of steps 6a and 6b.
 MISSES = {
-    "amux_core.x": "x_p 174.54 fF against 70 fF",
-    "amux_core.x_pair": "x_p to x_n 55.88 fF against 10 fF",
-    "amux_core.g": "g1n 85.04 fF against 40 fF",
-    "amux_core.g_pair": "g1p to g1n 47.72 fF against 10 fF",
-    "amux_core.out": "out_p 21.42 fF against 10 fF",
-    "amux_core.dummy_to_signal": "d_n to x_n 36.79 fF against 3 fF, 135.55 fF in all",
-    "amux_core.emitter": "e2p with e2n twice 155.13 fF against 10 fF",
-    "quad.x": "x_n 37.38 fF against 20 fF",
-    "quad.x_pair": "x_p to x_n 11.33 fF against 3 fF",
-    "quad.dummy_to_x": "d_p to x_p 11.51 fF against 1 fF",
-    "quad.g": "g_n 34.02 fF against 15 fF",
-    "quad.g_pair": "g_p to g_n 17.98 fF against 4 fF",
+    "amux_core.g": "g1n 62.25 fF against 40 fF",
+    "amux_core.g_pair": "g1p to g1n 25.43 fF against 10 fF",
+    "amux_core.out": "out_p 21.44 fF against 10 fF",
+    "amux_core.emitter": "e2p with e2n twice 57.29 fF against 10 fF",
+    "quad.g": "g_n 26.35 fF against 15 fF",
+    "quad.g_pair": "g_p to g_n 6.49 fF against 4 fF",
     "cascode.collector_side": "c_p 3.32 fF against 2 fF",
-    "degpair_core.collector": "c_n 33.18 fF against 15 fF",
+    "degpair_core.collector": "c_n 33.16 fF against 15 fF",
     "degpair_core.collector_pair": "c_p to c_n 16.68 fF against 4 fF",
-    "degpair_core.emitter": "e_p with e_n twice 76.60 fF against 4 fF",
-    "tail_array.emitter": "e1n with e1p twice 66.24 fF against 4 fF",
+    "degpair_core.emitter": "e_p with e_n twice 25.68 fF against 4 fF",
+    "tail_array.emitter": "e1p with e1n twice 26.62 fF against 4 fF",
     "load_rppd.output": "a 7.27 fF against 5 fF",
 }
 
