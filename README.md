@@ -30,7 +30,7 @@ Other targets:
 | `make levels` | the core's level plan, `doc/level_plan.rst` |
 | `make results` | the result table `doc/results.rst` from the last `signoff run signoff/amux_core.toml` |
 | `make pictures` | a PNG of each cell's GDS under `doc/img/`, for the design notes |
-| `make hand` | the hand bandwidth of the core against its extracted netlist (`signoff extract`), with the output wiring |
+| `make hand` | the hand bandwidth of the core against its extracted netlist (`signoff extract`), with the wiring of the outputs and of the half circuit's inner nodes |
 | `make kpex` | klayout-pex's ground and coupling capacitance of the core against Magic's (`signoff extract`) at e1p and x_p, within 20 % |
 | `make parasitics` | the extracted wiring capacitance of the signal nets of the core and its primitives against their budgets, the tables in `doc/amux_core.rst` and `doc/primitives.rst` |
 | `make plots` | Bode plots, settle waveforms and PAM4 eyes of the core at each corner from the last `signoff run signoff/amux_core.toml` (and `build/schematic` when present), shown in `doc/responses.rst` |
@@ -87,15 +87,15 @@ brings its own klayout module and SG13G2 technology data.
 |---|---|---|
 | `degpair_eq` | degenerated pair, 4 npn13G2 (Nx = 1) a side in ABBA order, RE of two rppd units (4.5 um by 0.55 um) a side | `signoff/primitives.toml` |
 | `degpair_uneq` | the same pair with one rppd unit on the n side | `signoff/primitives.toml` |
-| `degpair_core` | the core's transconductor: 4 instances a side, RE of three 3.6 um by 2.85 um rppd units in parallel a side, 2.45 mA an instance, emitter path of 2.06 ohm a side | `signoff/primitives.toml` |
-| `quad`, `quad_reversed` | switching quad with crossed collectors at 9.8 mA, and the same with one pair's bases swapped | `signoff/primitives.toml` |
+| `degpair_core` | the core's transconductor: 4 instances a side, RE of three 3.6 um by 2.85 um rppd units in parallel a side, 2.45 mA an instance, emitter buses apart, emitter path of 2.37 ohm a side by hand | `signoff/primitives.toml` |
+| `quad`, `quad_reversed` | switching quad with crossed collectors at 9.8 mA, dummies at one end with straps out at the top and out devices at the other with buses out of the side, and the same with one pair's bases swapped | `signoff/primitives.toml` |
 | `cascode` | cascode pair on one base strap, 9.8 mA | `signoff/primitives.toml` |
-| `tail_array` | two split tails of 8 npn13G2 (Nx = 1) interleaved ABBA, each over its own rppd unit, 5.94 mA a tail | `signoff/primitives.toml` |
+| `tail_array` | two split tails of 8 npn13G2 (Nx = 1) interleaved ABBA, each over its own rppd unit, 5.94 mA a tail, collector buses apart | `signoff/primitives.toml` |
 | `bias_group` | reference resistor, diode-connected reference device and cascode divider in one ring | `signoff/primitives.toml` |
 | `load_rppd`, `load_rsil` | load arrays with end dummies | `signoff/primitives.toml` |
 | `route_crossed` | symmetric differential route with one crossing | `signoff/primitives.toml` |
 | `ring_bias` | substrate ring around a bias device | `signoff/primitives.toml` |
-| `amux_core` | the AMUX core with internal bias, laid out whole from the primitives above (240 um by 244 um); every testbench judged on Magic's extracted netlist | `signoff/amux_core.toml` |
+| `amux_core` | the AMUX core with internal bias, laid out whole from the primitives above (241.4 um by 181.3 um), a dummy branch for each input; every testbench judged on Magic's extracted netlist | `signoff/amux_core.toml` |
 
 ## CI timing
 
