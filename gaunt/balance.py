@@ -77,13 +77,9 @@ def balances(parameters: Path, netlist: Path) -> list[Balance]:
 
 
 # OUTPUT
-def femto(value: float) -> str:
-    return f"{value * 1e15:.2f}"
-
-
 def describe(balance: Balance) -> str:
     verdict = "within" if balance.passes else "over"
-    return (f"balance: {balance.first} {femto(balance.first_f)} fF, {balance.second} {femto(balance.second_f)} fF, "
+    return (f"balance: {balance.first} {hand.femto(balance.first_f)} fF, {balance.second} {hand.femto(balance.second_f)} fF, "
             f"{balance.difference_pct:.2f} % ({verdict} {LIMIT_PCT:g} %)")
 
 
@@ -94,8 +90,8 @@ def table(found: list[Balance], netlist: Path, run: str) -> list[str]:
              "   * - pair", "     - first (fF)", "     - second (fF)", "     - difference (%)",
              f"     - within {LIMIT_PCT:g} %"]
     for balance in found:
-        lines += [f"   * - {balance.first}, {balance.second}", f"     - {femto(balance.first_f)}",
-                  f"     - {femto(balance.second_f)}", f"     - {balance.difference_pct:.2f}",
+        lines += [f"   * - {balance.first}, {balance.second}", f"     - {hand.femto(balance.first_f)}",
+                  f"     - {hand.femto(balance.second_f)}", f"     - {balance.difference_pct:.2f}",
                   f"     - {'yes' if balance.passes else 'no'}"]
     return [*lines, "", END]
 

@@ -144,13 +144,9 @@ def compare(schematic: Path, magic: Path, kpex: Path, nets: list[str], cell: str
 
 
 # OUTPUT
-def femto(value: float) -> str:
-    return f"{value * 1e15:.2f}"
-
-
 def describe(figure: Figure) -> str:
     verdict = "within" if figure.passes else "outside"
-    return (f"kpex: {figure.net} {figure.kind}: Magic {femto(figure.magic_f)} fF, klayout-pex {femto(figure.kpex_f)} fF, "
+    return (f"kpex: {figure.net} {figure.kind}: Magic {hand.femto(figure.magic_f)} fF, klayout-pex {hand.femto(figure.kpex_f)} fF, "
             f"{figure.difference_pct:+.1f} % ({verdict} {LIMIT_PCT:g} %)")
 
 
@@ -175,8 +171,8 @@ def main(argv=None) -> int:
         print(describe(figure))
     for net, (magic_f, kpex_f) in floating.items():
         if magic_f or kpex_f:
-            print(f"kpex: {net} to shapes of no net, not compared: Magic {femto(magic_f)} fF, "
-                  f"klayout-pex {femto(kpex_f)} fF")
+            print(f"kpex: {net} to shapes of no net, not compared: Magic {hand.femto(magic_f)} fF, "
+                  f"klayout-pex {hand.femto(kpex_f)} fF")
     misses = sum(not figure.passes for figure in figures)
     print(f"kpex: {misses} of {len(figures)} figures outside {LIMIT_PCT:g} %" if misses else
           f"kpex: pass, {len(figures)} of {len(figures)} figures within {LIMIT_PCT:g} %")

@@ -102,10 +102,6 @@ def judge(budget: Budget, netlist: Path) -> tuple[list[str], dict[str, dict[str,
 
 
 # OUTPUT
-def femto(value: float) -> str:
-    return f"{value * 1e15:.2f}"
-
-
 def breakdown(net: str, table: dict[str, dict[str, float]], budget: Budget, named) -> str:
     """One net's capacitance to each rail, to each named signal net and to the nodes of no named net."""
     others = table[net]
@@ -115,19 +111,19 @@ def breakdown(net: str, table: dict[str, dict[str, float]], budget: Budget, name
 
     def listed(values: dict[str, float]) -> str:
         ordered = sorted(values.items(), key=lambda item: (-item[1], item[0]))
-        return ", ".join(f"{name} {femto(value)}" for name, value in ordered) or "none"
+        return ", ".join(f"{name} {hand.femto(value)}" for name, value in ordered) or "none"
 
-    return (f"net {net}: {femto(sum(others.values()))} fF; rails {femto(sum(rails.values()))} fF ({listed(rails)}); "
-            f"signal nets {femto(sum(signals.values()))} fF ({listed(signals)}); other nodes {femto(rest)} fF")
+    return (f"net {net}: {hand.femto(sum(others.values()))} fF; rails {hand.femto(sum(rails.values()))} fF ({listed(rails)}); "
+            f"signal nets {hand.femto(sum(signals.values()))} fF ({listed(signals)}); other nodes {hand.femto(rest)} fF")
 
 
 def describe(result: Result) -> str:
-    figures = ", ".join(f"{figure.label} {femto(figure.farads)} fF" for figure in result.figures)
+    figures = ", ".join(f"{figure.label} {hand.femto(figure.farads)} fF" for figure in result.figures)
     verdict = "within" if result.passes else "over"
     extra = ""
     if result.line.kind == "between":
-        extra = f", {femto(sum(figure.farads for figure in result.figures))} fF in all"
-    return (f"budget {result.key}: {figures}{extra}; worst {result.worst.label} {femto(result.worst.farads)} fF, "
+        extra = f", {hand.femto(sum(figure.farads for figure in result.figures))} fF in all"
+    return (f"budget {result.key}: {figures}{extra}; worst {result.worst.label} {hand.femto(result.worst.farads)} fF, "
             f"at most {result.line.max_ff:g} fF ({verdict})")
 
 
@@ -139,7 +135,7 @@ def table(results: list[Result], netlists: list[Path], run: str) -> list[str]:
              "   * - line", "     - figure", "     - worst", "     - fF", "     - at most (fF)", "     - within"]
     for result in results:
         lines += [f"   * - {result.key}", f"     - {KINDS[result.line.kind]}", f"     - {result.worst.label}",
-                  f"     - {femto(result.worst.farads)}", f"     - {result.line.max_ff:g}",
+                  f"     - {hand.femto(result.worst.farads)}", f"     - {result.line.max_ff:g}",
                   f"     - {'yes' if result.passes else 'no'}"]
     return [*lines, "", END]
 

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from gaunt import parasitics
+from gaunt import hand, parasitics
 
 CASES = Path("tests/cases/parasitics")
 BUDGET = CASES / "budget.yaml"
@@ -139,7 +139,7 @@ def test_line_just_past_and_just_inside_its_limit(tmp_path, capsys, changes, ext
 def test_worst_is_the_greatest_in_either_order(tmp_path, line, changes, worst):
     result = results(edited(tmp_path, changes))[line]
 
-    assert f"{result.worst.label} {parasitics.femto(result.worst.farads)} fF" == worst
+    assert f"{result.worst.label} {hand.femto(result.worst.farads)} fF" == worst
 
 
 @pytest.mark.parametrize("pairs, value, worst", [
@@ -155,7 +155,7 @@ def test_worst_pair_of_a_coupling_line_in_either_order(tmp_path, pairs, value, w
 
     result = results(edited(tmp_path, extra=(f"Cx d_n d_p {value}",)), parameters)["pairs"]
 
-    assert f"{result.worst.label} {parasitics.femto(result.worst.farads)} fF" == worst
+    assert f"{result.worst.label} {hand.femto(result.worst.farads)} fF" == worst
 
 
 def test_worst_line_of_two_cells_is_counted_in_either_order(tmp_path, capsys):
