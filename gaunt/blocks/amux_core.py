@@ -404,7 +404,9 @@ def tails(top: Design, cells: dict, data: dict) -> None:
     """Each tail's collector bus up to its transconductor's emitter bus, on Metal4 over the pair's resistors.
 
     Each net rises at the pair's pin of that net, from its own tail bus to its own emitter bus, so the
-    two columns of a pair keep the pins' distance and neither reaches past the other net's bus.
+    two columns of a pair keep the pins' distance and neither reaches past the other net's bus. The
+    tail's buses are Metal5, so the e_p column from the inner bus passes under the e_n bus. It also
+    passes over the riser stacks of the two devices at the row's centre, which are both p devices.
     """
     amps = data["currents"]["tail"]
     width = wide(amps)
@@ -415,7 +417,7 @@ def tails(top: Design, cells: dict, data: dict) -> None:
             x = pair.pin(net).cx
             column = Box(x - width // 2, low.y0, x + width // 2, high.y1)
             strap(top, "Metal4", column, amps, f"tail strap of {net}")
-            stack(top, "Metal2", "Metal4", Box(column.x0, low.y0, column.x1, low.y1), amps)
+            stack(top, "Metal4", "Metal5", Box(column.x0, low.y0, column.x1, low.y1), amps)
             wiring.cuts(top, "Via3", Box(column.x0, high.y0, column.x1, high.y1), current.cuts_for("Via3", amps))
 
 

@@ -8,7 +8,7 @@ from laygo2.object.physical import Text
 
 from gaunt import devices, tech
 from gaunt.primitives.common import (ResistorArray, balance_pieces, box, label, parse_nets, parse_resistor, pin, via,
-                                     via_count, wire)
+                                     via_count, via_stack, wire)
 from gaunt.primitives.degenerated_pair import EMITTER_TAP
 from gaunt.primitives.load_array import _contact_length, parse_current
 from gaunt.primitives.substrate_ring import RING_WIDTH, group_ring
@@ -87,9 +87,12 @@ def check_unit(unit) -> ResistorArray:
 
 # CURRENT LIMITS
 VIA_ROWS = 3  # larger arrays need the wider cut space of V1.b1
-BUS_LEAST = 1200  # the least bus that holds three rows of Via1 cuts
+STACK_ROWS = 2  # Via1 and Via2 at the top of each collector strap
+BUS_LEAST = 1200  # the least bus that holds three rows of Via4 cuts
 BUS_STEP = 100
 LEAST_STRAP = 760  # two columns of Via1 cuts
+BUS_METAL = "Metal5"  # collector buses
+RISER = 400  # Metal3 from each collector's stack to its bus, one column of Via3 and Via4 cuts
 
 
 def limits(unit: ResistorArray) -> list[tuple[str, float]]:
@@ -103,14 +106,17 @@ def limits(unit: ResistorArray) -> list[tuple[str, float]]:
     head = _head(unit)
     size, space = tech.rule("Cnt.a"), tech.rule("Cnt.b")
     contacts = (_contact_length(unit.kind, unit.w, unit.l) + space) // (size + space)
-    collector_cuts = via_count(collector, "Via1") * VIA_ROWS
+    collector_cuts = via_count(collector, "Via1") * STACK_ROWS
+    riser_cuts = via_count(RISER, "Via3") * VIA_ROWS
     head_cuts = via_count(head[2] - head[0], "Via1")
     head_width = (head[2] - head[0]) * tech.DBU
     return [
         ("an npn13G2 emitter (ICMAX)", current.ICMAX_MA),
         (f"the collector strap (Metal1, at most {collector * tech.DBU:g} um wide)",
          current.wire_ma("Metal1", collector)),
-        (f"the collector's {collector_cuts} Via1 cuts", collector_cuts * current.CUT_MA["Via1"]),
+        (f"the collector's {collector_cuts} Via1 and {collector_cuts} Via2 cuts", collector_cuts * current.CUT_MA["Via1"]),
+        (f"the collector riser (Metal3, {RISER * tech.DBU:g} um wide)", current.wire_ma("Metal3", RISER)),
+        (f"the riser's {riser_cuts} Via3 and {riser_cuts} Via4 cuts", riser_cuts * current.CUT_MA["Via3"]),
         (f"the emitter strap (Metal2, {emitter * tech.DBU:g} um wide)", current.wire_ma("Metal2", emitter)),
         (f"an rppd unit {unit.w:g} um wide", current.RPPD_MA_PER_UM * unit.w),
         (f"a head of {contacts} contacts", contacts * current.CUT_MA["Cont"]),
@@ -141,9 +147,9 @@ def tap_share(order: str, side: str, tap: int, pitch: int) -> int:
     return max(west, len(centres) - west)
 
 
-def bus_width(current_ma: float) -> int:
-    """A Metal2 bus wide enough for current_ma, in database units."""
-    needed = current_ma / current.METAL_MA_PER_UM["Metal2"] / tech.DBU
+def bus_width(current_ma: float, metal: str = BUS_METAL) -> int:
+    """A bus wide enough for current_ma, in database units."""
+    needed = current_ma / current.METAL_MA_PER_UM[metal] / tech.DBU
     return max(BUS_LEAST, int(math.ceil(needed / BUS_STEP - 1e-9)) * BUS_STEP)
 
 
@@ -162,7 +168,8 @@ def _head(unit: ResistorArray) -> tuple[int, int, int, int]:
 # LAYOUT
 # Wire widths and gaps, database units
 ROW_GAP = 600
-BUS_SPACE = 2000  # between the two collector buses, which must not run as neighbours
+BUS_SPACE = 4000  # between the two collector buses, which must not run as neighbours
+PIECE_SPACE = 1500  # balance pieces to the n risers
 BASE_STRAP = 600
 BASE_BUS = 600
 UNIT_GAP = 600
@@ -173,10 +180,12 @@ def tail_array(name: str, unit: ResistorArray, current_ma: float, count: int = 8
     """Two tails of `count` npn13G2 (Nx = 1) each, interleaved ABBA in one row, in a ptap ring.
 
     Each device sits over its own rppd unit, which runs from its emitter to the vee bus, and all
-    bases hang on one Metal1 bus between the row and the units. The n tail's collectors go to the
-    inner of two Metal2 buses above the row and the p tail's to the outer one, 2 um further up, so
-    the two collector nets never run side by side. Each collector strap is as wide as its share
-    needs and ends at its own bus. The p straps cross the n bus, and pieces of Metal1 under the n
+    bases hang on one Metal1 bus between the row and the units. Each collector strap is as wide as
+    its share needs and ends just above the row in a stack to Metal3. A narrow Metal3 riser goes on
+    from there to the device's own Metal5 bus, the p tail's the inner of two and the n tail's the
+    outer one, 4 um further up, so the two collector nets never run side by side. The collectors
+    are current-source outputs, so their wiring is drawn narrow and high, where it has the least
+    capacitance to the substrate. The n risers cross the p bus, and pieces of Metal3 under the p
     bus make up their extra length, so both nets have equal lengths and via counts on every layer
     and neither has metal under the other's bus that it does not need. Emitter straps
     fall on Metal2 across the base bus to the units' upper heads, and the lower heads sit on the
@@ -211,16 +220,21 @@ def tail_array(name: str, unit: ResistorArray, current_ma: float, count: int = 8
     share = current_ma / count
     taps = {"A": row_right // 2 - EMITTER_TAP, "B": row_right // 2 + EMITTER_TAP}
     collector_bus = bus_width(share * max(tap_share(order, side, taps[side], pitch) for side in taps))
-    return_bus = bus_width(2 * current_ma)
-    c_bus = {"B": row_top + ROW_GAP, "A": row_top + ROW_GAP + collector_bus + BUS_SPACE}
-    c_top = c_bus["A"] + collector_bus
+    return_bus = bus_width(2 * current_ma, "Metal2")
+    c_strap, e_strap = collector_strap(share), _strap("E")
+    stack_cuts = (via_count(c_strap, "Via1"), STACK_ROWS)
+    stack_height = STACK_ROWS * tech.via_rules("Via1")["size"] + (STACK_ROWS - 1) * tech.via_rules("Via1")["space"] \
+        + 2 * tech.via_rules("Via1")["below"][1]
+    stack_y = row_top + ROW_GAP + stack_height // 2
+    c_bus = {"A": row_top + 2 * ROW_GAP + stack_height}
+    c_bus["B"] = c_bus["A"] + collector_bus + BUS_SPACE
+    c_top = c_bus["B"] + collector_bus
     b_bus = -ROW_GAP - BASE_BUS
     unit_bottom = b_bus - UNIT_GAP - unit_height
 
-    c_strap, e_strap = collector_strap(share), _strap("E")
     straps = {"A": [], "B": []}
     emitter_grid = tech.routing_grid("Metal2", "Metal3", e_strap, tech.metal_rules("Metal3")["width"], "Via2")
-    c_cuts = (via_count(c_strap, "Via1"), min(VIA_ROWS, via_count(collector_bus, "Via1")))
+    riser_cuts = (via_count(RISER, "Via3"), min(VIA_ROWS, via_count(collector_bus, "Via3")))
 
     # DEVICES AND UNITS
     seen = {"A": 0, "B": 0}
@@ -236,9 +250,12 @@ def tail_array(name: str, unit: ResistorArray, current_ma: float, count: int = 8
         emitter_bottom, emitter_top = int(emitter[0][1]), int(emitter[1][1])
         label(design, device.name, x, (emitter_bottom + emitter_top) // 2)
 
-        box(design, "Metal1", x - c_strap // 2, int(collector[0][1]), x + c_strap // 2, c_bus[side] + collector_bus)
-        straps[side].append((x - c_strap // 2, x + c_strap // 2))
-        via(design, "Via1", x, c_bus[side] + collector_bus // 2, *c_cuts)
+        box(design, "Metal1", x - c_strap // 2, int(collector[0][1]), x + c_strap // 2,
+            stack_y + stack_height // 2)
+        via_stack(design, "Metal1", "Metal3", x, stack_y, *stack_cuts)
+        box(design, "Metal3", x - RISER // 2, stack_y, x + RISER // 2, c_bus[side] + collector_bus // 2)
+        straps[side].append((x - RISER // 2, x + RISER // 2))
+        via_stack(design, "Metal3", BUS_METAL, x, c_bus[side] + collector_bus // 2, *riser_cuts)
 
         box(design, "Metal1", x - BASE_STRAP // 2, b_bus, x + BASE_STRAP // 2, int(base[1][1]))
 
@@ -254,17 +271,18 @@ def tail_array(name: str, unit: ResistorArray, current_ma: float, count: int = 8
         lower_heads.append(lower)
 
     # LENGTH BALANCE
-    extra = len(straps["A"]) * (c_bus["A"] - c_bus["B"])
+    extra = len(straps["B"]) * (c_bus["B"] - c_bus["A"])
     span = (pitch // 2 - c_strap // 2, row_right - pitch // 2 + c_strap // 2)
-    for x0, x1 in balance_pieces(span, straps["B"], straps["A"], extra, tech.metal_rules("Metal1")["space"],
-                                 row_right // 2):
-        box(design, "Metal1", x0, c_bus["B"], x1, c_bus["B"] + min(collector_bus, x1 - x0))
+    level = c_bus["A"] + collector_bus // 2
+    for x0, x1 in balance_pieces(span, straps["A"], straps["B"], extra, PIECE_SPACE, row_right // 2):
+        height = min(RISER, x1 - x0)
+        box(design, "Metal3", x0, level - height // 2, x1, level + height // 2)
 
     # BUSES AND PINS
     for side, terminal in (("A", "c_p"), ("B", "c_n")):
         y = c_bus[side]
-        box(design, "Metal2", pitch // 2 - c_strap // 2, y, row_right - pitch // 2 + c_strap // 2, y + collector_bus)
-        pin(design, "Metal2", nets[terminal], taps[side] - collector_bus // 2, y, taps[side] + collector_bus // 2,
+        box(design, BUS_METAL, pitch // 2 - c_strap // 2, y, row_right - pitch // 2 + c_strap // 2, y + collector_bus)
+        pin(design, BUS_METAL, nets[terminal], taps[side] - collector_bus // 2, y, taps[side] + collector_bus // 2,
             y + collector_bus)
     box(design, "Metal1", 0, b_bus, row_right, b_bus + BASE_BUS)
     pin(design, "Metal1", nets["b"], 0, b_bus, BASE_BUS, b_bus + BASE_BUS)
