@@ -16,7 +16,7 @@ from gaunt.checks.routes import Nets
 from gaunt.primitives import substrate_ring, tail_array
 from gaunt.primitives.common import ResistorArray
 from gaunt.primitives.degenerated_pair import EMITTER_TAP
-from gaunt.primitives.tail_array import TERMINALS, bus_width, check_current, collector_strap, limits, tap_share
+from gaunt.primitives.tail_array import TERMINALS, bus_width, check_current, collector_strap, limits, riser, tap_share
 from gaunt.tech import current
 
 DESIGN = "designs/primitives/tail_array.yaml"
@@ -48,7 +48,9 @@ BAD_PARAMETERS = {
 PIECES = [
     ("an npn13G2 emitter (ICMAX)", 3.5),
     ("the collector strap (Metal1, at most 1.85 um wide)", 1.85),
-    ("the collector's 12 Via1 cuts", 4.8),
+    ("the collector's 8 Via1 and 8 Via2 cuts", 3.2),
+    ("the collector riser (Metal3, at most 1.85 um wide)", 3.7),
+    ("the riser's 12 Via3 and 12 Via4 cuts", 4.8),
     ("the emitter strap (Metal2, 1.49 um wide)", 2.98),
     ("an rppd unit 2 um wide", 2.4),
     ("a head of 6 contacts", 1.8),
@@ -73,8 +75,12 @@ def built(parameters, tmp_path_factory) -> dict:
     return _built[key]
 
 
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
+CUTS = ("Via1", "Via2", "Via3", "Via4")
+
+
 class Traced:
-    """The flattened layout with its Metal1, Via1 and Metal2 nets, named by the pin labels."""
+    """The flattened layout with its nets from Metal1 to Metal5, named by the pin labels."""
 
     def __init__(self, gds: Path):
         self.layout = db.Layout()
@@ -83,12 +89,13 @@ class Traced:
         top.flatten(True)
         self.extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(self.layout, top, []))
         self.layers = {name: self.extractor.make_layer(self.layout.layer(*tech.layer(name)), name)
-                       for name in ("Metal1", "Via1", "Metal2")}
+                       for name in METALS + CUTS}
         for name in self.layers:
             self.extractor.connect(self.layers[name])
-        self.extractor.connect(self.layers["Metal1"], self.layers["Via1"])
-        self.extractor.connect(self.layers["Via1"], self.layers["Metal2"])
-        for metal in ("Metal1", "Metal2"):
+        for cut, below, above in zip(CUTS, METALS, METALS[1:]):
+            self.extractor.connect(self.layers[below], self.layers[cut])
+            self.extractor.connect(self.layers[cut], self.layers[above])
+        for metal in METALS:
             text = self.extractor.make_text_layer(self.layout.layer(*tech.layer(metal, "text")), f"{metal}_text")
             self.extractor.connect(self.layers[metal], text)
         self.extractor.extract_netlist()
@@ -256,26 +263,30 @@ def test_collector_buses_are_never_neighbours(tmp_path_factory):
         net, problem = nets.net(name)
         assert problem is None
         shapes[name] = {metal: nets.extractor.shapes_of_net(net, nets.layers[metal], True).merged()
-                        for metal in ("Metal1", "Metal2")}
-    bus = {name: found["Metal2"].bbox() for name, found in shapes.items()}
+                        for metal in ("Metal3", "Metal5")}
+    bus = {name: found["Metal5"].bbox() for name, found in shapes.items()}
 
-    # The n bus lies next to the row and the p bus 2 um above it.
-    assert bus["e1p"].bottom - bus["e1n"].top == tail_array.BUS_SPACE
-    # The p straps cross the n bus, and nothing of the n net lies under the p bus.
-    crossings = {name: sorted(polygon.bbox().width() for polygon in (found["Metal1"] & shapes[other]["Metal2"]).each())
+    # The p bus lies next to the row and the n bus 4 um above it.
+    assert bus["e1n"].bottom - bus["e1p"].top == tail_array.BUS_SPACE == 4000
+    # The n risers cross the p bus, and nothing of the p net lies under the n bus.
+    width = riser(5.94 / 8)
+    crossings = {name: sorted(polygon.bbox().width() for polygon in (found["Metal3"] & shapes[other]["Metal5"]).each())
                  for (name, found), other in zip(shapes.items(), ("e1n", "e1p"))}
-    assert crossings == {"e1p": [collector_strap(5.94 / 8)] * 8, "e1n": []}
-    # The n net's balance pieces under its own bus make up the p straps' extra run, 8 x 3.5 um.
-    inside = shapes["e1n"]["Metal1"] & db.Region(bus["e1n"])
-    straps = 8 * collector_strap(5.94 / 8)
-    assert inside.area() - straps * bus["e1n"].height() == 8 * 3500 * bus["e1n"].height()
+    assert crossings == {"e1p": [], "e1n": [width] * 8}
+    # The p net's balance pieces under its own bus make up the n risers' extra run, 8 x 5.5 um.
+    inside = shapes["e1p"]["Metal3"] & db.Region(bus["e1p"])
+    edge = db.Region(db.Box(bus["e1p"].left, bus["e1p"].bottom, bus["e1p"].right, bus["e1p"].bottom + 10))
+    own = db.Region([db.Box(polygon.bbox().left, bus["e1p"].bottom, polygon.bbox().right, bus["e1p"].top)
+                     for polygon in (inside & edge).each()])
+    assert own.count() == 8
+    assert (inside - own).area() == 8 * (bus["e1p"].height() + tail_array.BUS_SPACE) * width
 
 
 def test_collector_pins_sit_either_side_of_the_centre(tmp_path_factory):
     cell = built(DESIGN, tmp_path_factory)
     layout = db.Layout()
     layout.read(str(cell["gds"]))
-    found = {name: at.x for name, at in texts(layout.top_cell(), "Metal2", "text") if name in ("e1p", "e1n")}
+    found = {name: at.x for name, at in texts(layout.top_cell(), "Metal5", "text") if name in ("e1p", "e1n")}
 
     assert found == {"e1p": 8 * 6700 - EMITTER_TAP, "e1n": 8 * 6700 + EMITTER_TAP}
 
@@ -323,10 +334,14 @@ def test_buses_and_heads_carry_the_given_current(parameters, tmp_path_factory):
     cell = built(parameters, tmp_path_factory)
     data = cell["data"]
     traced = Traced(cell["gds"])
-    metal2 = db.Region(traced.layout.top_cell().begin_shapes_rec(traced.layout.layer(*tech.layer("Metal2"))))
-    cuts = db.Region(traced.layout.top_cell().begin_shapes_rec(traced.layout.layer(*tech.layer("Via1"))))
-    labels = {shape.text_string: shape.text.position() for shape in traced.layout.top_cell().shapes(
-        traced.layout.layer(*tech.layer("Metal2", "text"))).each()}
+    def region(layer):
+        return db.Region(traced.layout.top_cell().begin_shapes_rec(traced.layout.layer(*tech.layer(layer))))
+
+    cuts = region("Via1")
+    labels = {}
+    for metal in ("Metal2", "Metal5"):
+        for shape in traced.layout.top_cell().shapes(traced.layout.layer(*tech.layer(metal, "text"))).each():
+            labels[shape.text_string] = (metal, shape.text.position())
 
     share = data["current_ma"] / data["devices"]
     # Each collector bus carries the devices on the wider side of its pin; vee carries both tails.
@@ -335,9 +350,9 @@ def test_buses_and_heads_carry_the_given_current(parameters, tmp_path_factory):
     half = {side: tail_array.tap_share(order, side, len(order) * pitch // 2 + offset, pitch)
             for side, offset in (("A", -EMITTER_TAP), ("B", EMITTER_TAP))}
     for terminal, amps in (("c_p", half["A"] * share), ("c_n", half["B"] * share), ("sub", 2 * data["current_ma"])):
-        at = labels[data["nets"][terminal]]
-        bus = next(polygon.bbox() for polygon in metal2.merged().each() if polygon.bbox().contains(at))
-        assert bus.height() * tech.DBU * current.METAL_MA_PER_UM["Metal2"] >= amps - 1e-9, terminal
+        metal, at = labels[data["nets"][terminal]]
+        bus = next(polygon.bbox() for polygon in region(metal).merged().each() if polygon.bbox().contains(at))
+        assert bus.height() * tech.DBU * current.METAL_MA_PER_UM[metal] >= amps - 1e-9, terminal
     for body in traced.bodies():
         for end in (db.Box(body.left, body.top, body.right, body.top + 600),
                     db.Box(body.left, body.bottom - 600, body.right, body.bottom)):

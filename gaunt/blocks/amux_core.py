@@ -405,8 +405,8 @@ def tails(top: Design, cells: dict, data: dict) -> None:
 
     Each net rises at the pair's pin of that net, from its own tail bus to its own emitter bus, so the
     two columns of a pair keep the pins' distance and neither reaches past the other net's bus. The
-    tail's buses are Metal5, so the e_p column from the inner bus passes under the e_n bus. It also
-    passes over the riser stacks of the two devices at the row's centre, which are both p devices.
+    tail's buses are Metal5, and each column starts on the Metal4 tap that the tail draws under its
+    bus, so the e_p column from the inner bus passes under the e_n bus.
     """
     amps = data["currents"]["tail"]
     width = wide(amps)
@@ -415,9 +415,9 @@ def tails(top: Design, cells: dict, data: dict) -> None:
         for net in (f"e{number}p", f"e{number}n"):
             low, high = tail.bus(net), pair.bus(net)
             x = pair.pin(net).cx
-            column = Box(x - width // 2, low.y0, x + width // 2, high.y1)
+            # The tail's tap reaches one strap width down from the top of its bus, and so does the column.
+            column = Box(x - width // 2, min(low.y0, low.y1 - width), x + width // 2, high.y1)
             strap(top, "Metal4", column, amps, f"tail strap of {net}")
-            stack(top, "Metal4", "Metal5", Box(column.x0, low.y0, column.x1, low.y1), amps)
             wiring.cuts(top, "Via3", Box(column.x0, high.y0, column.x1, high.y1), current.cuts_for("Via3", amps))
 
 

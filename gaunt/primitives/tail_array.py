@@ -92,7 +92,7 @@ BUS_LEAST = 1200  # the least bus that holds three rows of Via4 cuts
 BUS_STEP = 100
 LEAST_STRAP = 760  # two columns of Via1 cuts
 BUS_METAL = "Metal5"  # collector buses
-RISER = 400  # Metal3 from each collector's stack to its bus, one column of Via3 and Via4 cuts
+LEAST_RISER = 400  # one column of Via3 and Via4 cuts
 
 
 def limits(unit: ResistorArray) -> list[tuple[str, float]]:
@@ -107,7 +107,7 @@ def limits(unit: ResistorArray) -> list[tuple[str, float]]:
     size, space = tech.rule("Cnt.a"), tech.rule("Cnt.b")
     contacts = (_contact_length(unit.kind, unit.w, unit.l) + space) // (size + space)
     collector_cuts = via_count(collector, "Via1") * STACK_ROWS
-    riser_cuts = via_count(RISER, "Via3") * VIA_ROWS
+    riser_cuts = via_count(collector, "Via3") * VIA_ROWS
     head_cuts = via_count(head[2] - head[0], "Via1")
     head_width = (head[2] - head[0]) * tech.DBU
     return [
@@ -115,7 +115,7 @@ def limits(unit: ResistorArray) -> list[tuple[str, float]]:
         (f"the collector strap (Metal1, at most {collector * tech.DBU:g} um wide)",
          current.wire_ma("Metal1", collector)),
         (f"the collector's {collector_cuts} Via1 and {collector_cuts} Via2 cuts", collector_cuts * current.CUT_MA["Via1"]),
-        (f"the collector riser (Metal3, {RISER * tech.DBU:g} um wide)", current.wire_ma("Metal3", RISER)),
+        (f"the collector riser (Metal3, at most {collector * tech.DBU:g} um wide)", current.wire_ma("Metal3", collector)),
         (f"the riser's {riser_cuts} Via3 and {riser_cuts} Via4 cuts", riser_cuts * current.CUT_MA["Via3"]),
         (f"the emitter strap (Metal2, {emitter * tech.DBU:g} um wide)", current.wire_ma("Metal2", emitter)),
         (f"an rppd unit {unit.w:g} um wide", current.RPPD_MA_PER_UM * unit.w),
@@ -138,6 +138,13 @@ def collector_strap(share_ma: float) -> int:
     step = 4 * tech.RESOLUTION
     needed = share_ma / current.METAL_MA_PER_UM["Metal1"] / tech.DBU
     return min(_strap("C"), max(LEAST_STRAP, int(math.ceil(needed / step - 1e-9)) * step))
+
+
+def riser(share_ma: float) -> int:
+    """A Metal3 riser for one device's share, never wider than the device's collector pin."""
+    step = 4 * tech.RESOLUTION
+    needed = share_ma / current.METAL_MA_PER_UM["Metal3"] / tech.DBU
+    return min(_strap("C"), max(LEAST_RISER, int(math.ceil(needed / step - 1e-9)) * step))
 
 
 def tap_share(order: str, side: str, tap: int, pitch: int) -> int:
@@ -169,7 +176,8 @@ def _head(unit: ResistorArray) -> tuple[int, int, int, int]:
 # Wire widths and gaps, database units
 ROW_GAP = 600
 BUS_SPACE = 4000  # between the two collector buses, which must not run as neighbours
-PIECE_SPACE = 1500  # balance pieces to the n risers
+PIECE_SPACE = 1000  # balance pieces to the n risers
+TAP_CLEAR = 500  # tap's Metal4 from its pin's centre, clear of the device stack beside the p pin
 BASE_STRAP = 600
 BASE_BUS = 600
 UNIT_GAP = 600
@@ -221,7 +229,7 @@ def tail_array(name: str, unit: ResistorArray, current_ma: float, count: int = 8
     taps = {"A": row_right // 2 - EMITTER_TAP, "B": row_right // 2 + EMITTER_TAP}
     collector_bus = bus_width(share * max(tap_share(order, side, taps[side], pitch) for side in taps))
     return_bus = bus_width(2 * current_ma, "Metal2")
-    c_strap, e_strap = collector_strap(share), _strap("E")
+    c_strap, e_strap, r_strap = collector_strap(share), _strap("E"), riser(share)
     stack_cuts = (via_count(c_strap, "Via1"), STACK_ROWS)
     stack_height = STACK_ROWS * tech.via_rules("Via1")["size"] + (STACK_ROWS - 1) * tech.via_rules("Via1")["space"] \
         + 2 * tech.via_rules("Via1")["below"][1]
@@ -234,7 +242,7 @@ def tail_array(name: str, unit: ResistorArray, current_ma: float, count: int = 8
 
     straps = {"A": [], "B": []}
     emitter_grid = tech.routing_grid("Metal2", "Metal3", e_strap, tech.metal_rules("Metal3")["width"], "Via2")
-    riser_cuts = (via_count(RISER, "Via3"), min(VIA_ROWS, via_count(collector_bus, "Via3")))
+    riser_cuts = (via_count(r_strap, "Via3"), min(VIA_ROWS, via_count(collector_bus, "Via3")))
 
     # DEVICES AND UNITS
     seen = {"A": 0, "B": 0}
@@ -253,8 +261,8 @@ def tail_array(name: str, unit: ResistorArray, current_ma: float, count: int = 8
         box(design, "Metal1", x - c_strap // 2, int(collector[0][1]), x + c_strap // 2,
             stack_y + stack_height // 2)
         via_stack(design, "Metal1", "Metal3", x, stack_y, *stack_cuts)
-        box(design, "Metal3", x - RISER // 2, stack_y, x + RISER // 2, c_bus[side] + collector_bus // 2)
-        straps[side].append((x - RISER // 2, x + RISER // 2))
+        box(design, "Metal3", x - r_strap // 2, stack_y, x + r_strap // 2, c_bus[side] + collector_bus)
+        straps[side].append((x - r_strap // 2, x + r_strap // 2))
         via_stack(design, "Metal3", BUS_METAL, x, c_bus[side] + collector_bus // 2, *riser_cuts)
 
         box(design, "Metal1", x - BASE_STRAP // 2, b_bus, x + BASE_STRAP // 2, int(base[1][1]))
@@ -275,7 +283,7 @@ def tail_array(name: str, unit: ResistorArray, current_ma: float, count: int = 8
     span = (pitch // 2 - c_strap // 2, row_right - pitch // 2 + c_strap // 2)
     level = c_bus["A"] + collector_bus // 2
     for x0, x1 in balance_pieces(span, straps["A"], straps["B"], extra, PIECE_SPACE, row_right // 2):
-        height = min(RISER, x1 - x0)
+        height = min(r_strap, x1 - x0)
         box(design, "Metal3", x0, level - height // 2, x1, level + height // 2)
 
     # BUSES AND PINS
@@ -286,6 +294,24 @@ def tail_array(name: str, unit: ResistorArray, current_ma: float, count: int = 8
             y + collector_bus)
     box(design, "Metal1", 0, b_bus, row_right, b_bus + BASE_BUS)
     pin(design, "Metal1", nets["b"], 0, b_bus, BASE_BUS, b_bus + BASE_BUS)
+
+    # TAPS
+    # Each bus has Metal4 under it between its pin and the row's centre, with Via4 for the whole
+    # tail, and the caller's Metal4 column joins it there. The caller's own cuts would land on the
+    # stack of the p device next to the p pin, so the tap is drawn here, clear of it. The tap reaches
+    # below its bus until it is wide enough for the tail, because the column takes the current
+    # from its end.
+    least = current.cuts_for("Via4", current_ma)
+    tap_height = max(collector_bus, bus_width(current_ma))
+    for side in ("A", "B"):
+        toward = 1 if taps[side] < row_right // 2 else -1
+        x0, x1 = sorted((taps[side] + toward * TAP_CLEAR, row_right // 2))
+        box(design, "Metal4", x0, c_bus[side] + collector_bus - tap_height, x1, c_bus[side] + collector_bus)
+        columns, rows = via_count(x1 - x0, "Via4"), min(VIA_ROWS, via_count(collector_bus, "Via4"))
+        if columns * rows < least:
+            raise ValueError(f"{current_ma:g} mA a tail needs {least} Via4 cuts at each tap, and "
+                             f"{columns * rows} fit")
+        via(design, "Via4", (x0 + x1) // 2, c_bus[side] + collector_bus // 2, columns, rows)
 
     # RETURN BUS AND RING
     # The bus's upper edge is the lower heads' inner edge, so it covers every head's via row.
