@@ -10,19 +10,20 @@ PRIMITIVES = ("quad", "cascode", "degpair_core", "tail_array", "load_rppd")
 INPUTS = [(Path("designs/amux_core/design.yaml"), Path("build/extracted/amux_core.spice")),
           *((Path(f"designs/primitives/{cell}.yaml"), Path(f"build/extracted/{cell}.spice")) for cell in PRIMITIVES)]
 
-# Worst figure of each line that misses, from make parasitics on the layout of steps 6a and 6b.
+# Worst figure of each line that misses, from make parasitics on the layout of steps 6a and 6b with the
+# tail array's collectors on Metal5 (commit ec20edd).
 MISSES = {
     "amux_core.g": "g1n 62.25 fF against 40 fF",
     "amux_core.g_pair": "g1p to g1n 25.43 fF against 10 fF",
     "amux_core.out": "out_p 21.44 fF against 10 fF",
-    "amux_core.emitter": "e2p with e2n twice 57.29 fF against 10 fF",
+    "amux_core.emitter": "e1p with e1n twice 52.35 fF against 10 fF",
     "quad.g": "g_n 26.35 fF against 15 fF",
     "quad.g_pair": "g_p to g_n 6.49 fF against 4 fF",
     "cascode.collector_side": "c_p 3.32 fF against 2 fF",
     "degpair_core.collector": "c_n 33.16 fF against 15 fF",
     "degpair_core.collector_pair": "c_p to c_n 16.68 fF against 4 fF",
     "degpair_core.emitter": "e_p with e_n twice 25.68 fF against 4 fF",
-    "tail_array.emitter": "e1p with e1n twice 26.62 fF against 4 fF",
+    "tail_array.emitter": "e1n with e1p twice 20.73 fF against 4 fF",
     "load_rppd.output": "a 7.27 fF against 5 fF",
 }
 
