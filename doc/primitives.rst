@@ -732,7 +732,8 @@ Results
 Each cell is DRC-clean on the kit's deck and LVS-clean, and its testbench is judged on Magic's
 extracted netlist. The table gives the figures of ``signoff run signoff/primitives.toml`` at commit
 3e5a171, against windows set from hand values in ``signoff/primitives.limits.toml``. The same run at
-commit 188c234, with the redrawn tail array and pairs, gave the same figures to the digits shown.
+commit 188c234, with the redrawn tail array and pairs, and at commit ec20edd, with the tail's
+collectors on Metal5, gave the same figures to the digits shown.
 The testbenches of the quads and the cascode keep 5 mA tails and emitters, and the extracted
 netlists carry no wire resistance, so their figures did not move when the cells were drawn for 9.8
 mA.
