@@ -16,7 +16,8 @@ from gaunt.checks.routes import Nets
 from gaunt.primitives import substrate_ring, tail_array
 from gaunt.primitives.common import ResistorArray
 from gaunt.primitives.degenerated_pair import EMITTER_TAP
-from gaunt.primitives.tail_array import TERMINALS, bus_width, check_current, collector_strap, limits, riser, tap_share
+from gaunt.primitives.tail_array import (TERMINALS, bus_width, check_current, collector_strap, limits, riser,
+                                        tap_share)
 from gaunt.tech import current
 
 DESIGN = "designs/primitives/tail_array.yaml"
@@ -213,6 +214,19 @@ def test_bus_takes_the_wider_side_of_its_pin(order, side, tap, most):
 @pytest.mark.parametrize("share, width", [(0.3, 760), (0.7425, 760), (0.7625, 780), (1.84, 1840), (3.0, 1850)])
 def test_collector_strap_is_as_narrow_as_its_share_allows(share, width):
     assert collector_strap(share) == width
+
+
+@pytest.mark.parametrize("share, width", [(0.3, 400), (0.7425, 400), (0.81, 420), (3.7, 1850), (5.0, 1850)])
+def test_riser_is_as_narrow_as_its_share_allows(share, width):
+    assert riser(share) == width
+
+
+def test_tap_cuts_take_the_whole_tail():
+    # Each tap holds 6 by 3 Via4 cuts, 7.2 mA.
+    tail_array.tail_array("tail", UNIT, 7.2)
+
+    with pytest.raises(ValueError, match=re.escape("7.21 mA a tail needs 19 Via4 cuts at each tap, and 18 fit")):
+        tail_array.tail_array("tail", UNIT, 7.21)
 
 
 def test_share_just_past_the_collector_pin_names_the_strap():

@@ -202,9 +202,10 @@ def tail_array(name: str, unit: ResistorArray, current_ma: float, count: int = 8
     current_ma is the largest continuous current of one tail in mA. Each collector bus has its pin
     EMITTER_TAP from the row's centre, c_p to the west, as the degenerated pair has its emitter
     pins, and is sized for the devices on the wider side of that pin. The caller takes the tail
-    there. The vee bus carries both tails, so the caller may tie vee anywhere along it. Every other
-    piece is checked against its share. The vee bus's own pin sits in its middle, where the drop
-    along the bus is symmetric about the row's centre. The caller must not take the return current
+    there, on a Metal4 tap under the bus that runs from the pin towards the row's centre and holds
+    the Via4 cuts for the whole tail. The vee bus carries both tails, so the caller may tie vee
+    anywhere along it. Every other piece is checked against its share. The vee bus's own pin sits
+    in its middle, where the drop along the bus is symmetric about the row's centre. The caller must not take the return current
     through the ring, whose Metal1 carries only a tap's current. nets maps c_p, c_n, b and sub to
     the caller's nets. Every coordinate of the returned design is in database units of 1 nm.
     """
