@@ -117,7 +117,7 @@ Findings
        unit, 0.3 dB is kept for wiring, and the schematic shows 0.4 dB of margin at the slow and
        fast corners.
      - Covered after extraction: the ``ac`` testbench on Magic's netlist gives -6.15 dB at the
-       typical corner, -6.61 dB at the slow corner and -5.85 dB at the fast one, against -6.04,
+       typical corner, -6.61 dB at the slow corner and -5.86 dB at the fast one, against -6.04,
        -6.53 and -5.73 dB on the schematic (the core run named in ``doc/results.rst``). RL and RE
        are one rppd unit. Magic gives the Gm emitter wiring no resistance, so its 1.5 ohm a side
        (about 0.12 dB) stands outside these figures, and the path-resistance check of ``make
@@ -359,10 +359,10 @@ typical and fast ac decks, and scaled the extracted capacitors by net group in c
        other net with e_p to e_n counted twice (line ``amux_core.emitter`` of the design file), and
        a hand case in ``tests/test_parasitics.py`` checks that figure. The redrawn tail array and
        degenerated pair keep the two emitter buses apart with nothing between them. The line still
-       misses, 57.3 fF a side against 10 fF (``gaunt:budget:amux_core.emitter``), and so does the
-       peaking row at every corner (``amux_core:spec:peaking*``). The signed ac decks with the
-       emitter nets' capacitance scaled by 0.65 meet the peaking row at every corner (core note,
-       Results).
+       misses, 52.4 fF a side against 10 fF (``gaunt:budget:amux_core.emitter``), and so does the
+       peaking row at every corner (``amux_core:spec:peaking*``). The signed ac decks of commit
+       d148777 with the emitter nets' capacitance scaled by 0.65 meet the peaking row at every
+       corner (core note, Results).
    * - DR17
      - With e_p to e_n cut to 5 fF and x, g and d as extracted, the bandwidth at slow fell to
        37.7 GHz, under the binding 40 GHz that the first layout meets. A cmim of 10 fF across RE gave
