@@ -6,11 +6,15 @@ which stands on the pending list. Its responses are not the schematic's. We show
 behind the rows at each corner (tt, slow and fast, nominal common mode), with the schematic's curves
 dashed beside them.
 
-The extracted curves come from ``signoff run signoff/amux_core.toml`` at commit 111d2de on main (the
-first layout of the core, Magic's RC extraction). The schematic curves come from ``signoff sim
-signoff/amux_core.toml ac settle pam4 --schematic --corner tt,slow,fast --out build/schematic`` at the
-same commit. The pictures were drawn from both run folders by ``make plots`` at commit 3421601. A new
-run is drawn by running ``make plots`` after it, and the run and commit above must then be updated.
+The extracted curves come from ``signoff run signoff/amux_core.toml`` at commit e6c0212 on main (the
+layout with the reworked quads and floorplan, the redrawn tail arrays and degenerated pairs and a
+dummy branch for each input, Magic's extraction). The schematic curves come from ``signoff sim
+signoff/amux_core.toml dc offset clocked ac large settle pam4 --schematic --out build/schematic`` at
+the same commit, as ``make results`` runs it. The pictures were drawn from both run folders by ``make
+plots`` at commit 500e8d1, and the figures below were read from the same folders with
+``gaunt.measure.ac``, ``gaunt.measure.settle``, ``gaunt.measure.pam4`` and the readers of
+``gaunt.plots`` at that commit. A new run is drawn by running ``make plots`` after it, and the run and commit above
+must then be updated.
 
 Small-signal response
 ---------------------
@@ -20,7 +24,7 @@ for the deselected path. It marks the -3 dB line from the 1 GHz value, the 40 GH
 the peaking row (1 dB above the 1 GHz value), and shows the group delay of the transparent path
 below. The marks use the figures of ``gaunt.measure.ac``.
 
-.. list-table:: Transparent path after extraction, both selections (the schematic in brackets)
+.. list-table:: Transparent path after extraction, input 1 selected (the schematic in brackets)
    :header-rows: 1
 
    * - corner
@@ -28,54 +32,54 @@ below. The marks use the figures of ``gaunt.measure.ac``.
      - bandwidth (GHz)
      - peak (dB)
      - peak at (GHz)
-     - group delay at 1 GHz and at its highest (ps)
+     - group delay at 1 GHz and at its highest in the band (ps)
      - isolation at 20 GHz and at 40 GHz (dB)
    * - tt
-     - -5.90 (-6.04)
-     - 77.8 (146.9)
-     - 4.80 (0)
-     - 31.6
-     - 0.7 and 10.2 (3.2 to 3.3)
-     - 30.6 and 26.7 (71.7 and 64.6)
+     - -6.15 (-6.04)
+     - 104.4 (146.9)
+     - 1.83 (0)
+     - 46.8
+     - 3.8 and 6.5 (3.2 to 3.3)
+     - 50.0 and 43.7 (68.1 and 92.5)
    * - slow
-     - -6.38 (-6.53)
-     - 54.9 (105.7)
-     - 3.52 (0)
-     - 22.9
-     - 3.5 and 13.1 (4.5 to 4.7)
-     - 28.7 and 26.4 (49.8 and 55.4)
+     - -6.61 (-6.53)
+     - 74.0 (105.7)
+     - 1.31 (0)
+     - 33.1
+     - 5.7 and 8.6 (4.5 to 4.7)
+     - 45.3 and 40.7 (49.0 and 51.8)
    * - fast
-     - -5.58 (-5.73)
-     - 105.3 (193.0)
-     - 5.87 (0)
-     - 41.7
-     - -0.9 and 8.1 (2.3 to 2.6)
-     - 32.0 and 27.2 (82.6 and 67.6)
+     - -5.85 (-5.73)
+     - 140.3 (193.0)
+     - 2.20 (0)
+     - 61.7
+     - 2.6 and 5.0 (2.3 to 2.6)
+     - 52.7 and 46.5 (95.2 and 74.5)
 
 .. figure:: img/amux_core_bode_tt.png
 
-   At tt the response rises 4.80 dB to a broad peak at 31.6 GHz and stays above its 1 GHz value up
-   to 64.6 GHz, so the 77.8 GHz bandwidth is held up by the peak. The group delay climbs from 0.7 ps
-   to 10.2 ps at the peak, where the schematic's is flat at 3.3 ps.
+   At tt the response rises 1.83 dB to a broad peak at 46.8 GHz and comes back to its 1 GHz value at
+   81.0 GHz. The group delay climbs from 3.8 ps to 6.5 ps at 60 GHz, where the schematic's stays
+   between 3.2 ps and 3.3 ps. The leakage of the deselected path enters the picture at 30 GHz and
+   peaks at -42.6 dB near 91 GHz. The least isolation inside the band is 33.9 dB at 102 GHz.
 
 .. figure:: img/amux_core_bode_slow.png
 
-   At slow the peak is lower (3.52 dB at 22.9 GHz) and the response falls below its 1 GHz value at
-   44.7 GHz, so the bandwidth row's 54.9 GHz is the least margin of the three corners. The group delay
-   runs from 3.5 ps to 13.1 ps.
+   At slow the peak is lowest (1.31 dB at 33.1 GHz) and the response is back at its 1 GHz value at
+   55.0 GHz. The group delay runs from 5.7 ps to 8.6 ps at 45 GHz. The leakage peaks at -43.8 dB near
+   68 GHz, and the least isolation inside the band is 34.5 dB at 72 GHz.
 
 .. figure:: img/amux_core_bode_fast.png
 
-   At fast the peak is highest (5.87 dB at 41.7 GHz), and the response stays above its 1 GHz value up
-   to 89.1 GHz. The group delay is negative at low frequency (-0.9 ps), as the zero lies below the
-   poles, and rises to 8.1 ps at the peak.
+   At fast the peak is highest (2.20 dB at 61.7 GHz), and the response stays above its 1 GHz value up
+   to 110.9 GHz. The group delay runs from 2.6 ps to 5.0 ps at 78 GHz. The leakage peaks at -42.5 dB
+   near 118 GHz, and the least isolation inside the band is 34.2 dB at 138 GHz.
 
-The two selections agree to 0.002 dB in gain and peak and to 0.02 GHz in bandwidth at every corner,
-so each picture shows one curve over the other. The deselected path's leakage rises with frequency to about -28 dB near 40 GHz at tt
-(-30 dB at 29.5 GHz at slow, -26 dB at 51 GHz at fast). The isolation row is read at 20 GHz, but the
-least isolation inside the band is 26.2 dB at 52.5 GHz at tt, 26.4 dB at 38.9 GHz at slow and 25.6 dB
-at 69.2 GHz at fast. The schematic's leakage stays more than 38 dB under the transparent path
-everywhere in its band.
+The two selections agree within 0.005 dB in gain, 0.001 dB in peak, 0.03 GHz in bandwidth and 0.08 dB
+in isolation at 20 GHz at every corner, so each picture shows one curve over the other. At 20 GHz the
+leakage lies below the lower edge of each picture (-55.3 dB at tt, -51.0 dB at slow and -57.9 dB at
+fast), and it rises to its peak a little below the bandwidth. The schematic's leakage stays at least
+42.0 dB under the transparent path everywhere in its band.
 
 Settling at the 28 GHz clock
 ----------------------------
@@ -86,23 +90,26 @@ output symbol (midway between the output's zero crossings), as ``gaunt.measure.s
 
 .. figure:: img/amux_core_settle_tt.png
 
-   At tt the output swings as a smooth near-sine between 256 mV and -256 mV, 16.3 % short of the
-   static levels of 306 mV, where the schematic comes within 2.0 %.
+   At tt the output is sampled at 279 mV and -279 mV, 6.7 % short of the static levels of 299 mV,
+   where the schematic comes within 2.0 %. The waveform's own peaks reach 287 mV, about 2 ps after
+   each symbol middle.
 
 .. figure:: img/amux_core_settle_slow.png
 
-   At slow the swing is 209 mV against 285 mV (26.4 %, the schematic 4.1 %), and the output lags the
-   schematic by a few ps.
+   At slow the samples reach 257 mV against 279 mV (7.9 %, the schematic 4.1 %).
 
 .. figure:: img/amux_core_settle_fast.png
 
-   At fast the swing is 289 mV against 320 mV (9.7 %, the schematic 1.1 %).
+   At fast the samples reach 299 mV against 312 mV (4.3 %, the schematic 1.1 %), the only corner
+   within the settling row's 5 %.
 
-There is no ringing and no slow tail in these waveforms. The samples of the first measured symbol
-and of the last one agree within 0.5 mV at every corner, and both selections miss by the same share
-within 0.1 point. The error is a swing that is too small in every symbol. Here the output is switched
-by the clock with both inputs held, so the error belongs to the switching path rather than to the
-input path whose peak the Bode plots show. We have not separated the two further.
+There is no ringing and no slow tail in these waveforms. The samples of every measured symbol of a
+selection agree within 0.06 mV at every corner, and both selections miss by the same share within
+0.11 point. The error is a swing that is too small in every symbol, and even the waveform's peaks stay
+6 mV (fast) to 18 mV (slow) under the static levels. The output crosses zero 1.1 ps (fast) to 1.6 ps
+(slow) after the schematic's. Here the output is switched by the clock with both inputs held, so the
+error belongs to the switching path rather than to the input path whose peak the Bode plots show. We
+have not separated the two further.
 
 PAM4 eye
 --------
@@ -121,53 +128,63 @@ of the output are drawn against time beside a staircase of each code's mean leve
      - output extremes (mV)
      - mean level of code 3 (mV)
    * - tt
-     - 111.8 (160.9)
-     - 18.3 (14.9)
-     - 358 and -359 (261 and -252)
-     - 255 (251)
+     - 152.1 (161.0)
+     - 16.1 (14.9)
+     - 298 and -288 (261 and -253)
+     - 243 (251)
    * - slow
-     - 30.9 (146.3)
-     - 19.9 (15.4)
-     - 314 and -308 (249 and -242)
-     - 227 (233)
+     - 133.8 (146.2)
+     - 16.8 (15.4)
+     - 283 and -277 (250 and -243)
+     - 228 (233)
    * - fast
-     - 145.0 (169.0)
-     - 15.6 (14.6)
-     - 391 and -385 (272 and -261)
-     - 271 (262)
+     - 162.5 (169.0)
+     - 15.2 (14.8)
+     - 288 and -276 (272 and -262)
+     - 256 (262)
 
 .. figure:: img/amux_core_eye_tt.png
 
-   At tt the outer levels overshoot by up to about 100 mV (358 mV against a code 3 level of
-   255 mV) after a large step, and the overshoot decays over about one symbol. Codes 0 and 3 each
-   spread over about 90 mV at the best phase, the inner codes over about 40 mV.
+   At tt the three eyes open by 152.8 mV, 154.9 mV and 152.1 mV (lowest first). Where an outer code
+   follows itself, the output bumps up to 55 mV past its level (298 mV against a code 3 level of
+   243 mV) about 6.5 ps after the clock crossing and is back within 10 mV of it by 13.7 ps. A step of
+   one level overshoots by at most 17 mV. Every code spreads over 5 mV to 7 mV at the best phase
+   (2 mV on the schematic).
 
 .. figure:: img/amux_core_eye_slow.png
 
-   At slow the eye is nearly closed (30.9 mV). The output overshoots after large steps (314 mV against
-   227 mV), and every code spreads over 87 mV to 115 mV at the best phase (5 mV to 6 mV on the
-   schematic).
+   At slow the eye is the smallest (133.8 mV). The bump of a repeated outer code also reaches 55 mV
+   (283 mV against 228 mV), about 9 ps after the crossing. At the best phase the outer codes still lie
+   up to 14 mV from their mean level, after repeats and after steps alike, so codes 0 and 3 spread over
+   23 mV and 25 mV and the inner codes over 10 mV and 12 mV (5 mV to 6 mV on the schematic).
 
 .. figure:: img/amux_core_eye_fast.png
 
-   At fast the eye is the widest (145.0 mV), but the overshoot is the largest (391 mV against
-   271 mV). Codes 0 and 3 spread over about 60 mV at the best phase, the inner codes over about
-   24 mV.
+   At fast the eye is the widest (162.5 mV) and the bump the smallest (32 mV, 288 mV against
+   256 mV, about 4.5 ps after the crossing). Every code spreads over 4 mV to 5 mV at the best phase
+   (1 mV to 2 mV on the schematic).
 
-The schematic's output passes its outer levels by at most 16 mV at any corner. The extracted core's
-best phase lies 1.0 ps (fast) to 4.5 ps (slow) later than the schematic's.
+The schematic's output passes its outer levels by at most 17 mV at any corner, and its largest
+excursions also come at repeated outer codes. The extracted core's best phase lies 0.4 ps (fast) to
+1.4 ps (slow) later than the schematic's.
 
 Findings
 --------
 
-- The bandwidth row passes at every corner only because of the peak. At tt the response is above
-  its 1 GHz value up to 64.6 GHz, and at fast up to 89.1 GHz.
-- The group delay of the transparent path varies by 9.0 ps to 9.6 ps across the band at every
-  corner, about half a PAM4 symbol (17.86 ps). On the schematic it varies by less than 0.3 ps.
-- The isolation row passes at 20 GHz, but the leakage keeps rising up to 40 to 50 GHz. The least
-  isolation inside the band is 25.6 dB at fast, 0.6 dB over the row's 25 dB.
-- The PAM4 eye stretch row passes at slow with 30.9 mV, but the waveform overshoots by about 40 %
-  of the outer level after large steps at every corner, and the overshoot decays over about one
-  symbol.
-- The settling error is a swing that is too small, with no ringing, no tail and no difference
-  between the selections.
+- The own peaking row is missed at every corner, with 1.83 dB at tt, 1.31 dB at slow and 2.20 dB at
+  fast against 1 dB, where the schematic is flat. The bandwidth row and its 60 GHz stretch row pass
+  (74.0 GHz at slow), but the bandwidth is 27 % to 30 % under the schematic's and the response stays
+  above its 1 GHz value up to 81.0 GHz at tt and 110.9 GHz at fast.
+- The group delay of the transparent path varies by 2.4 ps to 3.0 ps across the band at every
+  corner, about a sixth of a PAM4 symbol (17.86 ps). On the schematic it varies by less than 0.3 ps.
+- The isolation row is read at 20 GHz (45.3 dB at slow), before the leakage has risen. The least
+  isolation inside the band is 33.9 dB at tt (102 GHz), 8.9 dB over the row's 25 dB and 8 dB to
+  10 dB under the schematic's at every corner.
+- The settling stretch row is missed at tt (6.7 %) and slow (7.9 %) and met at fast (4.3 %) against
+  5 %, where the schematic gives 2.0 %, 4.1 % and 1.1 %. The error is a swing that is too small, with
+  no ringing, no tail and no difference between the selections.
+- The PAM4 eye stretch row passes with 133.8 mV at slow, but where an outer code follows itself the
+  output bumps up to 55 mV past its level at tt and slow (32 mV at fast, at most 17 mV on the
+  schematic). The bump comes with the clock crossing rather than with a step of the input, because a
+  step of three levels overshoots by only 1 mV to 7 mV. At slow the outer codes are still up to
+  14 mV from their mean level at the best phase, where codes 0 and 3 spread over 23 mV and 25 mV.
