@@ -102,18 +102,20 @@ brings its own klayout module and SG13G2 technology data.
 CI must end within 60 minutes on 2 cores, installs included.
 
 Stage times of `.ci/run` on a clean clone with an empty HOME, held to two cores with `taskset -c 0,1`
-on this machine, at commit 2d22bca. The core is laid out, extracted with Magic and judged after
-extraction at three corners and over each corner's common-mode range, with all ten of its faults,
-and `make check-layout` runs the ring, route, current-density and path-resistance checks on every
-cell.
+on this machine, at commit 9d7b6cb (the layout of the run at e6c0212). The core is laid out,
+extracted with Magic and klayout-pex and judged after extraction at three corners and over each
+corner's common-mode range, with all ten of its faults, and `make check-layout` runs the ring, route,
+current-density and path-resistance checks on every cell. Another clean clone ran on the other six
+cores at the same time, so the figures are a little high.
 
 | stage | 2 cores (s) |
 |---|---|
-| install (apt, venv, pip) | 38 |
-| `make views` | 56 |
-| pytest | 96 |
-| `make check-layout` | 19 |
-| `make hand` | 7 |
-| `signoff run signoff/primitives.toml` | 15 |
-| `signoff run signoff/amux_core.toml` | 1127 |
-| whole `.ci/run` | 1358 |
+| install (apt, two venvs, pip) | 89 |
+| `make views` | 93 |
+| pytest | 208 |
+| `make check-layout` | 25 |
+| `make hand` | 17 |
+| `make kpex` | 19 |
+| `signoff run signoff/primitives.toml` | 18 |
+| `signoff run signoff/amux_core.toml` | 1852 |
+| install and `make test` together | 2321 |
