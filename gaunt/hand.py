@@ -387,17 +387,12 @@ def wiring_capacitance(netlist: Path, cell: str = "amux_core", order: list[str] 
         raise NetlistError(f"{netlist}: .subckt {cell} has no port {', '.join(missing)}")
 
     pairs = [OUTPUTS, *NODES.values()] if inner else [OUTPUTS]
-    nets = [net for pair in pairs for net in pair]
-    partner = {net: pair[1 - index] for pair in pairs for index, net in enumerate(pair)}
-    total = dict.fromkeys(nets, 0.0)
-    touched = set()
-    for first, second, value in found:
-        first, second = piece_of(first, nets), piece_of(second, nets)
-        for net, other in ((first, second), (second, first)):
-            if net in total and other != net:
-                touched.add(net)
-                total[net] += 2 * value if other == partner[net] else value
-    bare = [net for pair in pairs[1:] for net in pair if net not in touched]
+    table = couplings(found, [net for pair in pairs for net in pair])
+    total = {}
+    for pair in pairs:
+        for net, partner in ((pair[0], pair[1]), (pair[1], pair[0])):
+            total[net] = sum(table[net].values()) + table[net].get(partner, 0.0)
+    bare = [net for pair in pairs[1:] for net in pair if not table[net]]
     if bare:
         raise NetlistError(f"{netlist}: no capacitor on {', '.join(bare)}")
     return total
