@@ -98,18 +98,10 @@ def fit(nodes: list[str], option: tuple[str, ...], known: dict[str, str], taken:
 # CAPACITANCE
 def loads(found: list[tuple[str, str, float]], net: str, floating: set[str]) -> Loads:
     """Capacitance of a net, summed over its pieces, to the rails, to other nets and to shapes of no net."""
-    ground = coupling = lost = 0.0
-    for first, second, value in found:
-        on_first, on_second = hand.piece_of(first, {net}) == net, hand.piece_of(second, {net}) == net
-        if on_first == on_second:
-            continue
-        other = second if on_first else first
-        if hand.piece_of(other, RAILS):
-            ground += value
-        elif other in floating:
-            lost += value
-        else:
-            coupling += value
+    others = hand.couplings(found, [net], RAILS)[net]
+    ground = sum(value for other, value in others.items() if other in RAILS)
+    lost = sum(value for other, value in others.items() if other not in RAILS and other in floating)
+    coupling = sum(others.values()) - ground - lost
     return Loads(ground, coupling, lost)
 
 
