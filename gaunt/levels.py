@@ -1,4 +1,4 @@
-"""Level plan of the AMUX core: node voltages, VCE and currents of every npn13G2 and rppd at the three corners."""
+"""Level plan of the AMUX core: node voltages, VCE and currents of every npn13G2 and rppd at the three corners and at the two crossings of supply and temperature."""
 
 import argparse
 import re
@@ -144,13 +144,29 @@ def deck(design: dict, netlist: Path, corner: dict, vin1: float, vin2: float, pr
     return "\n".join(lines)
 
 
+def crossings(corners: dict[str, dict]) -> dict[str, dict]:
+    """The typical corner at the two crossings of supply and temperature that no corner pairs.
+
+    The tail VCE rises with the supply and with temperature, so "hot" (the highest supply at the
+    highest temperature) puts the most across the tails and "cold" the least.
+    """
+    if "tt" not in corners:
+        raise sim.SimulationError("no corner named tt")
+    supplies = [corner["vdd"] for corner in corners.values()]
+    temperatures = [corner["temp"] for corner in corners.values()]
+    typical = corners["tt"]
+    return {"hot": {**typical, "name": "hot", "vdd": max(supplies), "temp": max(temperatures)},
+            "cold": {**typical, "name": "cold", "vdd": min(supplies), "temp": min(temperatures)}}
+
+
 def collect(design: dict, netlist: Path, folder: Path) -> tuple[dict, list[str]]:
     text, names = probed(netlist)
     folder.mkdir(parents=True, exist_ok=True)
     copy = folder / "amux_core_probed.spice"
     copy.write_text(text)
     results = {}
-    for corner_name, corner in sim.corners().items():
+    corners = sim.corners()
+    for corner_name, corner in {**corners, **crossings(corners)}.items():
         for label, vin1, vin2 in CONDITIONS:
             run = folder / f"{corner_name}_{label.replace(' ', '_')}"
             probes = names if label == CURRENT_CONDITION else []
@@ -194,6 +210,7 @@ def current_rows(results: dict, names: list[str]) -> list[list[str]]:
 
 def report(results: dict, source: str, names: list[str]) -> str:
     keys = list(results)
+    crossing = crossings(sim.corners())
     header = ["", *[f"{corner} {label}" for corner, label in keys]]
     nodes = [[name, *[f"{results[key][f'node_{index}']:.3f}" for key in keys]]
              for index, (name, _) in enumerate(NODES)]
@@ -211,7 +228,11 @@ def report(results: dict, source: str, names: list[str]) -> str:
             "Operating points of the schematic with the clock held static (clk_p high, input 1 selected),",
             "at zero input, at full scale held (input 1 at +0.5 V and input 2 at -0.5 V differential) and at",
             "the static levels of the settle testbench (+0.6 V and -0.6 V). Voltages are referred to VCC = 0 V.",
-            "Each column is one ngspice operating point on the kit's models, run by ``make levels``.", "",
+            "Each column is one ngspice operating point on the kit's models, run by ``make levels``. The",
+            "columns hot and cold take the typical models at the two crossings of supply and temperature",
+            f"that no corner pairs: hot at VEE = -{crossing['hot']['vdd']:g} V and {crossing['hot']['temp']:g} C, "
+            f"cold at VEE = -{crossing['cold']['vdd']:g} V",
+            f"and {crossing['cold']['temp']:g} C.", "",
             "Node voltages (V)", "-----------------", "", *table("Node voltages", header, nodes),
             "Collector-emitter voltages (V)", "------------------------------", "",
             "Where the devices of a group differ, the least and the greatest VCE are given.", "",

@@ -65,6 +65,45 @@ def test_level_plan_cross_check(tmp_path):
     assert values["vce_qg1p0"] == pytest.approx(clock_high - interface["input_cm_v"], abs=0.05)
 
 
+# CROSSINGS OF SUPPLY AND TEMPERATURE
+SPECIFIED = {"tt": {"name": "tt", "process": "tt", "vdd": 4.5, "temp": 27},
+             "slow": {"name": "slow", "process": "ss", "vdd": 4.275, "temp": 125, "res": "wcs"},
+             "fast": {"name": "fast", "process": "ff", "vdd": 4.725, "temp": -40, "res": "bcs"}}
+
+
+@pytest.mark.parametrize("order", [("tt", "slow", "fast"), ("fast", "slow", "tt")])
+def test_crossings_take_the_ends_of_supply_and_temperature_in_either_order(order):
+    found = levels.crossings({name: SPECIFIED[name] for name in order})
+
+    assert found["hot"] == {"name": "hot", "process": "tt", "vdd": 4.725, "temp": 125}
+    assert found["cold"] == {"name": "cold", "process": "tt", "vdd": 4.275, "temp": -40}
+
+
+def test_crossings_without_a_typical_corner_fail():
+    with pytest.raises(sim.SimulationError, match="no corner named tt"):
+        levels.crossings({"slow": SPECIFIED["slow"], "fast": SPECIFIED["fast"]})
+
+
+def test_tail_vce_at_the_hot_crossing_against_a_hand_sum(tmp_path):
+    # Input 1 held high at the hot crossing. The tail under e1p has its collector on e1p and its
+    # emitter over VEE by the unit's share Rt / (Rref + Rt) of vdd less the reference VBE, the tail
+    # devices' own VBE. The sum leaves out the tails' base currents, which Rref carries and Rtref does
+    # not, and which take about 30 mV off the drop at 125 C, and the resistors' temperature terms.
+    design = levels.amux_core.load(CORE)
+    corner = levels.crossings(sim.corners())["hot"]
+    static = design["interface"]["static_v"]
+    values = sim.run(levels.deck(design, "cells/amux_core.spice", corner, static, -static), tmp_path)
+
+    node = {label: values[f"node_{index}"] for index, (label, _) in enumerate(levels.NODES)}
+    tail, reference = design["units"]["tail"], design["bias"]["reference"]
+    share = devices.rppd_resistance(tail["w"], tail["l"]) / (
+        devices.rppd_resistance(tail["w"], tail["l"]) + devices.rppd_resistance(reference["w"], reference["l"]))
+    vbe = node["tail base vbt"] - node["tail emitter t1p0"]
+    emitter = -corner["vdd"] + share * (corner["vdd"] - vbe)
+
+    assert values["vce_qt1p0"] == pytest.approx(node["Gm emitter e1p"] - emitter, abs=0.05)
+
+
 # CURRENTS
 def test_every_npn_and_rppd_gets_a_probe():
     text, names = levels.probed("cells/amux_core.spice")
@@ -77,7 +116,7 @@ def test_every_npn_and_rppd_gets_a_probe():
     assert "Vprobe_qg1p0 probe_qg1p0 e1p 0" in lines
     assert "XQg1p0 g1p in1_p probe_qg1p0 vee npn13G2 Nx=1 le=0.9u we=0.07u" in lines
     assert "Vprobe_rt1p0 t1p0 probe_rt1p0 0" in lines
-    assert "XRt1p0 probe_rt1p0 vee vee rppd w=2u l=3.46u" in lines
+    assert "XRt1p0 probe_rt1p0 vee vee rppd w=2u l=6u" in lines
 
 
 def test_instance_that_cannot_be_probed_fails(cases):
