@@ -404,3 +404,22 @@ typical and fast ac decks, and scaled the extracted capacitors by net group in c
        capacitance with Magic's at e1p (split) and x_p (a single node) within 20 %
        (``tests/test_kpex_core.py``). out_p's coupling reads 46 % low there and is a listed miss
        (``gaunt:pex:klayout_pex``).
+
+Supply and temperature crossings
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 7 30 35
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Coverage
+   * - Case 3
+     - No corner ran the high supply hot, where the tails reached 1.62 V against 1.5 V.
+     - high
+     - Tail units 6 um long, dropping 0.5 V.
+     - Covered: ``vce_hot_high``, ``vce_cold_low`` and ``compression_cold_low`` in the core run named
+       in ``doc/results.rst``.

@@ -580,8 +580,8 @@ Tail array
 ----------
 
 ``tail_array`` holds the two split tails of one transconductor: 8 npn13G2 (Nx = 1) a tail in one ABBA
-row, each over its own rppd unit of 2 um by 3.46 um to the vee bus. At the core's 5.94 mA a tail the
-cell is 111.4 um by 32.2 um. In the core its collectors are the Gm emitter nets. They are
+row, each over its own rppd unit of 2 um by 6 um to the vee bus. At the core's 5.94 mA a tail the
+cell is 111.4 um by 34.75 um. In the core its collectors are the Gm emitter nets. They are
 current-source outputs, so resistance in series with them does not reach the signal, and their
 wiring is drawn as narrow as the current rules allow and on the highest metals that the core leaves
 free, where it has the least capacitance to the substrate.
@@ -733,7 +733,9 @@ Each cell is DRC-clean on the kit's deck and LVS-clean, and its testbench is jud
 extracted netlist. The table gives the figures of ``signoff run signoff/primitives.toml`` at commit
 3e5a171, against windows set from hand values in ``signoff/primitives.limits.toml``. The same run at
 commit 188c234, with the redrawn tail array and pairs, and at commit ec20edd, with the tail's
-collectors on Metal5, gave the same figures to the digits shown.
+collectors on Metal5, gave the same figures to the digits shown. The rows of the bias group and
+the tail array are those of the run at commit c409512, with the 6 um tail unit and the 18.89 um
+reference resistor.
 The testbenches of the quads and the cascode keep 5 mA tails and emitters, and the extracted
 netlists carry no wire resistance, so their figures did not move when the cells were drawn for 9.8
 mA.
@@ -802,15 +804,15 @@ mA.
      - 785.9
      - 896.6
    * - bias_group
-     - reference current (mA), hand 0.635, 0.549 and 0.741
-     - 0.635
-     - 0.544
-     - 0.744
+     - reference current (mA), hand 0.636, 0.550 and 0.742
+     - 0.636
+     - 0.545
+     - 0.745
    * - bias_group
-     - vbt (V), hand -3.361, -3.250 and -3.504
-     - -3.339
-     - -3.206
-     - -3.498
+     - vbt (V), hand -3.151, -3.047 and -3.286
+     - -3.130
+     - -3.005
+     - -3.279
    * - bias_group
      - vcas (V), hand -0.349, -0.326 and -0.373
      - -0.349
@@ -823,14 +825,14 @@ mA.
      - 1.177
    * - tail_array
      - current of each tail (mA), hand 5.91 to 5.94
-     - 5.96
+     - 5.93
+     - 5.92
      - 5.94
-     - 5.97
    * - tail_array
      - each tail's share of a step of Iref, hand 8 alpha
-     - 7.97
-     - 7.94
-     - 7.98
+     - 7.93
+     - 7.90
+     - 7.95
    * - tail_array
      - p tail against n tail (%), hand 0
      - 0.00

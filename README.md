@@ -95,7 +95,7 @@ brings its own klayout module and SG13G2 technology data.
 | `load_rppd`, `load_rsil` | load arrays with end dummies | `signoff/primitives.toml` |
 | `route_crossed` | symmetric differential route with one crossing | `signoff/primitives.toml` |
 | `ring_bias` | substrate ring around a bias device | `signoff/primitives.toml` |
-| `amux_core` | the AMUX core with internal bias, laid out whole from the primitives above (241.4 um by 178.8 um), a dummy branch for each input; every testbench judged on Magic's extracted netlist | `signoff/amux_core.toml` |
+| `amux_core` | the AMUX core with internal bias, laid out whole from the primitives above (241.4 um by 181.3 um), a dummy branch for each input; every testbench judged on Magic's extracted netlist | `signoff/amux_core.toml` |
 
 ## CI timing
 
