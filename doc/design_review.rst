@@ -138,12 +138,12 @@ Findings
        the kit's mismatch model gives each instance the same spread whatever its Nx.
      - medium
      - Gm and tail devices are parallel single-emitter instances in a common-centroid pattern, at
-       least 4 per Gm device and 8 per tail, with about 0.3 V across each tail resistor.
-     - Covered on the schematic: the offset testbench over 40 mismatch samples gives 9.1 mV at
+       least 4 per Gm device and 8 per tail, with at least 0.3 V across each tail resistor.
+     - Covered on the schematic: the offset testbench over 40 mismatch samples gives 8.7 mV at
        3 sigma, the worse of the two selections. The Gm devices are four Nx = 1 instances a side
-       and each tail eight, each over its own 0.3 V resistor. The load resistors set most of the
+       and each tail eight, each over its own 0.5 V resistor. The load resistors set most of the
        offset, so the rppd unit was made 3.6 um wide. The layout draws them in common centroid
-       (ABBA in the pair and the tail arrays). After extraction the figure reads 15.9 mV, because
+       (ABBA in the pair and the tail arrays). After extraction the figure reads 15.1 mV, because
        signoff merges the four Gm instances of a side into one device
        (``gaunt:stretch:offset``).
    * - DR10
