@@ -1,4 +1,4 @@
-"""Level plan of the AMUX core: node voltages, VCE and currents of every npn13G2 and rppd at the three corners and at the two crossings of supply and temperature."""
+"""Level plan of the AMUX core: node voltages, VCE and currents of every npn13G2 and rppd at each corner and crossing."""
 
 import argparse
 import re
