@@ -6,15 +6,15 @@ which stands on the pending list. Its responses are not the schematic's. We show
 behind the rows at each corner (tt, slow and fast, nominal common mode), with the schematic's curves
 dashed beside them.
 
-The extracted curves come from ``signoff run signoff/amux_core.toml`` at commit e6c0212 on main (the
+The extracted curves come from ``signoff run signoff/amux_core.toml`` at commit c409512 on main (the
 layout with the reworked quads and floorplan, the redrawn tail arrays and degenerated pairs and a
 dummy branch for each input, Magic's extraction). The schematic curves come from ``signoff sim
 signoff/amux_core.toml dc offset clocked ac large settle pam4 --schematic --out build/schematic`` at
-the same commit, as ``make results`` runs it. The pictures were drawn from both run folders by ``make
-plots`` at commit 500e8d1, and the figures below were read from the same folders with
+commit cc1fc64, as ``make results`` runs it. The pictures were drawn from both run folders by ``make
+plots`` at commit cc1fc64, and the figures below were read from the same folders with
 ``gaunt.measure.ac``, ``gaunt.measure.settle``, ``gaunt.measure.pam4`` and the readers of
-``gaunt.plots`` at that commit. A new run is drawn by running ``make plots`` after it, and the run and commit above
-must then be updated.
+``gaunt.plots`` at that commit. A new run is drawn by running ``make plots`` after it, and the run
+and commit above must then be updated.
 
 Small-signal response
 ---------------------
@@ -36,50 +36,50 @@ below. The marks use the figures of ``gaunt.measure.ac``.
      - isolation at 20 GHz and at 40 GHz (dB)
    * - tt
      - -6.15 (-6.04)
-     - 104.4 (146.9)
-     - 1.83 (0)
+     - 104.6 (148.1)
+     - 1.85 (0)
      - 46.8
      - 3.8 and 6.5 (3.2 to 3.3)
-     - 50.0 and 43.7 (68.1 and 92.5)
+     - 50.0 and 43.8 (68.1 and 93.2)
    * - slow
      - -6.61 (-6.53)
-     - 74.0 (105.7)
-     - 1.31 (0)
+     - 74.5 (107.3)
+     - 1.36 (0)
      - 33.1
-     - 5.7 and 8.6 (4.5 to 4.7)
-     - 45.3 and 40.7 (49.0 and 51.8)
+     - 5.6 and 8.6 (4.4 to 4.7)
+     - 45.3 and 40.7 (48.9 and 51.6)
    * - fast
      - -5.85 (-5.73)
-     - 140.3 (193.0)
+     - 140.4 (194.1)
      - 2.20 (0)
      - 61.7
      - 2.6 and 5.0 (2.3 to 2.6)
-     - 52.7 and 46.5 (95.2 and 74.5)
+     - 52.7 and 46.5 (95.1 and 74.5)
 
 .. figure:: img/amux_core_bode_tt.png
 
-   At tt the response rises 1.83 dB to a broad peak at 46.8 GHz and comes back to its 1 GHz value at
-   81.0 GHz. The group delay climbs from 3.8 ps to 6.5 ps at 60 GHz, where the schematic's stays
+   At tt the response rises 1.85 dB to a broad peak at 46.8 GHz and comes back to its 1 GHz value at
+   81.3 GHz. The group delay climbs from 3.8 ps to 6.5 ps at 60 GHz, where the schematic's stays
    between 3.2 ps and 3.3 ps. The leakage of the deselected path enters the picture at 30 GHz and
    peaks at -42.6 dB near 91 GHz. The least isolation inside the band is 33.9 dB at 102 GHz.
 
 .. figure:: img/amux_core_bode_slow.png
 
-   At slow the peak is lowest (1.31 dB at 33.1 GHz) and the response is back at its 1 GHz value at
-   55.0 GHz. The group delay runs from 5.7 ps to 8.6 ps at 45 GHz. The leakage peaks at -43.8 dB near
-   68 GHz, and the least isolation inside the band is 34.5 dB at 72 GHz.
+   At slow the peak is lowest (1.36 dB at 33.1 GHz) and the response is back at its 1 GHz value at
+   55.6 GHz. The group delay runs from 5.6 ps to 8.6 ps at 45 GHz. The leakage peaks at -43.7 dB near
+   69 GHz, and the least isolation inside the band is 34.2 dB at 74 GHz.
 
 .. figure:: img/amux_core_bode_fast.png
 
    At fast the peak is highest (2.20 dB at 61.7 GHz), and the response stays above its 1 GHz value up
-   to 110.9 GHz. The group delay runs from 2.6 ps to 5.0 ps at 78 GHz. The leakage peaks at -42.5 dB
+   to 111.0 GHz. The group delay runs from 2.6 ps to 5.0 ps at 78 GHz. The leakage peaks at -42.5 dB
    near 118 GHz, and the least isolation inside the band is 34.2 dB at 138 GHz.
 
 The two selections agree within 0.005 dB in gain, 0.001 dB in peak, 0.03 GHz in bandwidth and 0.08 dB
 in isolation at 20 GHz at every corner, so each picture shows one curve over the other. At 20 GHz the
 leakage lies below the lower edge of each picture (-55.3 dB at tt, -51.0 dB at slow and -57.9 dB at
 fast), and it rises to its peak a little below the bandwidth. The schematic's leakage stays at least
-42.0 dB under the transparent path everywhere in its band.
+41.5 dB under the transparent path everywhere in its band.
 
 Settling at the 28 GHz clock
 ----------------------------
@@ -90,17 +90,17 @@ output symbol (midway between the output's zero crossings), as ``gaunt.measure.s
 
 .. figure:: img/amux_core_settle_tt.png
 
-   At tt the output is sampled at 279 mV and -279 mV, 6.7 % short of the static levels of 299 mV,
-   where the schematic comes within 2.0 %. The waveform's own peaks reach 287 mV, about 2 ps after
-   each symbol middle.
+   At tt the output is sampled at 279 mV and -279 mV, 6.7 % short of the static levels of 299 mV
+   and -298 mV, where the schematic comes within 2.0 %. The waveform's own peaks reach 286 mV, about
+   2 ps after each symbol middle.
 
 .. figure:: img/amux_core_settle_slow.png
 
-   At slow the samples reach 257 mV against 279 mV (7.9 %, the schematic 4.1 %).
+   At slow the samples reach 257 mV against 279 mV (8.0 %, the schematic 4.1 %).
 
 .. figure:: img/amux_core_settle_fast.png
 
-   At fast the samples reach 299 mV against 312 mV (4.3 %, the schematic 1.1 %), the only corner
+   At fast the samples reach 298 mV against 311 mV (4.3 %, the schematic 1.1 %), the only corner
    within the settling row's 5 %.
 
 There is no ringing and no slow tail in these waveforms. The samples of every measured symbol of a
@@ -128,40 +128,41 @@ of the output are drawn against time beside a staircase of each code's mean leve
      - output extremes (mV)
      - mean level of code 3 (mV)
    * - tt
-     - 152.1 (161.0)
+     - 152.1 (161.1)
      - 16.1 (14.9)
-     - 298 and -288 (261 and -253)
-     - 243 (251)
+     - 298 and -289 (261 and -253)
+     - 242 (251)
    * - slow
-     - 133.8 (146.2)
+     - 133.8 (146.3)
      - 16.8 (15.4)
-     - 283 and -277 (250 and -243)
+     - 283 and -278 (250 and -243)
      - 228 (233)
    * - fast
-     - 162.5 (169.0)
+     - 162.6 (169.1)
      - 15.2 (14.8)
-     - 288 and -276 (272 and -262)
+     - 287 and -277 (271 and -263)
      - 256 (262)
 
 .. figure:: img/amux_core_eye_tt.png
 
-   At tt the three eyes open by 152.8 mV, 154.9 mV and 152.1 mV (lowest first). Where an outer code
-   follows itself, the output bumps up to 55 mV past its level (298 mV against a code 3 level of
-   243 mV) about 6.5 ps after the clock crossing and is back within 10 mV of it by 13.7 ps. A step of
+   At tt the three eyes open by 152.8 mV, 155.0 mV and 152.1 mV (lowest first). Where an outer code
+   follows itself, the output bumps up to 55 mV past its level (297.5 mV against a code 3 level of
+   242.4 mV) about 6.5 ps after the clock crossing and is back within 10 mV of it by 11.9 ps. A step of
    one level overshoots by at most 17 mV. Every code spreads over 5 mV to 7 mV at the best phase
    (2 mV on the schematic).
 
 .. figure:: img/amux_core_eye_slow.png
 
-   At slow the eye is the smallest (133.8 mV). The bump of a repeated outer code also reaches 55 mV
-   (283 mV against 228 mV), about 9 ps after the crossing. At the best phase the outer codes still lie
-   up to 14 mV from their mean level, after repeats and after steps alike, so codes 0 and 3 spread over
-   23 mV and 25 mV and the inner codes over 10 mV and 12 mV (5 mV to 6 mV on the schematic).
+   At slow the eye is the smallest (133.8 mV). The bump of a repeated outer code also reaches 56 mV
+   (-278.3 mV against a code 0 level of -222.5 mV), about 9 ps after the crossing. At the best phase
+   the outer codes still lie up to 14 mV from their mean level, after repeats and after steps alike,
+   so codes 0 and 3 spread over 23 mV and 26 mV and the inner codes over 10 mV and 12 mV (5 mV to 6 mV
+   on the schematic).
 
 .. figure:: img/amux_core_eye_fast.png
 
-   At fast the eye is the widest (162.5 mV) and the bump the smallest (32 mV, 288 mV against
-   256 mV, about 4.5 ps after the crossing). Every code spreads over 4 mV to 5 mV at the best phase
+   At fast the eye is the widest (162.6 mV) and the bump the smallest (32 mV, 287.4 mV against
+   255.7 mV, about 4.5 ps after the crossing). Every code spreads over 4 mV at the best phase
    (1 mV to 2 mV on the schematic).
 
 The schematic's output passes its outer levels by at most 17 mV at any corner, and its largest
@@ -171,20 +172,20 @@ excursions also come at repeated outer codes. The extracted core's best phase li
 Findings
 --------
 
-- The own peaking row is missed at every corner, with 1.83 dB at tt, 1.31 dB at slow and 2.20 dB at
+- The own peaking row is missed at every corner, with 1.85 dB at tt, 1.36 dB at slow and 2.20 dB at
   fast against 1 dB, where the schematic is flat. The bandwidth row and its 60 GHz stretch row pass
-  (74.0 GHz at slow), but the bandwidth is 27 % to 30 % under the schematic's and the response stays
-  above its 1 GHz value up to 81.0 GHz at tt and 110.9 GHz at fast.
-- The group delay of the transparent path varies by 2.4 ps to 3.0 ps across the band at every
-  corner, about a sixth of a PAM4 symbol (17.86 ps). On the schematic it varies by less than 0.3 ps.
+  (74.5 GHz at slow), but the bandwidth is 28 % to 31 % under the schematic's and the response stays
+  above its 1 GHz value up to 81.3 GHz at tt and 111.0 GHz at fast.
+- The group delay of the transparent path varies by 2.4 ps to 3.1 ps across the band at every
+  corner, about a sixth of a PAM4 symbol (17.86 ps). On the schematic it varies by less than 0.4 ps.
 - The isolation row is read at 20 GHz (45.3 dB at slow), before the leakage has risen. The least
   isolation inside the band is 33.9 dB at tt (102 GHz), 8.9 dB over the row's 25 dB and 8 dB to
   10 dB under the schematic's at every corner.
-- The settling stretch row is missed at tt (6.7 %) and slow (7.9 %) and met at fast (4.3 %) against
+- The settling stretch row is missed at tt (6.7 %) and slow (8.0 %) and met at fast (4.3 %) against
   5 %, where the schematic gives 2.0 %, 4.1 % and 1.1 %. The error is a swing that is too small, with
   no ringing, no tail and no difference between the selections.
 - The PAM4 eye stretch row passes with 133.8 mV at slow, but where an outer code follows itself the
-  output bumps up to 55 mV past its level at tt and slow (32 mV at fast, at most 17 mV on the
-  schematic). The bump comes with the clock crossing rather than with a step of the input, because a
-  step of three levels overshoots by only 1 mV to 7 mV. At slow the outer codes are still up to
-  14 mV from their mean level at the best phase, where codes 0 and 3 spread over 23 mV and 25 mV.
+  output bumps up to 55 mV past its level at tt and 56 mV at slow (32 mV at fast, at most 17 mV on
+  the schematic). The bump comes with the clock crossing rather than with a step of the input, because
+  a step of three levels overshoots by only 1 mV to 8 mV. At slow the outer codes are still up to
+  14 mV from their mean level at the best phase, where codes 0 and 3 spread over 23 mV and 26 mV.
