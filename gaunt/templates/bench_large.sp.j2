@@ -38,12 +38,12 @@ set numdgt=12
 * DC TRANSFER CURVES
 * Both sweeps run ahead of every transient. A sweep that follows a transient here started from the
 * transient's last state and settled on a false solution with cold thermal nodes.
-dc vd1 -0.6 0.6 0.5m
+dc vd1 -0.6 0.6 2m
 let vout = v(out_p) - v(out_n)
 let vin = v(in1_p) - v(in1_n)
 wrdata large_dc_in1.txt vin vout
 alter vck dc = -{{ half_swing }}
-dc vd2 -0.6 0.6 0.5m
+dc vd2 -0.6 0.6 2m
 let vout = v(out_p) - v(out_n)
 let vin = v(in2_p) - v(in2_n)
 wrdata large_dc_in2.txt vin vout
