@@ -119,9 +119,12 @@ plots: | $(VENV)/installed
 	$(PYTHON) -m gaunt.plots build/signoff/amux_core doc/img --config signoff/amux_core.toml \
 	  $(if $(wildcard build/schematic/spec/ac),--schematic build/schematic)
 
-# The hand bandwidth against the extracted core, with its output wiring
-hand: views
+# Magic's netlist of the core as signoff extracts it, shared by the targets below and the tests
+build/extracted/amux_core.spice: build/gds/amux_core.gds cells/amux_core.spice signoff/amux_core.toml
 	signoff extract signoff/amux_core.toml amux_core
+
+# The hand bandwidth against the extracted core, with its output wiring
+hand: views build/extracted/amux_core.spice
 	$(PYTHON) -m gaunt.hand $(CORE) cells/amux_core.spice --extracted build/extracted/amux_core.spice
 
 # Wiring capacitance of the core's route pairs, the table of doc/amux_core.rst. The table names the commit, so
@@ -148,8 +151,7 @@ parasitics: views
 	exit $$status
 
 # klayout-pex's capacitance against Magic's at a split net (e1p) and a single-node net (x_p)
-kpex: views
-	signoff extract signoff/amux_core.toml amux_core
+kpex: views build/extracted/amux_core.spice
 	$(PYTHON) -m gaunt.kpex cells/amux_core.spice build/extracted/amux_core.spice build/kpex/amux_core.spice \
 	  --net e1p --net x_p
 

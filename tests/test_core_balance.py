@@ -12,12 +12,10 @@ INPUTS = {("in1_p", "in1_n"), ("in2_p", "in2_n")}
 
 @pytest.fixture(scope="module")
 def pairs():
-    """Balances of the core's route pairs, from a fresh Magic extraction of the layout that make views drew."""
+    """Balances of the core's route pairs, from Magic's extraction of the layout that make views drew."""
     root = Path(__file__).resolve().parent.parent
-    for command in (["make", "--no-print-directory", "build/gds/amux_core.gds"],
-                    ["signoff", "extract", "signoff/amux_core.toml", "amux_core"]):
-        done = subprocess.run(command, cwd=root, capture_output=True, text=True)
-        assert done.returncode == 0, (done.stdout + done.stderr)[-2000:]
+    done = subprocess.run(["make", "--no-print-directory", str(NETLIST)], cwd=root, capture_output=True, text=True)
+    assert done.returncode == 0, (done.stdout + done.stderr)[-2000:]
     return {(found.first, found.second): found for found in balance.balances(root / CORE, root / NETLIST)}
 
 

@@ -42,10 +42,9 @@ def lines() -> list:
 
 @pytest.fixture(scope="module")
 def judged():
-    """Every budget line of the core and the primitives, from fresh Magic extractions of the layouts that make views drew."""
+    """Every budget line of the core and the primitives, from Magic's extractions of the layouts that make views drew."""
     layouts = ["build/gds/amux_core.gds", *(f"build/gds/{cell}.gds" for cell in PRIMITIVES)]
-    for command in (["make", "--no-print-directory", *layouts],
-                    ["signoff", "extract", "signoff/amux_core.toml", "amux_core"],
+    for command in (["make", "--no-print-directory", *layouts, "build/extracted/amux_core.spice"],
                     ["signoff", "extract", "signoff/primitives.toml", *PRIMITIVES]):
         done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
         assert done.returncode == 0, (done.stdout + done.stderr)[-2000:]

@@ -17,10 +17,8 @@ KPEX = Path("build/kpex/amux_core.spice")
 def netlists():
     """klayout-pex's and Magic's netlists of the core, from the layout that make views drew."""
     root = Path(__file__).resolve().parent.parent
-    for command in (["make", "--no-print-directory", str(KPEX)],
-                    ["signoff", "extract", "signoff/amux_core.toml", "amux_core"]):
-        done = subprocess.run(command, cwd=root, capture_output=True, text=True)
-        assert done.returncode == 0, (done.stdout + done.stderr)[-2000:]
+    done = subprocess.run(["make", "--no-print-directory", str(KPEX), str(MAGIC)], cwd=root, capture_output=True, text=True)
+    assert done.returncode == 0, (done.stdout + done.stderr)[-2000:]
     return root
 
 
