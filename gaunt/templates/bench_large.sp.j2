@@ -52,7 +52,7 @@ wrdata large_dc_in2.txt vin vout
 alter vck dc = {{ half_swing }}
 {% for amplitude, name in [(small_amplitude, "small"), (full_amplitude, "full")] %}
 alter @vd1[sin] = [ 0 {{ amplitude }} {{ sine }} ]
-tran 1p 2n 0 1p
+tran 2p 2n 0 2p
 let vout = v(out_p) - v(out_n)
 let vin = v(in1_p) - v(in1_n)
 let input_cm = (v(in1_p) + v(in1_n)) / 2
@@ -65,7 +65,7 @@ alter @vd1[sin] = [ 0 0 {{ sine }} ]
 alter vck dc = -{{ half_swing }}
 {% for amplitude, name in [(small_amplitude, "small"), (full_amplitude, "full")] %}
 alter @vd2[sin] = [ 0 {{ amplitude }} {{ sine }} ]
-tran 1p 2n 0 1p
+tran 2p 2n 0 2p
 let vout = v(out_p) - v(out_n)
 let vin = v(in2_p) - v(in2_n)
 let input_cm = (v(in2_p) + v(in2_n)) / 2
