@@ -177,7 +177,7 @@ pending:
 # Each stage prints its time, for the timing table in the README.
 test:
 	status=0; \
-	start=$$SECONDS; $(MAKE) --no-print-directory views || status=1; echo "=== views: $$((SECONDS - start)) s"; \
+	start=$$SECONDS; $(MAKE) --no-print-directory -j$$(nproc) views || status=1; echo "=== views: $$((SECONDS - start)) s"; \
 	start=$$SECONDS; $(MAKE) --no-print-directory pytest || status=1; echo "=== pytest: $$((SECONDS - start)) s"; \
 	start=$$SECONDS; $(MAKE) --no-print-directory check-layout || status=1; echo "=== check-layout: $$((SECONDS - start)) s"; \
 	start=$$SECONDS; $(MAKE) --no-print-directory hand || status=1; echo "=== hand: $$((SECONDS - start)) s"; \
