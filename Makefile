@@ -18,6 +18,10 @@ SOURCES := $(wildcard gaunt/*.py gaunt/*/*.py gaunt/templates/*.j2)
 # fault in them does not redraw every GDS.
 LAYOUT_SOURCES := $(wildcard gaunt/build.py gaunt/params.py gaunt/mapping.py gaunt/devices.py gaunt/gds.py \
   gaunt/tech/*.py gaunt/primitives/*.py)
+# A primitive's netlists come from gaunt.build, which imports neither the blocks nor the measurements, and
+# from the templates other than the core's.
+PRIMITIVE_SOURCES := $(LAYOUT_SOURCES) gaunt/__init__.py gaunt/netlist.py $(filter-out gaunt/templates/amux_core.spice.j2 \
+  gaunt/templates/bench_%.sp.j2 gaunt/templates/clocked_run.sp.j2,$(wildcard gaunt/templates/*.j2))
 
 PRIMITIVES := $(basename $(notdir $(wildcard designs/primitives/*.yaml)))
 SCHEMATICS := $(PRIMITIVES:%=cells/%.spice)
@@ -56,10 +60,10 @@ netlists: $(SCHEMATICS) $(BENCHES) cells/amux_core.spice $(CORE_BENCHES)
 
 layouts: $(LAYOUTS)
 
-cells/%.spice: designs/primitives/%.yaml $(SOURCES) | $(VENV)/installed
+cells/%.spice: designs/primitives/%.yaml $(PRIMITIVE_SOURCES) | $(VENV)/installed
 	$(BUILD) schematic $< $@
 
-benches/primitives/%.sp: designs/primitives/%.yaml $(SOURCES) | $(VENV)/installed
+benches/primitives/%.sp: designs/primitives/%.yaml $(PRIMITIVE_SOURCES) | $(VENV)/installed
 	$(BUILD) bench $< $@
 
 cells/amux_core.spice: $(CORE) $(SOURCES) | $(VENV)/installed
