@@ -102,20 +102,22 @@ brings its own klayout module and SG13G2 technology data.
 CI must end within 60 minutes on 2 cores, installs included.
 
 Stage times of `.ci/run` on a clean clone with an empty HOME, held to two cores with `taskset -c 0,1`
-on this machine, at commit 9d7b6cb (the layout of the run at e6c0212). The core is laid out,
-extracted with Magic and klayout-pex and judged after extraction at three corners and over each
-corner's common-mode range, with all ten of its faults, and `make check-layout` runs the ring, route,
-current-density and path-resistance checks on every cell. Another clean clone ran on the other six
-cores at the same time, so the figures are a little high.
+on this machine, at commit 4608e14. The core is laid out, extracted with Magic and klayout-pex and
+judged after extraction at three corners, over each corner's common-mode range and at the two
+crossings of supply and temperature, with all ten of its faults, and `make check-layout` runs the
+ring, route, current-density and path-resistance checks on every cell. A clean clone of commit
+95d9564, before the crossing rows, ran on two other cores at the same time and took 63.7 minutes in
+all, against 38.7 minutes for commit 9d7b6cb in an earlier measurement here. The machine's speed
+varies that much, so the 57.6 minutes of this commit leave little room under the limit.
 
 | stage | 2 cores (s) |
 |---|---|
-| install (apt, two venvs, pip) | 89 |
-| `make views` | 93 |
-| pytest | 208 |
-| `make check-layout` | 25 |
-| `make hand` | 17 |
-| `make kpex` | 19 |
-| `signoff run signoff/primitives.toml` | 18 |
-| `signoff run signoff/amux_core.toml` | 1852 |
-| install and `make test` together | 2321 |
+| install (apt, two venvs, pip) | 150 |
+| `make views` | 166 |
+| pytest | 355 |
+| `make check-layout` | 40 |
+| `make hand` | 5 |
+| `make kpex` | 3 |
+| `signoff run signoff/primitives.toml` | 32 |
+| `signoff run signoff/amux_core.toml` | 2704 |
+| install and `make test` together | 3455 |
