@@ -313,8 +313,10 @@ them, and each net's metal is kept as short and narrow as its current allows.
   much as the p risers run past the n risers, at one resistance per um on both sides.
 - The four n straps still outrun the three p risers by one bus pitch (4.46 um). A piece of Metal2
   of that length under the e_p bus makes it up, so both nets have one length on Metal2
-  (``metal2_shortfall()``). The piece touches one p strap and keeps the Metal2 space from every
-  other wire (``balance_pieces()`` in ``gaunt/primitives/common.py``), so it carries no current.
+  (``metal2_shortfall()``). The piece touches one p strap and keeps the wide-line space of Metal2
+  (Mn.e, 0.24 um) from every other wire (``balance_pieces()`` in ``gaunt/primitives/common.py``), so
+  it carries no current. It runs a bus high beside straps wider than 0.39 um, so the least space of
+  Mn.b would not do.
 
 The figures of both cells and of the core are given under Tail array, below.
 

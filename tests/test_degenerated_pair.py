@@ -324,6 +324,22 @@ def test_balance_piece_makes_up_three_bus_pitches_with_one_riser_a_side():
     assert pair.metal2_shortfall(plan) == {"A": 3 * (plan.emitter_bus + pair.EMITTER_SPACE), "B": 0}
 
 
+@pytest.mark.parametrize("cell", ["degpair_eq", "degpair_uneq", "degpair_core"])
+def test_balance_pieces_keep_the_wide_line_space(tmp_path, cell):
+    # The pieces under e_p's bus run beside straps of both nets for the bus's height, over 1 um, and
+    # pieces and straps are wider than 0.39 um, so Mn.e applies and Mn.b is not enough.
+    out = tmp_path / f"{cell}.gds"
+    assert build.main(["layout", f"designs/primitives/{cell}.yaml", str(out)]) == 0
+    layout = db.Layout()
+    layout.read(str(out))
+    nets = Nets(layout.top_cell())
+    emitters = (_net_shapes(nets, "e_p", "Metal2") + _net_shapes(nets, "e_n", "Metal2")).merged()
+
+    close = emitters.space_check(tech.rule("Mn.e"), False, db.Metrics.Projection, None, tech.rule("Mn.e_cr") + 1,
+                                 None)
+    assert close.count() == 0, [str(pair) for pair in close.each()]
+
+
 def test_emitter_pins_sit_either_side_of_the_axis(core_layout, core_plan):
     top = core_layout.top_cell()
     found = {name: at.x for name, at in texts(top, "Metal3", "text") if name in ("e_p", "e_n")}

@@ -455,7 +455,9 @@ def degenerated_pair(name: str, re_p: ResistorArray, re_n: ResistorArray, units:
     # The n straps run on past the e_p bus and the p risers past the e_n bus, and the two do not cancel.
     # Pieces of Metal2 under the shorter net's own bus make up the rest, so both nets keep one length
     # on Metal2 and neither has metal under the other's bus that it does not need.
-    space = tech.metal_rules("Metal2")["space"]
+    # A piece is up to a bus high and lies beside straps and risers wider than Mn.e's width, so it keeps
+    # the wide-line space from them.
+    space = tech.rule("Mn.e")
     own_risers = {"A": pair.sides["p"], "B": pair.sides["n"]}
     for bus, length in metal2_shortfall(pair).items():
         if length <= 0:
